@@ -1,0 +1,61 @@
+* cmp: the comparator_offset row. The comparator sees VOUT through the itov
+* cell's real Rf-Cf (INP) and VREF 0.30 V through 10 Ohm (INN), clocked at
+* 1 MHz through 1 kOhm with 2 ns edges. A slow current ramp into VREC moves
+* VOUT - VREF from -4.5 mV up at 0.15 mV per decision (to +4.5 mV at 60 us at
+* tt; R2 scales both at the corners); the run stops once OUT has passed
+* 0.9 V. The trim DAC sits at the reset code 20. Prints offset_mv: VOUT - VREF
+* at the rising clock edge of the first decision that flips OUT to 1.
+* Bias: the bias cell from the bench's 1.0 uA IREF (refs.sp); its outputs
+* that feed other blocks are held at their working levels by voltage sources.
+
+vdd vdd 0 {vdd}
+.include refs.sp
+xbias vdd 0 iref ibcin ibcout ibias isx isrec irep idac bias
+vhold_cin ibcin 0 {vdd - 0.7}
+vhold_cout ibcout 0 {vdd - 0.7}
+vhold_isx isx 0 0.9
+vhold_isrec isrec 0 0.3
+vhold_rep irep 0 {vdd - 0.7}
+cload vout 0 2p
+
+* code 20 (D2, D4 high) through 1 kOhm
+vd0 d0s 0 0
+vd1 d1s 0 0
+vd2 d2s 0 {vdd}
+vd3 d3s 0 0
+vd4 d4s 0 {vdd}
+vd5 d5s 0 0
+rd0 d0s d0 1k
+rd1 d1s d1 1k
+rd2 d2s d2 1k
+rd3 d3s d3 1k
+rd4 d4s d4 1k
+rd5 d5s d5 1k
+
+* VREC current: 140 nA (code 20, the DAC's nominal) - 4.5 mV / R2 at the operating point, then a
+* ramp of 0.15 mV/us / R2 = 2.95 nA/us, started one tau (14 us) ahead so
+* that VOUT itself ramps from t = 0.
+iin 0 vrec pwl(0 51.4n 1n 92.7n 80u 328.7n)
+
+vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+rclk clks clk 1k
+
+xitov vdd 0 vrec vout vref idac d0 d1 d2 d3 d4 d5 itov
+xcmp vdd 0 vout vref clk out ibias comparator
+cout out 0 5f
+
+.control
+set num_threads=1
+* 0.5 ns max step: the default 1 ns step biases a decision by ~0.05 mV
+stop when v(out) > 0.9
+tran 1n 62u 0 0.5n
+let vh = @vdd[dc] / 2
+meas tran tflip when v(out)=$&vh rise=1
+* the decision was made at the last rising clock edge before the flip
+let n = floor((tflip - 0.5u) / 1u)
+let tdec = 0.5u + n * 1u
+let dv = (v(vout) - v(vref)) * 1000
+meas tran offset_mv find dv at=$&tdec
+meas tran start_mv find dv at=0.4u
+.endc
+.end

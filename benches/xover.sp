@@ -1,0 +1,25 @@
+* errand-bridge xover: crossover and half-wave balance, analog top at the
+* reset code C0. Three 200 us segments: zero input, 20 mV peak at 50 kHz,
+* 20 mV peak at 500 kHz, each switched on at a zero crossing. The first 160 us
+* of each segment are discarded (>= 8 filter time constants at ss_cold), then
+* VREC is averaged over 40 us of whole periods. scripts/measure.py xover
+* prints err_pct = 100 |m500 - m50| / m50 (means above the zero-input level)
+* and imbalance_pct = 100 |p+ - p-| / max(p+, p-) of VREC's half-wave peaks
+* at 500 kHz above that level, the halves told apart by the input's sign.
+.include fixture.sp
+.include logic_c0.sp
+vdd vdd 0 {vdd}
+va50 a50 0 pwl(0 0 200u 0 200.001u 20m 400u 20m 400.001u 0)
+va500 a500 0 pwl(0 0 400u 0 400.001u 20m)
+bvin vin_s 0 v = 0.6 + v(a50) * sin(6.283185307179586 * 50e3 * time) + v(a500) * sin(6.283185307179586 * 500e3 * time)
+rvin vin_s vin 1k
+.tran 2n 600u 0 20n
+.control
+set wr_singlescale
+set wr_vecnames
+save vin vrec vref vout
+run
+let vrec_above = vrec - vref
+meas tran vrec_zero_v avg vrec_above from=160u to=200u
+wrdata xover.dat vin vrec vout vref
+.endc

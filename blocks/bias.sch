@@ -1,0 +1,175 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {errand-bridge bias: cascoded mirrors from IREF (1.0 uA sunk by the bench). Not self-biased.} -400 -760 0 0 0.4 0.4 {}
+T {PMOS unit W1/L4 (~71 nA, moderate inversion); a 1 uA branch is 14 units. NMOS unit W4/L4 carries 1 uA.} -400 -720 0 0 0.3 0.3 {}
+T {Cascodes: PMOS W1/L1, NMOS W4/L1, same multiplicity as the device they sit on.} -400 -690 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -400 -540 0 0 {name=p3 lab=IREF}
+C {iopin.sym} -400 -510 0 0 {name=p4 lab=IB_CIN}
+C {iopin.sym} -400 -480 0 0 {name=p5 lab=IB_COUT}
+C {iopin.sym} -400 -450 0 0 {name=p6 lab=IB_CMP}
+C {iopin.sym} -400 -420 0 0 {name=p7 lab=IS_X}
+C {iopin.sym} -400 -390 0 0 {name=p8 lab=IS_REC}
+C {iopin.sym} -400 -360 0 0 {name=p9 lab=I_REP}
+C {iopin.sym} -400 -330 0 0 {name=p10 lab=I_DAC}
+T {MP0/MPC0: IREF input, wide-swing: MP0's gate on the cascode's drain. 14 units = 1 uA.} 0 -460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MP0 W=1 L=4 nf=1 mult=14 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=IREF}
+C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=pa0}
+C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPC0 W=1 L=1 nf=1 mult=14 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 1 {name=l5 lab=pa0}
+C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=VPC}
+C {lab_pin.sym} 20 -270 0 1 {name=l7 lab=IREF}
+C {lab_pin.sym} 20 -300 0 1 {name=l8 lab=VDD}
+T {MP1/MPC1: 1 uA copy into the NMOS reference MN0/MNC0.} 200 -460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MP1 W=1 L=4 nf=1 mult=14 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 180 -400 0 0 {name=l10 lab=IREF}
+C {lab_pin.sym} 220 -370 0 1 {name=l11 lab=pa1}
+C {lab_pin.sym} 220 -400 0 1 {name=l12 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPC1 W=1 L=1 nf=1 mult=14 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -330 0 1 {name=l13 lab=pa1}
+C {lab_pin.sym} 180 -300 0 0 {name=l14 lab=VPC}
+C {lab_pin.sym} 220 -270 0 1 {name=l15 lab=VN}
+C {lab_pin.sym} 220 -300 0 1 {name=l16 lab=VDD}
+T {MNC0/MN0: NMOS reference, wide-swing: MN0's gate on the cascode's drain (VN).} 200 -200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -140 0 0 {name=MNC0 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -170 0 1 {name=l17 lab=VN}
+C {lab_pin.sym} 180 -140 0 0 {name=l18 lab=VNC}
+C {lab_pin.sym} 220 -110 0 1 {name=l19 lab=na0}
+C {lab_pin.sym} 220 -140 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -40 0 0 {name=MN0 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -70 0 1 {name=l21 lab=na0}
+C {lab_pin.sym} 180 -40 0 0 {name=l22 lab=VN}
+C {lab_pin.sym} 220 -10 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 220 -40 0 1 {name=l24 lab=VSS}
+T {MP2/MPC2 feed 1 uA into MNB: VNC = VGS(MNB), W1/L8, puts ~0.15 V across the NMOS mirror devices.} 400 -460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MP2 W=1 L=4 nf=1 mult=14 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -430 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 380 -400 0 0 {name=l26 lab=IREF}
+C {lab_pin.sym} 420 -370 0 1 {name=l27 lab=pa2}
+C {lab_pin.sym} 420 -400 0 1 {name=l28 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MPC2 W=1 L=1 nf=1 mult=14 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 1 {name=l29 lab=pa2}
+C {lab_pin.sym} 380 -300 0 0 {name=l30 lab=VPC}
+C {lab_pin.sym} 420 -270 0 1 {name=l31 lab=VNC}
+C {lab_pin.sym} 420 -300 0 1 {name=l32 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -40 0 0 {name=MNB W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -70 0 1 {name=l33 lab=VNC}
+C {lab_pin.sym} 380 -40 0 0 {name=l34 lab=VNC}
+C {lab_pin.sym} 420 -10 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 420 -40 0 1 {name=l36 lab=VSS}
+T {MPB: VPC = VDD - VSG(MPB), W1/L3, fed 1 uA by MNP; ~0.2 V across the PMOS mirror devices.} 600 -460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MPB W=1 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -430 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 580 -400 0 0 {name=l38 lab=VPC}
+C {lab_pin.sym} 620 -370 0 1 {name=l39 lab=VPC}
+C {lab_pin.sym} 620 -400 0 1 {name=l40 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -40 0 0 {name=MNP W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -70 0 1 {name=l45 lab=VPC}
+C {lab_pin.sym} 580 -40 0 0 {name=l46 lab=vn0}
+C {lab_pin.sym} 620 -10 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 620 -40 0 1 {name=l48 lab=VSS}
+T {Start: MPX/MNX0 are a plain (uncascoded) copy of IREF that feeds MNP, so VPC never waits on the cascoded branches: with VPC high and no current, the bench's IREF sink pulls MP0's gate down, MPX turns on, and MNP pulls VPC into place.} 800 -460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MPX W=1 L=4 nf=1 mult=14 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -430 0 1 {name=l113 lab=VDD}
+C {lab_pin.sym} 780 -400 0 0 {name=l114 lab=IREF}
+C {lab_pin.sym} 820 -370 0 1 {name=l115 lab=vn0}
+C {lab_pin.sym} 820 -400 0 1 {name=l116 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -40 0 0 {name=MNX0 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -70 0 1 {name=l117 lab=vn0}
+C {lab_pin.sym} 780 -40 0 0 {name=l118 lab=vn0}
+C {lab_pin.sym} 820 -10 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 820 -40 0 1 {name=l120 lab=VSS}
+T {NMOS cascoded sinks, one instance each (own mismatch draw): 1 uA at W4. IS_X and IS_REC are the matched pair (R5): Is = 5 uA, W20 in 5 fingers of the unit, which keeps the output conveyor's X stage fast at rest (T held within ~12 mV pp at a 500 kHz crossover).} 0 100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNC1 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l49 lab=IB_CIN}
+C {lab_pin.sym} -20 200 0 0 {name=l50 lab=VNC}
+C {lab_pin.sym} 20 230 0 1 {name=l51 lab=nb1}
+C {lab_pin.sym} 20 200 0 1 {name=l52 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MN1 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l53 lab=nb1}
+C {lab_pin.sym} -20 300 0 0 {name=l54 lab=VN}
+C {lab_pin.sym} 20 330 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 20 300 0 1 {name=l56 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNC2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 170 0 1 {name=l57 lab=IB_COUT}
+C {lab_pin.sym} 180 200 0 0 {name=l58 lab=VNC}
+C {lab_pin.sym} 220 230 0 1 {name=l59 lab=nb2}
+C {lab_pin.sym} 220 200 0 1 {name=l60 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MN2 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 270 0 1 {name=l61 lab=nb2}
+C {lab_pin.sym} 180 300 0 0 {name=l62 lab=VN}
+C {lab_pin.sym} 220 330 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 220 300 0 1 {name=l64 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MNC3 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 170 0 1 {name=l65 lab=IB_CMP}
+C {lab_pin.sym} 380 200 0 0 {name=l66 lab=VNC}
+C {lab_pin.sym} 420 230 0 1 {name=l67 lab=nb3}
+C {lab_pin.sym} 420 200 0 1 {name=l68 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN3 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 270 0 1 {name=l69 lab=nb3}
+C {lab_pin.sym} 380 300 0 0 {name=l70 lab=VN}
+C {lab_pin.sym} 420 330 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 420 300 0 1 {name=l72 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MNC4 W=20 L=1 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 170 0 1 {name=l73 lab=IS_X}
+C {lab_pin.sym} 580 200 0 0 {name=l74 lab=VNC}
+C {lab_pin.sym} 620 230 0 1 {name=l75 lab=nb4}
+C {lab_pin.sym} 620 200 0 1 {name=l76 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MN4 W=20 L=4 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=l77 lab=nb4}
+C {lab_pin.sym} 580 300 0 0 {name=l78 lab=VN}
+C {lab_pin.sym} 620 330 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 620 300 0 1 {name=l80 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MNC5 W=20 L=1 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 170 0 1 {name=l81 lab=IS_REC}
+C {lab_pin.sym} 780 200 0 0 {name=l82 lab=VNC}
+C {lab_pin.sym} 820 230 0 1 {name=l83 lab=nb5}
+C {lab_pin.sym} 820 200 0 1 {name=l84 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MN5 W=20 L=4 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 270 0 1 {name=l85 lab=nb5}
+C {lab_pin.sym} 780 300 0 0 {name=l86 lab=VN}
+C {lab_pin.sym} 820 330 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 820 300 0 1 {name=l88 lab=VSS}
+T {PMOS cascoded sources, one unit each: I_REP = IB/2 into the replica, I_DAC = 10 I_LSB into the DAC diode. Same unit, so C0 tracks over corners.} 0 420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MP6 W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 470 0 1 {name=l89 lab=VDD}
+C {lab_pin.sym} -20 500 0 0 {name=l90 lab=IREF}
+C {lab_pin.sym} 20 530 0 1 {name=l91 lab=pa6}
+C {lab_pin.sym} 20 500 0 1 {name=l92 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPC6 W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l93 lab=pa6}
+C {lab_pin.sym} -20 600 0 0 {name=l94 lab=VPC}
+C {lab_pin.sym} 20 630 0 1 {name=l95 lab=I_REP}
+C {lab_pin.sym} 20 600 0 1 {name=l96 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=MP7 W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 470 0 1 {name=l97 lab=VDD}
+C {lab_pin.sym} 180 500 0 0 {name=l98 lab=IREF}
+C {lab_pin.sym} 220 530 0 1 {name=l99 lab=pa7}
+C {lab_pin.sym} 220 500 0 1 {name=l100 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MPC7 W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 570 0 1 {name=l101 lab=pa7}
+C {lab_pin.sym} 180 600 0 0 {name=l102 lab=VPC}
+C {lab_pin.sym} 220 630 0 1 {name=l103 lab=I_DAC}
+C {lab_pin.sym} 220 600 0 1 {name=l104 lab=VDD}
+T {Estimated wire loads} 400 460 0 0 0.25 0.25 {}
+C {capa.sym} 400 560 0 0 {name=CW1 m=1 value=10f}
+C {lab_pin.sym} 400 530 0 0 {name=l105 lab=VN}
+C {lab_pin.sym} 400 590 0 0 {name=l106 lab=VSS}
+C {capa.sym} 500 560 0 0 {name=CW2 m=1 value=10f}
+C {lab_pin.sym} 500 530 0 0 {name=l107 lab=IREF}
+C {lab_pin.sym} 500 590 0 0 {name=l108 lab=VSS}
+C {capa.sym} 600 560 0 0 {name=CW3 m=1 value=5f}
+C {lab_pin.sym} 600 530 0 0 {name=l109 lab=VNC}
+C {lab_pin.sym} 600 590 0 0 {name=l110 lab=VSS}
+C {capa.sym} 700 560 0 0 {name=CW4 m=1 value=5f}
+C {lab_pin.sym} 700 530 0 0 {name=l111 lab=VPC}
+C {lab_pin.sym} 700 590 0 0 {name=l112 lab=VSS}

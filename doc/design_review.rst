@@ -1,0 +1,45 @@
+errand-bridge: cases from the second review of the plan
+=======================================================
+
+The second review read the plan and the specification without simulating.
+Each case below was held against the circuit as built, by the shortest run
+that shows it; what was run, and what it gave, is stated with the case. The
+project's first review table (findings R1 to R10, and R11 found while
+building) is in the project's review document, docs/review.md.
+
+Case 1: an input-side offset unbalances the two half-waves
+----------------------------------------------------------
+
+The case holds. A voltage offset Voff at the input conveyor makes the two
+half-wave peaks at 20 mV correspond to 20 mV + Voff and 20 mV - Voff, so the
+imbalance is about 2 Voff / 20 mV: 0.3 mV already spends the 3% limit. The
+trim DAC can't help: it takes the same current from both half-waves. The
+locked imbalance row runs without mismatch, so it can't see it.
+
+Built so far: the input conveyor's own offset is 0.41 mV sigma (30 mismatch
+samples at tt, block bench ``blk_ccii_in``, schematic). Its Z outputs add a
+second, larger term that acts the same way: the ZP - ZN difference of their
+rest currents is 179 nA sigma (same run), which at R1 = 10 kOhm is an input
+offset of about 1.8 mV sigma.
+
+Rule kept: the project's own row ``imbalance_mismatch`` runs the xover bench's
+imbalance figure over 8 fixed-seed mismatch samples at tt, ss_cold and
+ff_hot, against the same 3% limit. Its figures are in the README's table of
+results; it stays on the pending list until the input conveyor has an offset
+null that also takes out the Z rest-current difference (an auto-zero or a
+trimmed null, leaving about 0.2 mV at the input, Z terms included).
+
+Case 2: VREC read while the filter still moves
+-----------------------------------------------
+
+The case held for the plan, which averaged VREC "with no filter wait": until
+Cf has settled, Rf draws current from VREC, which then reads low by
+R2 / (R2 + Rf) of VOUT's remaining error.
+
+Fixed in the benches: ``lin`` and ``xover`` discard the first 160 us of each
+200 us segment (8 time constants at the slowest corner's 20 us; 11 at tt)
+after every change of amplitude or frequency, then average VREC over whole
+periods of the carrier. Rule kept: two project rows, ``lin_settled`` and
+``xover_settled``, print the largest difference between VREC's mean and
+VOUT's mean over the averaging windows (zero once no mean current flows in
+Rf), against 0.05% of full scale and 0.3% of the 50 kHz mean.

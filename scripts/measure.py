@@ -1,0 +1,288 @@
+#!/usr/bin/env python3
+"""errand-bridge: the figures of the lin, xover and main benches.
+
+Each bench's deck writes its waveforms with ngspice's `wrdata` (one time
+column, a header of vector names) into its run folder; this script reads that
+file and prints the figures as `name = number`, the form the sign-off command
+judges. Anything missing, garbled or too short to measure is an error: the
+script prints the reason and exits non-zero, and prints no figure.
+
+    python3 scripts/measure.py lin   FILE     linearity: err_pct_fs
+    python3 scripts/measure.py xover FILE     crossover: err_pct, imbalance_pct
+    python3 scripts/measure.py main  FILE     main: trim_us, code_margin_lsb, ...
+
+The schedules (segment length, settling time, averaging window) are those of
+the decks; they are written once below and the decks follow them.
+"""
+
+import math
+import sys
+
+# --- the benches' schedules (seconds) ---------------------------------------
+
+# lin: one amplitude per segment; VREC is averaged over the last WINDOW of each
+# segment, after SETTLE (>= 7 filter time constants at ss_cold, 20 us each).
+LIN_AMPLITUDES_MV = (2, 5, 10, 20, 50, 100, 150, 200)
+SEGMENT = 200e-6
+SETTLE = 160e-6
+WINDOW = 40e-6  # 2 periods at 50 kHz, 20 at 500 kHz, 40 at 1 MHz
+
+# xover: segments of zero input, 20 mV at 50 kHz, 20 mV at 500 kHz.
+XOVER_SEGMENTS = ("zero", "f50k", "f500k")
+
+# main: the trim bench's fixed schedule.
+MAIN_TRIM_EN = 200e-6          # TRIM_EN rises
+MAIN_BEFORE = (160e-6, 200e-6)  # offset window at the reset code, input at VCM
+MAIN_AFTER = (1150e-6, 1190e-6)  # offset window after the search, SHORT released
+MAIN_CARRIER = (1360e-6, 1400e-6)  # 200 mV, 50 kHz: two whole periods
+GAIN = 5.027                   # VOUT over the input peak's rectified mean: 0.64 / (0.2 * 2 / pi)
+LSB_V = 7.14e-9 * 51.4e3       # one DAC step at VOUT (I_LSB R2, typical), for trim settling
+
+
+class MeasureError(Exception):
+    """The data can't give the figure."""
+
+
+# --- reading -------------------------------------------------------------------
+
+def read_wrdata(path):
+    """{vector name: [floats]} from a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds {len(lines)} lines, too few to measure")
+    names = [name.lower() for name in lines[0]]
+    if names[0] != "time" or len(set(names)) != len(names):
+        raise MeasureError(f"{path}: the header {' '.join(lines[0])!r} is not 'time' and distinct vector names")
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}, line {number}: {len(words)} values under {len(names)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}, line {number}: not a number in {' '.join(words)!r}") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}, line {number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if any(b < a for a, b in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return columns
+
+
+def need(columns, *names):
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise MeasureError(f"the data has no vector {', '.join(missing)} (it has {', '.join(columns)})")
+    return [columns[name] for name in names]
+
+
+# --- primitives ------------------------------------------------------------------
+
+def _at(t, y, when):
+    """y linearly interpolated at time `when` (inside the record)."""
+    lo, hi = 0, len(t) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if t[mid] <= when:
+            lo = mid
+        else:
+            hi = mid
+    if t[hi] == t[lo]:
+        return y[hi]
+    return y[lo] + (y[hi] - y[lo]) * (when - t[lo]) / (t[hi] - t[lo])
+
+
+def window_mean(t, y, start, stop):
+    """Time average of y from start to stop, trapezoidal on the simulator's own time points."""
+    if not t or stop <= start:
+        raise MeasureError(f"empty window {start:g} to {stop:g} s")
+    if start < t[0] or stop > t[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record ({t[0]:g} to {t[-1]:g} s)")
+    stop = min(stop, t[-1])
+    points = [(start, _at(t, y, start))] + [(a, b) for a, b in zip(t, y) if start < a < stop] + [(stop, _at(t, y, stop))]
+    area = sum((t1 - t0) * (y0 + y1) / 2 for (t0, y0), (t1, y1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def line_fit(x, y):
+    """Least-squares line y = a + b x."""
+    n = len(x)
+    if n < 2 or len(y) != n:
+        raise MeasureError("a line needs two points or more, as many x as y")
+    mx, my = sum(x) / n, sum(y) / n
+    sxx = sum((v - mx) ** 2 for v in x)
+    if sxx == 0:
+        raise MeasureError("all x are equal")
+    b = sum((u - mx) * (v - my) for u, v in zip(x, y)) / sxx
+    return my - b * mx, b
+
+
+def linearity_pct_fs(amplitudes, means):
+    """Largest deviation of the means from their least-squares line, % of the line at the largest amplitude."""
+    a, b = line_fit(amplitudes, means)
+    full = a + b * max(amplitudes)
+    if full <= 0:
+        raise MeasureError(f"the fitted line is {full:g} at full scale: the output does not rise with the input")
+    return 100 * max(abs(m - (a + b * x)) for x, m in zip(amplitudes, means)) / full
+
+
+def crossover_pct(zero, m50, m500):
+    """|m500 - m50| / m50 in %, both means taken above the zero-input level (R7: an absolute value)."""
+    above50, above500 = m50 - zero, m500 - zero
+    if above50 <= 0:
+        raise MeasureError(f"the 50 kHz mean is not above the zero-input level ({above50:g} V)")
+    return 100 * abs(above500 - above50) / above50
+
+
+def half_wave_peaks(t, vin, vrec, start, stop, zero):
+    """Mean peak of VREC above `zero` over the half periods where the input is above, and below, its mean.
+
+    Half periods are found from the input's own crossings of its mean, so they hold for any carrier
+    frequency and phase; only whole half periods inside the window count."""
+    pairs = [(a, v, r) for a, v, r in zip(t, vin, vrec) if start <= a <= stop]
+    if len(pairs) < 20:
+        raise MeasureError(f"only {len(pairs)} points between {start:g} and {stop:g} s")
+    centre = window_mean(t, vin, start, stop)
+    sign = [1 if v > centre else -1 for _, v, _ in pairs]
+    edges = [i for i in range(1, len(pairs)) if sign[i] != sign[i - 1]]
+    peaks = {1: [], -1: []}
+    for i0, i1 in zip(edges, edges[1:]):
+        peaks[sign[i0]].append(max(r for _, _, r in pairs[i0:i1]) - zero)
+    if not peaks[1] or not peaks[-1]:
+        raise MeasureError("the window holds no whole half period of each sign")
+    return sum(peaks[1]) / len(peaks[1]), sum(peaks[-1]) / len(peaks[-1])
+
+
+def imbalance_pct(p_pos, p_neg):
+    """|p+ - p-| / max(p+, p-) in % (R7: absolute, over the larger peak)."""
+    larger = max(p_pos, p_neg)
+    if larger <= 0:
+        raise MeasureError(f"no half-wave peak rises above the zero-input level ({p_pos:g}, {p_neg:g} V)")
+    return 100 * abs(p_pos - p_neg) / larger
+
+
+def settled_time(t, y, final, tolerance, after):
+    """The first time after `after` from which y stays within tolerance of final to the end of the record."""
+    if t[-1] <= after:
+        raise MeasureError(f"the record ends at {t[-1]:g} s, before {after:g} s")
+    last = None
+    for a, v in zip(t, y):
+        if a >= after and abs(v - final) > tolerance:
+            last = a
+    if last is None:
+        return after
+    later = [a for a in t if a > last]
+    if not later:
+        raise MeasureError("the signal never settles within the record")
+    return later[0]
+
+
+def first_rise(t, y, level, after=0.0):
+    """The first time after `after` at which y crosses level upwards, interpolated."""
+    for (t0, y0), (t1, y1) in zip(zip(t, y), zip(t[1:], y[1:])):
+        if t1 > after and y0 < level <= y1:
+            return t0 + (t1 - t0) * (level - y0) / (y1 - y0)
+    raise MeasureError(f"the signal never rises through {level:g} after {after:g} s")
+
+
+def code_of(bits_high, vdd):
+    """The code of six logic levels given most significant first; any level between the rails is an error."""
+    code = 0
+    for level in bits_high:
+        if level > 0.9 * vdd:
+            code = 2 * code + 1
+        elif level < 0.1 * vdd:
+            code = 2 * code
+        else:
+            raise MeasureError(f"a code bit sits at {level:g} V, between the rails")
+    return code
+
+
+# --- the benches -------------------------------------------------------------------
+
+def settle_residue(t, vrec, vout, windows):
+    """Largest |mean(VREC) - mean(VOUT)| over the windows, in volts.
+
+    Once Cf has settled no mean current flows in Rf, so the two means agree; a
+    difference is VREC read low or high while the filter still moves."""
+    return max(abs(window_mean(t, vrec, *w) - window_mean(t, vout, *w)) for w in windows)
+
+
+def lin(columns):
+    t, vrec, vout, vref = need(columns, "time", "vrec", "vout", "vref")
+    if t[-1] < SEGMENT * len(LIN_AMPLITUDES_MV) * (1 - 1e-6):
+        raise MeasureError(f"the record ends at {t[-1]:g} s, before the last segment")
+    diff = [a - b for a, b in zip(vrec, vref)]
+    windows = [(k * SEGMENT + SETTLE, k * SEGMENT + SETTLE + WINDOW) for k in range(len(LIN_AMPLITUDES_MV))]
+    means = [window_mean(t, diff, *w) for w in windows]
+    figures = {f"mean_{a}mv_v": m for a, m in zip(LIN_AMPLITUDES_MV, means)}
+    figures["err_pct_fs"] = linearity_pct_fs(list(LIN_AMPLITUDES_MV), means)
+    a, b = line_fit(list(LIN_AMPLITUDES_MV), means)
+    figures["settle_pct_fs"] = 100 * settle_residue(t, vrec, vout, windows) / (a + b * max(LIN_AMPLITUDES_MV))
+    return figures
+
+
+def xover(columns):
+    t, vin, vrec, vout, vref = need(columns, "time", "vin", "vrec", "vout", "vref")
+    if t[-1] < SEGMENT * len(XOVER_SEGMENTS) * (1 - 1e-6):
+        raise MeasureError(f"the record ends at {t[-1]:g} s, before the last segment")
+    diff = [a - b for a, b in zip(vrec, vref)]
+    windows = [(k * SEGMENT + SETTLE, k * SEGMENT + SETTLE + WINDOW) for k in range(len(XOVER_SEGMENTS))]
+    zero, m50, m500 = (window_mean(t, diff, *w) for w in windows)
+    p_pos, p_neg = half_wave_peaks(t, vin, diff, *windows[2], zero)
+    return {"zero_v": zero, "m50_v": m50 - zero, "m500_v": m500 - zero, "p_pos_v": p_pos, "p_neg_v": p_neg,
+            "err_pct": crossover_pct(zero, m50, m500), "imbalance_pct": imbalance_pct(p_pos, p_neg),
+            "settle_pct": 100 * settle_residue(t, vrec, vout, windows[1:]) / (m50 - zero)}
+
+
+def main(columns):
+    names = ["time", "vout", "vref", "done", "idd", "supply"] + [f"code{k}" for k in range(5, -1, -1)]
+    t, vout, vref, done, idd, vdd, *bits = need(columns, *names)
+    if t[-1] < MAIN_CARRIER[1] * (1 - 1e-6):
+        raise MeasureError(f"the record ends at {t[-1]:g} s, before the carrier window")
+    supply = vdd[-1]
+    diff = [a - b for a, b in zip(vout, vref)]
+    before = window_mean(t, diff, *MAIN_BEFORE)
+    after = window_mean(t, diff, *MAIN_AFTER)
+    full = window_mean(t, diff, *MAIN_CARRIER)
+    t_done = first_rise(t, done, supply / 2, MAIN_TRIM_EN)
+    final = _at(t, diff, MAIN_AFTER[1])
+    upto = sum(1 for a in t if a <= MAIN_AFTER[1])
+    t_vout = settled_time(t[:upto], diff[:upto], final, LSB_V / 2, MAIN_TRIM_EN)
+    code = code_of([_at(t, bit, MAIN_AFTER[1]) for bit in bits], supply)
+    return {
+        "vout_fs_v": full,
+        "trim_us": 1e6 * (max(t_done, t_vout) - MAIN_TRIM_EN),
+        "idd_ua": 1e6 * window_mean(t, idd, *MAIN_CARRIER),
+        "offset_before_mv": 1e3 * before / GAIN,
+        "offset_after_mv": 1e3 * after / GAIN,
+        "code": code,
+        "code_margin_lsb": min(code, 63 - code),
+    }
+
+
+BENCHES = {"lin": lin, "xover": xover, "main": main}
+
+
+def run(argv):
+    if len(argv) != 3 or argv[1] not in BENCHES:
+        print(f"usage: {argv[0]} {{{'|'.join(BENCHES)}}} FILE", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](read_wrdata(argv[2]))
+    except MeasureError as error:
+        print(f"Error: {argv[1]}: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run(sys.argv))

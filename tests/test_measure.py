@@ -1,0 +1,272 @@
+"""Tests of scripts/measure.py: known answers tight enough to catch a factor of 2
+or a swapped sign, both orders wherever a figure picks a worst or a larger
+value, and missing or garbled input, which must fail."""
+
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+import measure as m  # noqa: E402
+
+SCRIPT = os.path.join(HERE, "..", "scripts", "measure.py")
+
+
+def grid(stop, step):
+    n = int(round(stop / step))
+    return [k * step for k in range(n + 1)]
+
+
+def write(columns, text=None):
+    handle = tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False)
+    if text is None:
+        names = list(columns)
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{v:.12e}" for v in row) + "\n")
+    else:
+        handle.write(text)
+    handle.close()
+    return handle.name
+
+
+def cli(*args):
+    done = subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True)
+    return done.returncode, done.stdout
+
+
+class Primitives(unittest.TestCase):
+    def test_window_mean_rectified_sine(self):
+        # mean of A|sin| over whole periods is 2A/pi: catches a factor of 2 and a missing abs.
+        t = grid(40e-6, 10e-9)
+        y = [0.3 + 0.5 * abs(math.sin(2 * math.pi * 50e3 * a)) for a in t]
+        self.assertAlmostEqual(m.window_mean(t, y, 0, 40e-6), 0.3 + 2 * 0.5 / math.pi, places=5)
+
+    def test_window_mean_outside_fails(self):
+        t = grid(1e-6, 1e-8)
+        with self.assertRaises(m.MeasureError):
+            m.window_mean(t, t, 0, 2e-6)
+        with self.assertRaises(m.MeasureError):
+            m.window_mean(t, t, 0.5e-6, 0.5e-6)
+
+    def test_linearity_known(self):
+        x = [2, 5, 10, 20, 50, 100, 150, 200]
+        self.assertAlmostEqual(m.linearity_pct_fs(x, [0.01 + 0.0032 * v for v in x]), 0, places=9)
+        # one point 6.4 mV high on a 0.64 V full scale bends the fit; computed by hand from the normal equations
+        y = [0.0032 * v for v in x]
+        y[3] += 0.0064
+        a, b = m.line_fit(x, y)
+        worst = max(abs(v - (a + b * u)) for u, v in zip(x, y))
+        self.assertAlmostEqual(m.linearity_pct_fs(x, y), 100 * worst / (a + b * 200), places=9)
+        self.assertGreater(m.linearity_pct_fs(x, y), 0.8)
+        self.assertLess(m.linearity_pct_fs(x, y), 1.0)
+
+    def test_linearity_falling_fails(self):
+        with self.assertRaises(m.MeasureError):
+            m.linearity_pct_fs([1, 2, 3], [0.0, -1.0, -2.0])
+
+    def test_crossover_both_orders(self):
+        self.assertAlmostEqual(m.crossover_pct(0.01, 0.11, 0.105), 5.0)   # 500 kHz low
+        self.assertAlmostEqual(m.crossover_pct(0.01, 0.11, 0.115), 5.0)   # 500 kHz high: same absolute figure
+        self.assertAlmostEqual(m.crossover_pct(0.0, 0.2, 0.1), 50.0)      # a factor of 2 is 50%, not 100%
+        with self.assertRaises(m.MeasureError):
+            m.crossover_pct(0.2, 0.1, 0.1)                                # mean below the zero level
+
+    def test_imbalance_both_orders(self):
+        self.assertAlmostEqual(m.imbalance_pct(0.10, 0.097), 3.0)
+        self.assertAlmostEqual(m.imbalance_pct(0.097, 0.10), 3.0)
+        self.assertAlmostEqual(m.imbalance_pct(0.05, 0.10), 50.0)
+        with self.assertRaises(m.MeasureError):
+            m.imbalance_pct(-0.1, -0.2)
+
+    def test_half_wave_peaks_follow_input_sign(self):
+        f = 500e3
+        t = grid(20e-6, 5e-9)
+        vin = [0.6 + 0.02 * math.sin(2 * math.pi * f * a) for a in t]
+        rec = [(0.11 if s > 0 else 0.10) * abs(s) for s in (math.sin(2 * math.pi * f * a) for a in t)]
+        p_pos, p_neg = m.half_wave_peaks(t, vin, rec, 0, 20e-6, 0.0)
+        self.assertAlmostEqual(p_pos, 0.11, places=4)
+        self.assertAlmostEqual(p_neg, 0.10, places=4)
+        # the input inverted: the peaks swap
+        vin_inv = [1.2 - v for v in vin]
+        p_pos, p_neg = m.half_wave_peaks(t, vin_inv, rec, 0, 20e-6, 0.0)
+        self.assertAlmostEqual(p_pos, 0.10, places=4)
+        self.assertAlmostEqual(p_neg, 0.11, places=4)
+
+    def test_settled_time_exponential(self):
+        t = grid(100e-6, 10e-9)
+        tau = 10e-6
+        y = [1e-3 * math.exp(-a / tau) for a in t]
+        # within 0.1 mV of 0 from tau ln(10) = 23.03 us
+        self.assertAlmostEqual(m.settled_time(t, y, 0.0, 1e-4, 0.0), tau * math.log(10), delta=2e-8)
+        # a later excursion moves the answer
+        y2 = list(y)
+        y2[t.index(60e-6)] = 5e-4
+        self.assertGreater(m.settled_time(t, y2, 0.0, 1e-4, 0.0), 60e-6)
+
+    def test_first_rise(self):
+        t = [0, 1, 2, 3, 4]
+        y = [0, 0, 1, 1, 0]
+        self.assertAlmostEqual(m.first_rise(t, y, 0.5), 1.5)
+        with self.assertRaises(m.MeasureError):
+            m.first_rise(t, y, 0.5, after=2.5)
+
+    def test_code_of(self):
+        self.assertEqual(m.code_of([0, 1.8, 0, 1.8, 0, 0], 1.8), 20)
+        self.assertEqual(m.code_of([1.8, 0, 0, 0, 0, 0], 1.8), 32)   # most significant first, not last
+        with self.assertRaises(m.MeasureError):
+            m.code_of([0, 0.9, 0, 0, 0, 0], 1.8)
+
+
+class Reading(unittest.TestCase):
+    def test_garbled_line_fails(self):
+        path = write(None, "time vrec vref\n0 0.3 0.3\n1e-6 0.3 oops\n2e-6 0.3 0.3\n")
+        with self.assertRaises(m.MeasureError):
+            m.read_wrdata(path)
+
+    def test_short_row_fails(self):
+        path = write(None, "time vrec vref\n0 0.3 0.3\n1e-6 0.3\n2e-6 0.3 0.3\n")
+        with self.assertRaises(m.MeasureError):
+            m.read_wrdata(path)
+
+    def test_missing_file_and_vector_fail(self):
+        with self.assertRaises(m.MeasureError):
+            m.read_wrdata("/nonexistent/lin.dat")
+        path = write({"time": [0, 1, 2], "vrec": [0, 0, 0]})
+        with self.assertRaises(m.MeasureError):
+            m.lin(m.read_wrdata(path))
+
+    def test_time_backwards_fails(self):
+        path = write({"time": [0, 2, 1], "vrec": [0, 0, 0]})
+        with self.assertRaises(m.MeasureError):
+            m.read_wrdata(path)
+
+    def test_cli_missing_file_prints_no_figure(self):
+        code, out = cli("lin", "/nonexistent/lin.dat")
+        self.assertEqual(code, 1)
+        self.assertTrue(out.startswith("Error"))
+        self.assertNotIn("err_pct_fs =", out)
+
+
+def lin_record(gain, bend=0.0, fcar=50e3):
+    t = grid(m.SEGMENT * len(m.LIN_AMPLITUDES_MV), 50e-9)
+    vrec = []
+    for a in t:
+        k = min(int(a / m.SEGMENT), len(m.LIN_AMPLITUDES_MV) - 1)
+        amp = m.LIN_AMPLITUDES_MV[k] * 1e-3
+        peak = gain * amp + bend * (amp / 0.2) ** 2
+        vrec.append(0.3 + peak * abs(math.sin(2 * math.pi * fcar * a)))
+    return {"time": t, "vrec": vrec, "vout": list(vrec), "vref": [0.3] * len(t)}
+
+
+class Benches(unittest.TestCase):
+    def test_lin_straight_and_bent(self):
+        straight = m.lin(m.read_wrdata(write(lin_record(5.0))))
+        self.assertLess(straight["err_pct_fs"], 0.01)
+        self.assertAlmostEqual(straight["mean_200mv_v"], 2 / math.pi, places=3)
+        # a quadratic bend of 20 mV peak at full scale; the best line leaves a known residue
+        x = [a * 1e-3 for a in m.LIN_AMPLITUDES_MV]
+        y = [(2 / math.pi) * (5.0 * a + 0.02 * (a / 0.2) ** 2) for a in x]
+        expect = m.linearity_pct_fs(x, y)
+        bent = m.lin(m.read_wrdata(write(lin_record(5.0, bend=0.02))))
+        self.assertAlmostEqual(bent["err_pct_fs"], expect, delta=0.01)
+        self.assertGreater(bent["err_pct_fs"], 0.2)
+
+    def test_settle_residue(self):
+        # VOUT 1.28 mV above VREC in the 200 mV window only (2 mV in 0.64 V full scale = 0.2% FS);
+        # the same figure whichever side VOUT lies on
+        for sign in (1, -1):
+            record = lin_record(5.0)
+            t = record["time"]
+            record["vout"] = [v + (sign * 1.28e-3 if a >= 1400e-6 else 0.0) for a, v in zip(t, record["vrec"])]
+            figures = m.lin(m.read_wrdata(write(record)))
+            self.assertAlmostEqual(figures["settle_pct_fs"], 100 * 1.28e-3 / (5.0 * 0.2 * 2 / math.pi), delta=0.01)
+        self.assertLess(m.lin(m.read_wrdata(write(lin_record(5.0))))["settle_pct_fs"], 1e-6)
+
+    def test_lin_short_record_fails(self):
+        record = lin_record(5.0)
+        n = len(record["time"]) // 2
+        short = {k: v[:n] for k, v in record.items()}
+        code, out = cli("lin", write(short))
+        self.assertEqual(code, 1)
+        self.assertNotIn("err_pct_fs", out)
+
+    def xover_record(self, m500_gain, pos_gain=1.0, neg_gain=1.0):
+        t = grid(3 * m.SEGMENT, 10e-9)
+        vin, vrec = [], []
+        for a in t:
+            k = int(a / m.SEGMENT)
+            f, amp, g = [(50e3, 0.0, 1.0), (50e3, 0.02, 1.0), (500e3, 0.02, m500_gain)][min(k, 2)]
+            s = math.sin(2 * math.pi * f * a)
+            vin.append(0.6 + amp * s)
+            half = pos_gain if s > 0 else neg_gain
+            vrec.append(0.31 + g * half * 5.0 * amp * abs(s))
+        return {"time": t, "vin": vin, "vrec": vrec, "vout": list(vrec), "vref": [0.3] * len(t)}
+
+    def test_xover_known(self):
+        figures = m.xover(m.read_wrdata(write(self.xover_record(0.95))))
+        self.assertAlmostEqual(figures["zero_v"], 0.01, places=5)
+        self.assertAlmostEqual(figures["err_pct"], 5.0, delta=0.05)
+        self.assertLess(figures["imbalance_pct"], 0.1)
+        low = m.xover(m.read_wrdata(write(self.xover_record(1.0, pos_gain=1.0, neg_gain=0.96))))
+        high = m.xover(m.read_wrdata(write(self.xover_record(1.0, pos_gain=0.96, neg_gain=1.0))))
+        self.assertAlmostEqual(low["imbalance_pct"], 4.0, delta=0.05)
+        self.assertAlmostEqual(high["imbalance_pct"], 4.0, delta=0.05)
+        self.assertGreater(low["p_pos_v"], low["p_neg_v"])
+        self.assertLess(high["p_pos_v"], high["p_neg_v"])
+        self.assertLess(figures["settle_pct"], 1e-6)
+        unsettled = self.xover_record(1.0)
+        unsettled["vout"] = [v + (1e-3 if 360e-6 <= a <= 400e-6 else 0.0) for a, v in zip(unsettled["time"], unsettled["vrec"])]
+        self.assertAlmostEqual(m.xover(m.read_wrdata(write(unsettled)))["settle_pct"], 100 * 1e-3 / (5.0 * 0.02 * 2 / math.pi), delta=0.05)
+
+    def test_main_known(self):
+        vdd = 1.8
+        t = grid(1400e-6, 100e-9)
+        g = m.GAIN
+        code_bits = [0, 1, 0, 1, 1, 0]  # 22
+        vout, done, bits = [], [], {f"code{k}": [] for k in range(5, -1, -1)}
+        for a in t:
+            if a < m.MAIN_TRIM_EN:
+                v = 0.3 + g * 2e-3            # 2 mV input-referred before trim
+            elif a < 1000e-6:
+                v = 0.3 + 5e-3 * math.exp(-(a - m.MAIN_TRIM_EN) / 10e-6) if a < 900e-6 else 0.3 + g * 0.1e-3 + 1e-3 * math.exp(-(a - 900e-6) / 10e-6)
+            elif a < 1200e-6:
+                v = 0.3 + g * 0.1e-3
+            else:
+                v = 0.3 + 0.64 * abs(math.sin(2 * math.pi * 50e3 * a)) * (math.pi / 2)
+            vout.append(v)
+            done.append(vdd if a > 993e-6 else 0.0)
+            for k, bit in zip(range(5, -1, -1), code_bits):
+                bits[f"code{k}"].append(vdd * bit if a > 990e-6 else 0.0)
+        record = {"time": t, "vout": vout, "vref": [0.3] * len(t), "done": done, "idd": [90e-6] * len(t), "supply": [vdd] * len(t)}
+        record.update(bits)
+        figures = m.main(m.read_wrdata(write(record)))
+        self.assertAlmostEqual(figures["offset_before_mv"], 2.0, places=3)
+        self.assertAlmostEqual(figures["offset_after_mv"], 0.1, places=3)
+        self.assertAlmostEqual(figures["vout_fs_v"], 0.64, places=3)
+        self.assertAlmostEqual(figures["idd_ua"], 90.0, places=3)
+        self.assertEqual(figures["code"], 22)
+        self.assertEqual(figures["code_margin_lsb"], 22)
+        # VOUT settles within LSB/2 of its final value at 900 us + 10 us ln(1 mV / (LSB/2)) after a 1 mV step,
+        # later than TRIM_DONE at 993 us? No: about 917 us, so TRIM_DONE decides.
+        self.assertAlmostEqual(figures["trim_us"], 793.0, delta=0.2)
+
+    def test_main_late_settling_decides(self):
+        vdd = 1.8
+        t = grid(1400e-6, 100e-9)
+        vout = [0.3 + (2e-3 * math.exp(-(a - 990e-6) / 20e-6) if a > 990e-6 else 2e-3) if a < 1200e-6 else 0.9 for a in t]
+        record = {"time": t, "vout": vout, "vref": [0.3] * len(t), "done": [vdd if a > 993e-6 else 0.0 for a in t],
+                  "idd": [1e-4] * len(t), "supply": [vdd] * len(t)}
+        record.update({f"code{k}": [vdd if k == 5 else 0.0] * len(t) for k in range(5, -1, -1)})
+        figures = m.main(m.read_wrdata(write(record)))
+        expect = 990e-6 + 20e-6 * math.log(2e-3 / (m.LSB_V / 2)) - m.MAIN_TRIM_EN
+        self.assertAlmostEqual(figures["trim_us"], 1e6 * expect, delta=0.3)
+        self.assertEqual(figures["code_margin_lsb"], 31)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,75 @@
+# errand-bridge: blocks, ports and the bias contract
+
+The six leaf cells are xschem schematics in `blocks/` (`NAME.sch` with its
+`NAME.sym`), netlisted by `make` into `build/NAME.spice`. The levels above
+them are SPICE: `blocks/core.spice` (bridge + ccii_out, the drawn core) and
+`blocks/rectifier.spice` (the analog top). The port order of each cell is the
+order of its `.sym` and is fixed below.
+
+Levels: VDD 1.62 to 1.98 V, VSS 0 V, VCM 0.60 V, VREF 0.30 V. Corners: tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot (ff,
+1.98 V, 70 C, res and cap low). Logic levels on the analog top's digital
+inputs are 0 and VDD; its digital output swings 0 to VDD.
+
+## Signal levels and currents (typical)
+
+| quantity | value | note |
+|---|---|---|
+| R1 | 10.0 kOhm, res_high_po, W = 1 um | inside ccii_in, X to VCM |
+| I_FS | 20 uA peak at 200 mV | 23 uA at ff_hot (res low) |
+| IB | 140 nA | bridge rest current, two branches of IB/2 = 70 nA |
+| I_REP | 70 nA | IB/2 into the replica stack |
+| I_LSB | 7 nA | I_DAC / 10; C0 = 20 cancels IB at tt |
+| Is | 5.0 uA | standing sink on T, cancelled by a matched sink on VREC; keeps the X stage fast at rest |
+| R2 | 5.082 x R1 = 50.8 kOhm | G (1 + pi IB / (2 I_FS)), G = 5.027 |
+| tau | (R2 + Rf) Cf = 14 us | >= 10 us ff_hot, <= 20 us ss_cold |
+
+All signal resistors (R1, R2, Rf) are res_high_po of one width (1 um), so
+that their ratios hold over corners.
+
+## Ports
+
+| cell | ports, in order | job |
+|---|---|---|
+| bias | VDD VSS IREF IB_CIN IB_COUT IB_CMP IS_X IS_REC I_REP I_DAC | cascoded mirrors from IREF |
+| ccii_in | VDD VSS VIN VCM SHORT X XS ZP ZN IBIAS | input class-AB CCII, SHORT mux at Y, R1 from X to VCM |
+| bridge | T C D BT REP | Da T->C, Db T->D, Dc C->BT, Dd D->BT; replica REP->mid->BT |
+| ccii_out | VDD VSS Y X XS Z IBIAS | output CCII: PMOS X stage into T, Z a cascoded 1:1 copy |
+| itov | VDD VSS VREC VOUT VREF IDAC D0 D1 D2 D3 D4 D5 | R2, Rf, Cf, 6-bit steered DAC sinking from VREC |
+| comparator | VDD VSS INP INN CLK OUT IBIAS | preamp + StrongARM + SR latch; OUT = 1 when INP > INN |
+
+X is the force node of a conveyor and XS its sense input (the error
+amplifier's inverting input). The level above ties XS to X; a loop bench
+breaks the loop between them.
+
+## The bias contract
+
+Every bias current is derived from IREF (1.0 uA sunk from the IREF pin by the
+bench). Directions are as seen from the bias cell.
+
+| bias port | current | direction | lands on | compliance it needs |
+|---|---|---|---|---|
+| IB_CIN | 1.0 uA | sinks from the pin | ccii_in IBIAS (a PMOS diode to VDD there) | pin 0.35 V to VDD |
+| IB_COUT | 1.0 uA | sinks | ccii_out IBIAS (PMOS diode to VDD) | 0.35 V to VDD |
+| IB_CMP | 1.0 uA | sinks | comparator IBIAS (PMOS diode to VDD) | 0.35 V to VDD |
+| IS_X | 5.0 uA | sinks | T (core) | T is 0.5 V (ff_hot) to 1.2 V (ss_cold) |
+| IS_REC | 5.0 uA | sinks | VREC | VREC 0.28 to 1.35 V; matched to IS_X |
+| I_REP | 70 nA | sources | bridge REP (replica top, ccii_out Y) | REP up to VDD - 0.45 V |
+| I_DAC | 70 nA | sources | itov IDAC (an NMOS diode to VSS there) | pin 0.2 to 0.8 V |
+
+## Top-level wiring (rectifier.spice)
+
+```
+xbias  VDD VSS IREF ibcin ibcout ibcmp T VREC REP idac             bias
+xin    VDD VSS VIN VCM SHORT xin xin C D ibcin                     ccii_in
+xcore  VDD VSS VREF C D REP T VREC ibcout                          core (bridge + ccii_out)
+xitov  VDD VSS VREC VOUT VREF idac D0 D1 D2 D3 D4 D5              itov
+xcmp   VDD VSS VOUT VREF CMPCLK CMPOUT ibcmp                       comparator
+```
+
+## Comparator timing (trim_sar)
+
+CMPCLK low resets the StrongARM; its rising edge starts a decision, which the SR
+latch holds on CMPOUT until the next rising edge. trim_sar raises CMPCLK for
+one CLK period (1 us at 1 MHz) and samples CMPOUT at the CLK edge that lowers
+it.

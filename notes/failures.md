@@ -1,0 +1,79 @@
+# errand-bridge: design failures, their causes and fixes
+
+Each entry is a failure met while designing, with what caused it and what was
+done. Figures are from schematic simulations (ngspice, sky130A) unless a line
+says otherwise.
+
+## bias
+
+- **The bias did not start from a VDD ramp** (main bench at tt: the whole IP
+  drew 1.0 uA, the IREF branch alone). Cause: the PMOS cascode gate VPC came
+  from a diode fed by an NMOS sink whose gate came from the cascoded NMOS
+  reference, which itself needed VPC: a loop with a zero-current state, which
+  the DC operating point hid. Fix: the VPC diode is fed by a plain,
+  uncascoded copy of IREF (MPX, MNX0, MNP), so the bench's reference current
+  forces it; `blk_bias` now also runs a start-up from VDD = 0.
+
+## ccii_in
+
+- **'could not find a valid modelname' for nfet_01v8 at L = 28 um.** The
+  largest L with a model bin is 20 um. Fix: L = 20 um.
+- **Tail current 25% low.** Mirrors with unequal finger widths do not copy in
+  the ratio of total W across model bins. Fix: equal finger widths in every
+  mirror (4 um PMOS, 2 um NMOS).
+- **Folded cascode starved.** Folding sinks under half the tail plus the branch
+  current. Fix: sinks sized for I_tail/2 + I_branch.
+- **X shorted to VDD in the netlist** (xschem exit 10, empty log): two
+  instances on the same label positions. Fix: moved apart.
+- **Top mirror in triode at ff_hot** (lvt X-stage device leaves 0.19-0.22 V
+  above its gate node): offset 2-3.6 mV. Fix: MP7/MP8 in weak inversion at
+  large area.
+- **2-8% Z copy errors**: X-stage devices near triode at full current (cascode
+  bias pairs mis-sized). Fix: resized the triode devices of the bias pairs so
+  the main devices keep 0.28 V (PMOS) and 0.13 V (NMOS) at full current.
+- **270 nA ZN rest current at ff_hot**: the helper diode's cascode in triode
+  (lvt Vsg only 0.28 V at rest). Fix: regular-Vt pfet_01v8 for MPHD/MPZN.
+- **19 deg phase margin at full source current**: the fast half of the signal
+  reached node B and came to A only through the floating class-AB device
+  (~0.5 uA). Fix: CAB between A and B, Miller capacitance on B only, nulling
+  resistor RZB.
+- **Z output capacitance 81 fF** with 120/2 and 80/2 cascodes (~0.39 fF per um
+  of cascode width). Fix: 40/1 and 30/1 cascodes, at a cost in ZP linearity at
+  the ends of its range (0.3-0.45% of full scale on the block bench).
+
+## bridge and ccii_out (the core)
+
+- **Z copy depended on VREC (3% copy error at 0.3 V and 1.35 V).** Cause:
+  strong drain-induced barrier lowering of lvt at L = 0.5 um and a cascode gain
+  of only ~17. Fix: MX/MZ at L = 1 um with regular-Vt cascodes at L = 1 um.
+- **MX in triode at full scale** (VSD 0.03-0.10 V): the cascode-gate diode gave
+  too high a VC. Fix: MBC pfet_01v8 1/3.
+- **Tail and mirror nodes collided at the corners**: the input common mode (T)
+  spans 0.56 V at ff_hot to 1.18 V at ss_cold. Fix: lvt mirror and X stage,
+  input pair at W/L 20.
+- **Offset sigma 3.1 mV with an lvt input pair of 20 um2.** Fix: regular-Vt
+  pair of 80 um2 (1.1 mV).
+- **Phase margin 32 deg at rest**: the nulling resistor (13 kOhm) was below
+  1/gm of the X device at rest. Fix: about 39 kOhm.
+- **Gain margin 1.6 dB at full scale** with the nulling resistor at 98 kOhm or a
+  2 uA tail (gm(M1) RZ near 1 flattens the loop gain). Fix: 39 kOhm, 1 uA tail.
+- **Bridge diodes left saturation at ff_hot** at L = 0.5 um: V_D(70 nA) was
+  only 0.07 V, under 3 V_T, and the square-root law broke (-54 nA at
+  I = 1 uA). Fix: L = 0.75 um (V_D 0.13 V at ff_hot).
+
+## Open (not fixed in this first cut)
+
+- **The sink-side bridge node at full scale falls below what the Z outputs
+  accept.** The plan (architecture, headroom paragraph; design review R1)
+  expected VREF + 2 V_D(IB/2) - V_D(23 uA) ~ 0.25-0.3 V. With pfet_01v8_lvt,
+  bridge-core bench with ideal sources on C and D: 0.14 V at tt and -0.07 V at
+  ff_hot, and no bridge size from L 0.35 to 2 um gave more than 0.24 V at tt.
+  The span of 2 V_D(70 nA) over the corners (0.26 V ff_hot to 0.88 V ss_cold)
+  is what no fixed bridge foot can cover: T is already 1.18 V at ss_cold.
+  Listed as open in the review table and signoff/pending; the crossing rows
+  (linearity and function at ff_hot) show its effect.
+- **Z rest-current mismatch of the input conveyor** (ccii_in block bench, 30
+  mismatch samples at tt): ZP - ZN rest-current difference sigma 179 nA, the
+  same as an input offset of ~1.8 mV sigma, four times the follower's own
+  0.41 mV. It unbalances the half-waves the way an input offset does; the trim
+  can't remove it. Listed with design-review case 1 of the second review.
