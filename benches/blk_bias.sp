@@ -12,7 +12,8 @@ vsx   isx    0 0.9
 vsr   isrec  0 0.3
 vrep  irep   0 {vdd-0.5}
 vdac  idac   0 0.45
-xb vdd 0 iref ibcin ibcout ibcmp isx isrec irep idac bias
+vofs  iofs   0 0.3
+xb vdd 0 iref ibcin ibcout ibcmp isx isrec irep idac iofs bias
 .control
 op
 let i_cin_ua = -i(vcin)*1e6
@@ -22,6 +23,7 @@ let i_sx_ua = -i(vsx)*1e6
 let i_srec_ua = -i(vsr)*1e6
 let i_rep_na = i(vrep)*1e9
 let i_dac_na = i(vdac)*1e9
+let i_ofs_na = i(vofs)*1e9
 let idd_ua = -i(vdd)*1e6
 echo "i_cin_ua = $&i_cin_ua"
 echo "i_cout_ua = $&i_cout_ua"
@@ -30,6 +32,7 @@ echo "i_sx_ua = $&i_sx_ua"
 echo "i_srec_ua = $&i_srec_ua"
 echo "i_rep_na = $&i_rep_na"
 echo "i_dac_na = $&i_dac_na"
+echo "i_ofs_na = $&i_ofs_na"
 echo "idd_ua = $&idd_ua"
 print v(xb.vn) v(xb.vnc) v(xb.vpc) v(iref) v(xb.na0) v(xb.nb5) v(xb.pa0) v(xb.pa6)
 dc vsr 0.2 1.4 0.05

@@ -10,12 +10,13 @@
 
 vdd vdd 0 {vdd}
 .include refs.sp
-xbias vdd 0 iref ibcin ibcout ibias isx isrec irep idac bias
+xbias vdd 0 iref ibcin ibcout ibias isx isrec irep idac iofs bias
 vhold_cin ibcin 0 {vdd - 0.7}
 vhold_cout ibcout 0 {vdd - 0.7}
 vhold_isx isx 0 0.9
 vhold_isrec isrec 0 0.3
 vhold_rep irep 0 {vdd - 0.7}
+vhold_ofs iofs 0 0.3
 cload vout 0 2p
 
 * code 20 (D2, D4 high) through 1 kOhm
@@ -32,10 +33,11 @@ rd3 d3s d3 1k
 rd4 d4s d4 1k
 rd5 d5s d5 1k
 
-* VREC current: 140 nA (code 20, the DAC's nominal) - 4.5 mV / R2 at the operating point, then a
-* ramp of 0.15 mV/us / R2 = 2.95 nA/us, started one tau (14 us) ahead so
-* that VOUT itself ramps from t = 0.
-iin 0 vrec pwl(0 51.4n 1n 92.7n 80u 328.7n)
+* VREC current: 428.6 nA (code 20 at the DAC's nominal 21.43 nA) - 4.5 mV / R2
+* (87.5 nA at 51.4 kOhm) at the operating point, then a ramp of about
+* 0.15 mV/us / R2 = 2.95 nA/us, started one tau (14 us) ahead so that VOUT
+* itself ramps from t = 0.
+iin 0 vrec pwl(0 341.1n 1n 382.4n 80u 618.4n)
 
 vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 rclk clks clk 1k

@@ -11,7 +11,7 @@ vin vin_s 0 0.6
 rvin vin_s vin 1k
 cload vout 0 2p
 ccmpout cmpout 0 5f
-xbias vdd 0 iref ibcin ibcout ibcmp t vrec rep idac bias
+xbias vdd 0 iref ibcin ibcout ibcmp t vrec rep idac vrec bias
 xin   vdd 0 vin vcm short lx lxs c d ibcin ccii_in
 xcore vdd 0 vref c d rep t vrec ibcout core
 xitov vdd 0 vrec vout vref idac d0 d1 d2 d3 d4 d5 itov

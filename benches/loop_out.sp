@@ -10,7 +10,7 @@ vin vin_s 0 0.6
 rvin vin_s vin 1k
 cload vout 0 2p
 ccmpout cmpout 0 5f
-xbias   vdd 0 iref ibcin ibcout ibcmp lx vrec rep idac bias
+xbias   vdd 0 iref ibcin ibcout ibcmp lx vrec rep idac vrec bias
 xin     vdd 0 vin vcm short xinx xinx c d ibcin ccii_in
 xbridge lx c d vref rep bridge
 xout    vdd 0 rep lx lxs vrec ibcout ccii_out

@@ -17,6 +17,7 @@ C {iopin.sym} -400 -420 0 0 {name=p7 lab=IS_X}
 C {iopin.sym} -400 -390 0 0 {name=p8 lab=IS_REC}
 C {iopin.sym} -400 -360 0 0 {name=p9 lab=I_REP}
 C {iopin.sym} -400 -330 0 0 {name=p10 lab=I_DAC}
+C {iopin.sym} -400 -300 0 0 {name=p11 lab=I_OFS}
 T {MP0/MPC0: IREF input, wide-swing: MP0's gate on the cascode's drain. 14 units = 1 uA.} 0 -460 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MP0 W=1 L=4 nf=1 mult=14 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
@@ -139,7 +140,7 @@ C {lab_pin.sym} 820 270 0 1 {name=l85 lab=nb5}
 C {lab_pin.sym} 780 300 0 0 {name=l86 lab=VN}
 C {lab_pin.sym} 820 330 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 820 300 0 1 {name=l88 lab=VSS}
-T {PMOS cascoded sources, one unit each: I_REP = IB/2 into the replica, I_DAC = 10 I_LSB into the DAC diode. Same unit, so C0 tracks over corners.} 0 420 0 0 0.25 0.25 {}
+T {PMOS cascoded sources of the one unit (71 nA), so C0 tracks over corners: I_REP = IB/2 into the replica (1 unit); I_DAC = 10 I_LSB into the DAC diode (3 units: I_LSB 21 nA, a 1.35 uA span that covers the Z rest-current spread at 4 sigma); I_OFS into VREC (7 units, 0.5 uA), a standing current that puts the reset code C0 = 30 mid-range, so the trim reaches rest errors of either sign.} 0 420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MP6 W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} -20 500 0 0 {name=l90 lab=IREF}
@@ -150,16 +151,26 @@ C {lab_pin.sym} 20 570 0 1 {name=l93 lab=pa6}
 C {lab_pin.sym} -20 600 0 0 {name=l94 lab=VPC}
 C {lab_pin.sym} 20 630 0 1 {name=l95 lab=I_REP}
 C {lab_pin.sym} 20 600 0 1 {name=l96 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=MP7 W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=MP7 W=1 L=4 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 470 0 1 {name=l97 lab=VDD}
 C {lab_pin.sym} 180 500 0 0 {name=l98 lab=IREF}
 C {lab_pin.sym} 220 530 0 1 {name=l99 lab=pa7}
 C {lab_pin.sym} 220 500 0 1 {name=l100 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MPC7 W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MPC7 W=1 L=1 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l101 lab=pa7}
 C {lab_pin.sym} 180 600 0 0 {name=l102 lab=VPC}
 C {lab_pin.sym} 220 630 0 1 {name=l103 lab=I_DAC}
 C {lab_pin.sym} 220 600 0 1 {name=l104 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 700 0 0 {name=MP8 W=1 L=4 nf=1 mult=7 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 670 0 1 {name=l121 lab=VDD}
+C {lab_pin.sym} 380 700 0 0 {name=l122 lab=IREF}
+C {lab_pin.sym} 420 730 0 1 {name=l123 lab=pa8}
+C {lab_pin.sym} 420 700 0 1 {name=l124 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MPC8 W=1 L=1 nf=1 mult=7 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 770 0 1 {name=l125 lab=pa8}
+C {lab_pin.sym} 380 800 0 0 {name=l126 lab=VPC}
+C {lab_pin.sym} 420 830 0 1 {name=l127 lab=I_OFS}
+C {lab_pin.sym} 420 800 0 1 {name=l128 lab=VDD}
 T {Estimated wire loads} 400 460 0 0 0.25 0.25 {}
 C {capa.sym} 400 560 0 0 {name=CW1 m=1 value=10f}
 C {lab_pin.sym} 400 530 0 0 {name=l105 lab=VN}

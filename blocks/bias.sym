@@ -31,6 +31,8 @@ B 5 97.5 47.5 102.5 52.5 {name=I_REP dir=inout}
 L 4 80 50 100 50 {}
 B 5 97.5 77.5 102.5 82.5 {name=I_DAC dir=inout}
 L 4 80 80 100 80 {}
+B 5 97.5 107.5 102.5 112.5 {name=I_OFS dir=inout}
+L 4 80 110 100 110 {}
 T {@symname} -60 -10 0 0 0.25 0.25 {}
 T {@name} 0 -160 0 0 0.2 0.2 {}
 T {IREF} -75 -8 0 0 0.15 0.15 {}
@@ -41,3 +43,4 @@ T {IS_X} 75 -18 0 1 0.15 0.15 {}
 T {IS_REC} 75 12 0 1 0.15 0.15 {}
 T {I_REP} 75 42 0 1 0.15 0.15 {}
 T {I_DAC} 75 72 0 1 0.15 0.15 {}
+T {I_OFS} 75 102 0 1 0.15 0.15 {}

@@ -20,7 +20,7 @@
 
 module trim_sar #(
     parameter int unsigned N_SET = 112,
-    parameter logic [5:0] C0 = 6'd20  // reset code: cancels the bridge rest current at tt
+    parameter logic [5:0] C0 = 6'd30  // reset code: cancels the bridge rest current and the standing I_OFS at tt
 ) (
     input  logic       CLK,
     input  logic       RST_N,

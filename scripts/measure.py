@@ -31,12 +31,12 @@ WINDOW = 40e-6  # 2 periods at 50 kHz, 20 at 500 kHz, 40 at 1 MHz
 XOVER_SEGMENTS = ("zero", "f50k", "f500k")
 
 # main: the trim bench's fixed schedule.
-MAIN_TRIM_EN = 200e-6          # TRIM_EN rises
-MAIN_BEFORE = (160e-6, 200e-6)  # offset window at the reset code, input at VCM
-MAIN_AFTER = (1150e-6, 1190e-6)  # offset window after the search, SHORT released
-MAIN_CARRIER = (1360e-6, 1400e-6)  # 200 mV, 50 kHz: two whole periods
+MAIN_TRIM_EN = 500e-6            # TRIM_EN rises (the IP has settled from power-up by then)
+MAIN_BEFORE = (460e-6, 500e-6)    # offset window at the reset code, input at VCM
+MAIN_AFTER = (1450e-6, 1490e-6)   # offset window after the search, SHORT released
+MAIN_CARRIER = (1660e-6, 1700e-6)  # 200 mV, 50 kHz from 1500 us: two whole periods
 GAIN = 5.027                   # VOUT over the input peak's rectified mean: 0.64 / (0.2 * 2 / pi)
-LSB_V = 7.14e-9 * 51.4e3       # one DAC step at VOUT (I_LSB R2, typical), for trim settling
+LSB_V = 21.43e-9 * 51.4e3      # one DAC step at VOUT (I_LSB R2, typical), for trim settling
 
 
 class MeasureError(Exception):

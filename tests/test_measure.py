@@ -223,47 +223,53 @@ class Benches(unittest.TestCase):
         unsettled["vout"] = [v + (1e-3 if 360e-6 <= a <= 400e-6 else 0.0) for a, v in zip(unsettled["time"], unsettled["vrec"])]
         self.assertAlmostEqual(m.xover(m.read_wrdata(write(unsettled)))["settle_pct"], 100 * 1e-3 / (5.0 * 0.02 * 2 / math.pi), delta=0.05)
 
-    def test_main_known(self):
+    def main_record(self, vout_of, done_at, code_bits, idd=90e-6):
         vdd = 1.8
-        t = grid(1400e-6, 100e-9)
-        g = m.GAIN
-        code_bits = [0, 1, 0, 1, 1, 0]  # 22
-        vout, done, bits = [], [], {f"code{k}": [] for k in range(5, -1, -1)}
-        for a in t:
-            if a < m.MAIN_TRIM_EN:
-                v = 0.3 + g * 2e-3            # 2 mV input-referred before trim
-            elif a < 1000e-6:
-                v = 0.3 + 5e-3 * math.exp(-(a - m.MAIN_TRIM_EN) / 10e-6) if a < 900e-6 else 0.3 + g * 0.1e-3 + 1e-3 * math.exp(-(a - 900e-6) / 10e-6)
-            elif a < 1200e-6:
-                v = 0.3 + g * 0.1e-3
-            else:
-                v = 0.3 + 0.64 * abs(math.sin(2 * math.pi * 50e3 * a)) * (math.pi / 2)
-            vout.append(v)
-            done.append(vdd if a > 993e-6 else 0.0)
-            for k, bit in zip(range(5, -1, -1), code_bits):
-                bits[f"code{k}"].append(vdd * bit if a > 990e-6 else 0.0)
-        record = {"time": t, "vout": vout, "vref": [0.3] * len(t), "done": done, "idd": [90e-6] * len(t), "supply": [vdd] * len(t)}
-        record.update(bits)
-        figures = m.main(m.read_wrdata(write(record)))
+        t = grid(m.MAIN_CARRIER[1], 100e-9)
+        record = {"time": t, "vout": [vout_of(a) for a in t], "vref": [0.3] * len(t),
+                  "done": [vdd if a > done_at else 0.0 for a in t], "idd": [idd] * len(t), "supply": [vdd] * len(t)}
+        for k, bit in zip(range(5, -1, -1), code_bits):
+            record[f"code{k}"] = [vdd * bit if a > done_at - 3e-6 else 0.0 for a in t]
+        return record
+
+    def test_main_known(self):
+        g, en, carrier = m.GAIN, m.MAIN_TRIM_EN, m.MAIN_CARRIER[0] - 160e-6
+        last = en + 700e-6   # the last trial's step
+        done = en + 793e-6
+
+        def vout(a):
+            if a <= en:
+                return 0.3 + g * 2e-3                           # 2 mV input-referred before trim
+            if a < last:
+                return 0.3 + 5e-3 * math.exp(-(a - en) / 10e-6)
+            if a < carrier:
+                return 0.3 + g * 0.1e-3 + 1e-3 * math.exp(-(a - last) / 10e-6)
+            return 0.3 + 0.64 * abs(math.sin(2 * math.pi * 50e3 * a)) * (math.pi / 2)
+
+        figures = m.main(m.read_wrdata(write(self.main_record(vout, done, [0, 1, 0, 1, 1, 0]))))
         self.assertAlmostEqual(figures["offset_before_mv"], 2.0, places=3)
         self.assertAlmostEqual(figures["offset_after_mv"], 0.1, places=3)
         self.assertAlmostEqual(figures["vout_fs_v"], 0.64, places=3)
         self.assertAlmostEqual(figures["idd_ua"], 90.0, places=3)
         self.assertEqual(figures["code"], 22)
         self.assertEqual(figures["code_margin_lsb"], 22)
-        # VOUT settles within LSB/2 of its final value at 900 us + 10 us ln(1 mV / (LSB/2)) after a 1 mV step,
-        # later than TRIM_DONE at 993 us? No: about 917 us, so TRIM_DONE decides.
+        # VOUT is within LSB/2 of its final value 10 us ln(1 mV / (LSB/2)) after the last step, before
+        # TRIM_DONE: TRIM_DONE decides
+        self.assertLess(10e-6 * math.log(1e-3 / (m.LSB_V / 2)), done - last)
         self.assertAlmostEqual(figures["trim_us"], 793.0, delta=0.2)
 
     def test_main_late_settling_decides(self):
-        vdd = 1.8
-        t = grid(1400e-6, 100e-9)
-        vout = [0.3 + (2e-3 * math.exp(-(a - 990e-6) / 20e-6) if a > 990e-6 else 2e-3) if a < 1200e-6 else 0.9 for a in t]
-        record = {"time": t, "vout": vout, "vref": [0.3] * len(t), "done": [vdd if a > 993e-6 else 0.0 for a in t],
-                  "idd": [1e-4] * len(t), "supply": [vdd] * len(t)}
-        record.update({f"code{k}": [vdd if k == 5 else 0.0] * len(t) for k in range(5, -1, -1)})
-        figures = m.main(m.read_wrdata(write(record)))
-        expect = 990e-6 + 20e-6 * math.log(2e-3 / (m.LSB_V / 2)) - m.MAIN_TRIM_EN
+        en, carrier = m.MAIN_TRIM_EN, m.MAIN_CARRIER[0] - 160e-6
+        step = en + 790e-6
+
+        def vout(a):
+            if a >= carrier:
+                return 0.9
+            return 0.3 + (4e-3 * math.exp(-(a - step) / 20e-6) if a > step else 4e-3)
+
+        figures = m.main(m.read_wrdata(write(self.main_record(vout, en + 793e-6, [1, 0, 0, 0, 0, 0]))))
+        expect = step + 20e-6 * math.log(4e-3 / (m.LSB_V / 2)) - en
+        self.assertGreater(expect, 793e-6)
         self.assertAlmostEqual(figures["trim_us"], 1e6 * expect, delta=0.3)
         self.assertEqual(figures["code_margin_lsb"], 31)
 

@@ -17,11 +17,12 @@ inputs are 0 and VDD; its digital output swings 0 to VDD.
 |---|---|---|
 | R1 | 10.0 kOhm, res_high_po, W = 1 um | inside ccii_in, X to VCM |
 | I_FS | 20 uA peak at 200 mV | 23 uA at ff_hot (res low) |
-| IB | 140 nA | bridge rest current, two branches of IB/2 = 70 nA |
-| I_REP | 70 nA | IB/2 into the replica stack |
-| I_LSB | 7 nA | I_DAC / 10; C0 = 20 cancels IB at tt |
+| IB | 143 nA | bridge rest current, two branches of IB/2 = 71 nA (one bias unit) |
+| I_REP | 71 nA | IB/2 into the replica stack |
+| I_LSB | 21.4 nA | I_DAC / 10; C0 = 30 cancels IB + I_OFS at tt, mid-range |
+| I_OFS | 0.5 uA | standing current into VREC (7 bias units), so rest errors of either sign are in the trim range |
 | Is | 5.0 uA | standing sink on T, cancelled by a matched sink on VREC; keeps the X stage fast at rest |
-| R2 | 5.082 x R1 = 50.8 kOhm | G (1 + pi IB / (2 I_FS)), G = 5.027 |
+| R2 | 5.15 x R1 = 51.4 kOhm | the plan's G (1 + pi IB / (2 I_FS)) = 5.082 R1 read 1.3% low on the main bench (Z copy and follower losses); G = 5.027 |
 | tau | (R2 + Rf) Cf = 14 us | >= 10 us ff_hot, <= 20 us ss_cold |
 
 All signal resistors (R1, R2, Rf) are res_high_po of one width (1 um), so
@@ -31,7 +32,7 @@ that their ratios hold over corners.
 
 | cell | ports, in order | job |
 |---|---|---|
-| bias | VDD VSS IREF IB_CIN IB_COUT IB_CMP IS_X IS_REC I_REP I_DAC | cascoded mirrors from IREF |
+| bias | VDD VSS IREF IB_CIN IB_COUT IB_CMP IS_X IS_REC I_REP I_DAC I_OFS | cascoded mirrors from IREF |
 | ccii_in | VDD VSS VIN VCM SHORT X XS ZP ZN IBIAS | input class-AB CCII, SHORT mux at Y, R1 from X to VCM |
 | bridge | T C D BT REP | Da T->C, Db T->D, Dc C->BT, Dd D->BT; replica REP->mid->BT |
 | ccii_out | VDD VSS Y X XS Z IBIAS | output CCII: PMOS X stage into T, Z a cascoded 1:1 copy |
@@ -54,13 +55,14 @@ bench). Directions are as seen from the bias cell.
 | IB_CMP | 1.0 uA | sinks | comparator IBIAS (PMOS diode to VDD) | 0.35 V to VDD |
 | IS_X | 5.0 uA | sinks | T (core) | T is 0.5 V (ff_hot) to 1.2 V (ss_cold) |
 | IS_REC | 5.0 uA | sinks | VREC | VREC 0.28 to 1.35 V; matched to IS_X |
-| I_REP | 70 nA | sources | bridge REP (replica top, ccii_out Y) | REP up to VDD - 0.45 V |
-| I_DAC | 70 nA | sources | itov IDAC (an NMOS diode to VSS there) | pin 0.2 to 0.8 V |
+| I_REP | 71 nA | sources | bridge REP (replica top, ccii_out Y) | REP up to VDD - 0.45 V |
+| I_DAC | 214 nA | sources | itov IDAC (an NMOS diode to VSS there) | pin 0.2 to 0.8 V |
+| I_OFS | 0.5 uA | sources | VREC | VREC 0.28 to 1.35 V |
 
 ## Top-level wiring (rectifier.spice)
 
 ```
-xbias  VDD VSS IREF ibcin ibcout ibcmp T VREC REP idac             bias
+xbias  VDD VSS IREF ibcin ibcout ibcmp T VREC REP idac VREC        bias
 xin    VDD VSS VIN VCM SHORT xin xin C D ibcin                     ccii_in
 xcore  VDD VSS VREF C D REP T VREC ibcout                          core (bridge + ccii_out)
 xitov  VDD VSS VREC VOUT VREF idac D0 D1 D2 D3 D4 D5              itov
