@@ -24,8 +24,10 @@ offset of about 1.8 mV sigma.
 
 Rule kept: the project's own row ``imbalance_mismatch`` runs the xover bench's
 imbalance figure over 8 fixed-seed mismatch samples at tt, ss_cold and
-ff_hot, against the same 3% limit. Its figures are in the README's table of
-results; it stays on the pending list until the input conveyor has an offset
+ff_hot, against the same 3% limit. In the CI run on commit 1fa6d09 it read 3.6% to
+49% (worst at ff_hot), every sample over the limit, while the nominal
+imbalance row read 0.86 / 0.92 / 2.0% at tt / ss_cold / ff_hot. It stays on
+the pending list until the input conveyor has an offset
 null that also takes out the Z rest-current difference (an auto-zero or a
 trimmed null, leaving about 0.2 mV at the input, Z terms included).
 

@@ -14,6 +14,22 @@ says otherwise.
   uncascoded copy of IREF (MPX, MNX0, MNP), so the bench's reference current
   forces it; `blk_bias` now also runs a start-up from VDD = 0.
 
+## whole circuit
+
+- **Offsets before trim of 13 to 31 mV at ss_cold, code pinned at an end**
+  (first CI run, main bench): the IP had not settled from power-up when the
+  offset window and the search began (VOUT 1.16 V at 50 us, 95 mV at 200 us,
+  3 mV at 400 us). Cause: the input conveyor's filtered mirror (see below)
+  settles slowly from its power-up state at ss_cold. Fix: the main bench
+  raises TRIM_EN at 500 us; the datasheet will give the wait after power-up.
+- **Trim range missed (code 0 at tt sample 3)**: the rest errors (Z rest
+  currents of both conveyors, the Is pair) reach -150 nA and more, beyond the
+  -140 nA window below C0 = 20 with I_LSB = 7 nA. Fix: I_LSB 21.4 nA (1.35 uA
+  span), a standing 0.5 uA (I_OFS, 7 bias units) into VREC and C0 = 30, so
+  the window is -640 to +710 nA.
+- **Full scale 1.3% low at tt** (0.631 V) with the plan's R2 = 5.082 R1: Z copy
+  and follower losses. Fix: R2 = 5.15 R1 (0.640 V).
+
 ## ccii_in
 
 - **'could not find a valid modelname' for nfet_01v8 at L = 28 um.** The
@@ -41,6 +57,16 @@ says otherwise.
   of cascode width). Fix: 40/1 and 30/1 cascodes, at a cost in ZP linearity at
   the ends of its range (0.3-0.45% of full scale on the block bench).
 
+- **+3.3% follower gain at 500 kHz** (crossover row 4.6% at tt in the whole
+  circuit): the top mirror's pole (0.55 MHz, 2.2 pF on its gate) sat in the
+  loop band. Fix: the mirror is low-passed (MOS resistor string and a 1.8 pF
+  MIM), the tail cascoded, the fast half of the signal fed to both X-stage
+  gates, Miller capacitors from X to both gates through one nulling resistor.
+  Crossover now 0.04 / 0.005 / 0.15% at tt / ss_cold / ff_hot.
+- **0.34 mV systematic offset at ss_cold** after that: gate leakage of a MOS
+  filter capacitor through nearly-off resistors. Fix: MIM capacitor, low-Vt
+  resistors.
+
 ## bridge and ccii_out (the core)
 
 - **Z copy depended on VREC (3% copy error at 0.3 V and 1.35 V).** Cause:
@@ -60,6 +86,28 @@ says otherwise.
 - **Bridge diodes left saturation at ff_hot** at L = 0.5 um: V_D(70 nA) was
   only 0.07 V, under 3 V_T, and the square-root law broke (-54 nA at
   I = 1 uA). Fix: L = 0.75 um (V_D 0.13 V at ff_hot).
+
+- **T moved 81 mV pp at a 20 mV, 500 kHz carrier**: loop crossover only 1 MHz,
+  set by gm of the X device at 1.1 uA against ~0.45 pF on its gate. Fix: Is
+  = 5 uA (bias cell), tail 2 uA, Miller 0.6 pF, nulling 29 kOhm: 12 mV pp at
+  tt, phase margin 52 deg or more. A capacitor on T made it worse (it lowers
+  the output pole).
+- **The bias did not start** is listed under bias above.
+
+## itov and comparator
+
+- **Comparator decided backwards** (all six decisions wrong at +-1 mV): the
+  fast StrongARM tail kicked the 500 kOhm preamp outputs by 0.3 V within the
+  1 ns decision. Fix: a weak clocked tail (0.42/4), StrongARM pair 16/2, and
+  a 0.5 ns maximum step in its benches.
+- **Latch start random across corners.** Fix: `.nodeset v(q)=0` inside the
+  cell, with skewed latch sizes as the power-up fallback (the nodeset won't
+  survive extraction; to be shown with a supply ramp before the layout).
+- **pfet_01v8 needs 1.14 V of VSG at 1 uA**: no headroom at 1.62 V. Fix:
+  pfet_01v8_lvt for the bias, the pair and the StrongARM (600 um2 a side for
+  its worse mismatch).
+- **tau 16.6 us in place of 14**: the 2 pF VOUT load adds to Cf. Fix: Cf
+  11.0 pF.
 
 ## Open (not fixed in this first cut)
 
