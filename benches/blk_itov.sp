@@ -1,21 +1,23 @@
 * blk_itov: itov alone. DC current into VREC, VREF 0.30 V through 10 Ohm,
-* IDAC 70 nA from an ideal source, VOUT loaded by 2 pF.
-* Prints tau_us (VOUT step response, 63 %), r2_kohm, idac_c0/c1/c20/c32/c63_na
+* IDAC 214.3 nA from an ideal source (the bias cell's three units), VOUT
+* loaded by 2 pF.
+* Prints tau_us (VOUT step response, 63 %), r2_kohm, idac_c0/c1/c30/c32/c63_na
 * (DAC current sunk from VREC), dac_compliance_pct (code 63 current at VREC
 * 0.28 V against 0.40 V), dac_swing_pct (at VREC 1.30 V against 0.40 V), dnl_max_lsb (largest abs DNL over 64 codes,
 * endpoint LSB), ripple_v (VOUT ripple amplitude, (max-min)/2, full-wave
-* rectified 20 uA peak at 50 kHz on the 140 nA rest current, code 20) and
+* rectified 20 uA peak at 50 kHz on the 643 nA rest current, IB + I_OFS, at
+* the reset code 30) and
 * vout_mean_v (mean of VOUT - VREF over the same period), v_idac_v (IDAC pin
 * voltage; the bias cell needs 0.2 to 0.8 V).
 
 vdd vdd 0 {vdd}
 vrefs vrefs 0 0.30
 rref vrefs vref 10
-iidac 0 idac 70n
+iidac 0 idac 214.3n
 cload vout 0 2p
 
 * code: swept by the DC analysis; each bit is an ideal 0/VDD source through
-* 1 kOhm. Transient: code 20 (D2, D4).
+* 1 kOhm. Transient: code 30 (D1 to D4).
 vcode code 0 dc 0
 bd0 d0s 0 v = {vdd}*(floor((v(code)+0.5)/1)  - 2*floor((v(code)+0.5)/2))
 bd1 d1s 0 v = {vdd}*(floor((v(code)+0.5)/2)  - 2*floor((v(code)+0.5)/4))
@@ -30,26 +32,26 @@ rd3 d3s d3 1k
 rd4 d4s d4 1k
 rd5 d5s d5 1k
 
-* input current into VREC: DC (1 uA x v(iset)) for the code sweep and the
+* input current into VREC: DC (1 uA x v(iset), 2 uA) for the code sweep and the
 * compliance sweep; in the transient
-* 140 nA rest, a 10 uA step at 5 us (tau), then from 200 us a full-wave
-* rectified 20 uA peak, 50 kHz carrier on the 140 nA rest (ripple).
+* 643 nA rest, a 10 uA step at 5 us (tau), then from 200 us a full-wave
+* rectified 20 uA peak, 50 kHz carrier on the 643 nA rest (ripple).
 
 vmode mode 0 dc 0
-viset iset 0 dc 1
-bin 0 vrec i = v(mode) > 0.5 ? (time < 200u ? (time > 5u ? 10.14u : 0.14u) : 20u*abs(sin(2*3.14159265*50k*(time-200u))) + 0.14u) : 1u*v(iset)
+viset iset 0 dc 2
+bin 0 vrec i = v(mode) > 0.5 ? (time < 200u ? (time > 5u ? 10.643u : 0.643u) : 20u*abs(sin(2*3.14159265*50k*(time-200u))) + 0.643u) : 1u*v(iset)
 
 xdut vdd 0 vrec vout vref idac d0 d1 d2 d3 d4 d5 itov
 
 .options reltol=1e-5 abstol=1e-14
 .control
 set num_threads=1
-* --- DAC: DC sweep of the 64 codes with 1 uA into VREC
+* --- DAC: DC sweep of the 64 codes with 2 uA into VREC
 dc vcode 0 63 1
-let idacn = (1e-6 - i(vrefs)) * 1e9
+let idacn = (2e-6 - i(vrefs)) * 1e9
 let i0 = idacn[0]
 let i1 = idacn[1]
-let i20 = idacn[20]
+let i30 = idacn[30]
 let i32 = idacn[32]
 let i63 = idacn[63]
 let lsb = (i63 - i0) / 63
@@ -61,7 +63,7 @@ let vrec63 = v(vrec)[63]
 echo "r2_kohm = $&r2k"
 echo "idac_c0_na = $&i0"
 echo "idac_c1_na = $&i1"
-echo "idac_c20_na = $&i20"
+echo "idac_c30_na = $&i30"
 echo "idac_c32_na = $&i32"
 echo "idac_c63_na = $&i63"
 echo "lsb_na = $&lsb"
@@ -81,8 +83,8 @@ echo "dac_compliance_pct = $&comp"
 meas dc ic find idac2 when v(vrec)=1.30
 let swing = (ic / ib - 1) * 100
 echo "dac_swing_pct = $&swing"
-* --- transient at code 20: tau from the step, ripple from the carrier
-alter vcode dc = 20
+* --- transient at code 30: tau from the step, ripple from the carrier
+alter vcode dc = 30
 alter vmode dc = 1
 tran 20n 400u 0 50n
 meas tran v0 find v(vout) at=4.9u

@@ -3,7 +3,7 @@
 * 1 MHz through 1 kOhm with 2 ns edges. A slow current ramp into VREC moves
 * VOUT - VREF from -4.5 mV up at 0.15 mV per decision (to +4.5 mV at 60 us at
 * tt; R2 scales both at the corners); the run stops once OUT has passed
-* 0.9 V. The trim DAC sits at the reset code 20. Prints offset_mv: VOUT - VREF
+* 0.9 V. The trim DAC sits at code 20 (D2, D4). Prints offset_mv: VOUT - VREF
 * at the rising clock edge of the first decision that flips OUT to 1.
 * Bias: the bias cell from the bench's 1.0 uA IREF (refs.sp); its outputs
 * that feed other blocks are held at their working levels by voltage sources.
