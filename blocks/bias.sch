@@ -140,7 +140,7 @@ C {lab_pin.sym} 820 270 0 1 {name=l85 lab=nb5}
 C {lab_pin.sym} 780 300 0 0 {name=l86 lab=VN}
 C {lab_pin.sym} 820 330 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 820 300 0 1 {name=l88 lab=VSS}
-T {PMOS cascoded sources of the one unit (71 nA), so C0 tracks over corners: I_REP = IB/2 into the replica (1 unit); I_DAC = 10 I_LSB into the DAC diode (3 units: I_LSB 21 nA, a 1.35 uA span that covers the Z rest-current spread at 4 sigma); I_OFS into VREC (7 units, 0.5 uA), a standing current that puts the reset code C0 = 30 mid-range, so the trim reaches rest errors of either sign.} 0 420 0 0 0.25 0.25 {}
+T {PMOS cascoded sources of the one unit (71 nA), so C0 tracks over corners: I_REP = IB/2 into the replica (1 unit); I_DAC = 10 I_LSB into the DAC diode (3 units: I_LSB 21 nA, a 1.35 uA span; 7 nA with 1 unit left the Z rest-current spread outside the window, code 0 at tt sample 3); I_OFS into VREC (7 units, 0.5 uA), a standing current that puts the reset code C0 = 30 mid-range, so the trim reaches rest errors of either sign.} 0 420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MP6 W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} -20 500 0 0 {name=l90 lab=IREF}

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {bridge: current-biased diode bridge of errand-bridge and its two-diode replica.} -400 -520 0 0 0.2 0.2 {}
-T {Da T->C, Db T->D, Dc C->BT, Dd D->BT; replica REP->MID->BT, fed I_REP = 70 nA.} -400 -500 0 0 0.2 0.2 {}
+T {Da T->C, Db T->D, Dc C->BT, Dd D->BT; replica REP->MID->BT, fed I_REP = 71 nA (one bias unit).} -400 -500 0 0 0.2 0.2 {}
 T {Each device is a diode-connected pfet_01v8_lvt in its own n-well, body tied to its source.} -400 -480 0 0 0.2 0.2 {}
-T {T - BT = 2 V_D(70 nA) makes Ia*Ic = Ib*Id = (70 nA)^2, so the current into T is sqrt(I^2 + IB^2).} -400 -460 0 0 0.2 0.2 {}
+T {T - BT = 2 V_D(71 nA) makes Ia*Ic = Ib*Id = (71 nA)^2, so the current into T is sqrt(I^2 + IB^2).} -400 -460 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=T}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=C}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=D}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 20 360 0 1 {name=l21 lab=MID}
 C {lab_pin.sym} 20 420 0 1 {name=l22 lab=BT}
 C {lab_pin.sym} -20 390 0 0 {name=l23 lab=BT}
 C {lab_pin.sym} 20 390 0 1 {name=l24 lab=MID}
-T {Dr1, Dr2: replica, the same size and orientation as Da..Dd so that REP - BT = 2 V_D(70 nA) of a bridge branch} 60 220 0 0 0.2 0.2 {}
+T {Dr1, Dr2: replica, the same size and orientation as Da..Dd so that REP - BT = 2 V_D(71 nA) of a bridge branch} 60 220 0 0 0.2 0.2 {}
 C {capa.sym} 900 -300 0 0 {name=CW1 m=1 value=7f}
 C {lab_pin.sym} 900 -330 0 0 {name=l25 lab=C}
 C {lab_pin.sym} 900 -270 0 0 {name=l26 lab=0}

@@ -167,7 +167,7 @@ C {lab_pin.sym} 1620 570 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 1580 600 0 0 {name=l66 lab=LGF}
 C {lab_pin.sym} 1620 630 0 1 {name=l67 lab=A}
 C {lab_pin.sym} 1620 600 0 1 {name=l68 lab=VDD}
-T {MP8: top mirror output into A, MP7's matched partner; its gate LGF is LG low-passed by RF1..RF6 and CF, so the mirror works below 10 kHz only} 1540 660 0 0 0.2 0.2 {}
+T {MP8: top mirror output into A, MP7's matched partner; its gate LGF is LG low-passed by RF1..RF12 and CF, so the mirror works below 0.8 kHz (ss_cold) to 5 kHz (ff_hot) only} 1540 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MPF W=1 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
