@@ -1,11 +1,13 @@
 * errand-bridge bench fixture, included by the decks of the analog top: the
-* references (refs.sp), VOUT's load, and the analog top itself. Each deck adds
-* VDD, the carrier on VIN (through 1 kOhm) and the logic inputs (through
-* 1 kOhm).
+* references (refs.sp), the comparators' outputs' loads, VOUT's load, and the
+* analog top itself. Each deck adds VDD, the carrier on VIN (through 1 kOhm)
+* and the logic inputs (through 1 kOhm).
 .include ../blocks/rectifier.spice
 .include ../blocks/core.spice
 .include refs.sp
-* VOUT: 2 pF load, no DC load; CMPOUT: a logic input's few fF
+* VOUT: 2 pF load, no DC load; CMPOUT, NCMPOUT: a logic input's few fF
 cload vout 0 2p
 ccmpout cmpout 0 5f
-xdut vdd 0 vin vcm vref iref vrec vout short d0 d1 d2 d3 d4 d5 cmpclk cmpout rectifier
+cncmpout ncmpout 0 5f
+xdut vdd 0 vin vcm vref iref vrec vout short nullph d0 d1 d2 d3 d4 d5
++ n0 n1 n2 n3 n4 n5 cmpclk cmpout ncmpclk ncmpout rectifier

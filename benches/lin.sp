@@ -5,7 +5,9 @@
 * discarded, so that Cf has settled and VREC's mean is VOUT's DC; VREC is
 * averaged over the last 40 us (whole periods at 50 kHz and 1 MHz).
 * scripts/measure.py lin prints err_pct_fs: the largest deviation of the means
-* from their least-squares line, % of the line at 200 mV.
+* from their least-squares line, % of the line at 200 mV. The deck prints
+* vcd_min_v, the lowest voltage of the bridge nodes C and D over the 200 mV
+* segment's last 40 us: the Z sinks' headroom (R11, R15).
 .include fixture.sp
 .include logic_c0.sp
 vdd vdd 0 {vdd}
@@ -16,13 +18,27 @@ bvin vin_s 0 v = 0.6 + v(amp) * sin(6.283185307179586 * {fcar} * time)
 rvin vin_s vin 1k
 .tran 2n 1600u 0 {min(200n, 0.01/fcar)}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vin vrec vref vout
+save vin vrec vref vout xdut.c xdut.d
 run
 let vrec_above = vrec - vref
 let vout_above = vout - vref
 meas tran vrec_200mv_v avg vrec_above from=1560u to=1600u
 meas tran vout_200mv_v avg vout_above from=1560u to=1600u
+let vcmin = 10
+let vdmin = 10
+meas tran vcmin min v(xdut.c) from=1560u to=1600u
+meas tran vdmin min v(xdut.d) from=1560u to=1600u
+if vcmin < 5
+  if vdmin < 5
+    let vcdmin = vcmin
+    if vdmin < vcmin
+      let vcdmin = vdmin
+    end
+    echo "vcd_min_v = $&vcdmin"
+  end
+end
 wrdata lin.dat vin vrec vout vref
 .endc

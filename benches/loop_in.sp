@@ -1,7 +1,7 @@
 * errand-bridge loop_in: stability of the input conveyor's loop, broken
 * between its X and XS (loop_probe.sp), in the whole analog top: the real
-* bias cell, ZP and ZN into the bridge and the output conveyor, itov and the
-* comparator as their next stages, at the reset code C0. The cells are wired
+* bias cell, ZP and ZN into the bridge and the output conveyor, itov and both
+* comparators as their next stages, at the reset codes. The cells are wired
 * as in blocks/rectifier.spice but for the break.
 .include ../blocks/core.spice
 .include refs.sp
@@ -11,10 +11,12 @@ vin vin_s 0 0.6
 rvin vin_s vin 1k
 cload vout 0 2p
 ccmpout cmpout 0 5f
-xbias vdd 0 iref ibcin ibcout ibcmp t vrec rep idac vrec bias
-xin   vdd 0 vin vcm short lx lxs c d ibcin ccii_in
-xcore vdd 0 vref c d rep t vrec ibcout core
+cncmpout ncmpout 0 5f
+xbias vdd 0 iref nullph ibcin ibcout ibcmp ibncmp t vrec rep tr bt idac vrec bias
+xin   vdd 0 vin vcm short lx lxs c d ibcin n0 n1 n2 n3 n4 n5 ccii_in
+xcore vdd 0 vref c d rep t vrec ibcout tr bt nullph cs ds core
 xitov vdd 0 vrec vout vref idac d0 d1 d2 d3 d4 d5 itov
 xcmp  vdd 0 vout vref cmpclk cmpout ibcmp comparator
+xncmp vdd 0 cs ds ncmpclk ncmpout ibncmp comparator
 .include loop_probe.sp
 .end

@@ -6,6 +6,8 @@
 * prints err_pct = 100 |m500 - m50| / m50 (means above the zero-input level)
 * and imbalance_pct = 100 |p+ - p-| / max(p+, p-) of VREC's half-wave peaks
 * at 500 kHz above that level, the halves told apart by the input's sign.
+* The deck prints bt_pp_mv, the bridge foot BT's peak-to-peak swing over the
+* 500 kHz window (R18: the foot driver holds BT through the cusps).
 .include fixture.sp
 .include logic_c0.sp
 vdd vdd 0 {vdd}
@@ -15,11 +17,18 @@ bvin vin_s 0 v = 0.6 + v(a50) * sin(6.283185307179586 * 50e3 * time) + v(a500) *
 rvin vin_s vin 1k
 .tran 2n 600u 0 20n
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vin vrec vref vout
+save vin vrec vref vout xdut.bt
 run
 let vrec_above = vrec - vref
 meas tran vrec_zero_v avg vrec_above from=160u to=200u
+let btpp = -1
+meas tran btpp pp v(xdut.bt) from=560u to=600u
+if btpp >= 0
+  let bt_pp_mv = 1000*btpp
+  echo "bt_pp_mv = $&bt_pp_mv"
+end
 wrdata xover.dat vin vrec vout vref
 .endc

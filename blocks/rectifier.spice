@@ -1,21 +1,29 @@
-* errand-bridge: the analog top, six blocks wired (see docs/blocks.md).
+* errand-bridge: the analog top, six blocks wired (see doc/blocks.md).
 *
 *  VIN -[SHORT mux]- Y ccii_in X -R1- VCM       I = (VIN - VCM) / R1
+*                      null DAC into X: (N - 32) I_NLSB (input-side null, R12)
 *                      ZP -> C    ZN -> D        into the bridge
-*  core: bridge (T, C, D, foot on VREF) + ccii_out (Y = REP, X = T)
+*  core: bridge (T, C, D, BT; TR diode on VREF; sense switches to CS, DS)
+*        + ccii_out (Y = REP, X = T; foot driver holds REP at TR by moving BT)
 *        current out of X: sqrt(I^2 + IB^2) + Is, copied 1:1 to VREC
 *  bias: IS_X sinks Is from T, IS_REC the matched Is from VREC (R5); I_OFS
-*        sources a standing 0.5 uA into VREC, so the reset code C0 sits mid-range
+*        sources a standing 0.5 uA into VREC, so the reset code C0 sits
+*        mid-range; I_TR into TR, IS_F into BT; I_REP drops to IB/32 while
+*        NULLPH = 1 (the null phase runs the bridge at IB/16, R17)
 *  itov: R2 VREC-VREF, Rf-Cf to VOUT, DAC sinks code x I_LSB from VREC
-*  comparator: VOUT against VREF, clocked by CMPCLK, for the trim search
+*  comparators: VOUT against VREF (CMPCLK, CMPOUT) for the offset trim;
+*        CS against DS (NCMPCLK, NCMPOUT) for the null
 *
-* The logic (trim_sar) is not in this cell: it drives SHORT, D0..D5 and CMPCLK
-* and reads CMPOUT. Nothing ideal stands between the blocks.
+* The logic (trim_sar) is not in this cell: it drives SHORT, NULLPH, D0..D5,
+* N0..N5, CMPCLK and NCMPCLK and reads CMPOUT and NCMPOUT. Nothing ideal
+* stands between the blocks.
 
-.subckt rectifier VDD VSS VIN VCM VREF IREF VREC VOUT SHORT D0 D1 D2 D3 D4 D5 CMPCLK CMPOUT
-xbias VDD VSS IREF ibcin ibcout ibcmp T VREC REP idac VREC bias
-xin   VDD VSS VIN VCM SHORT xin xin C D ibcin ccii_in
-xcore VDD VSS VREF C D REP T VREC ibcout core
+.subckt rectifier VDD VSS VIN VCM VREF IREF VREC VOUT SHORT NULLPH D0 D1 D2 D3 D4 D5
++ N0 N1 N2 N3 N4 N5 CMPCLK CMPOUT NCMPCLK NCMPOUT
+xbias VDD VSS IREF NULLPH ibcin ibcout ibcmp ibncmp T VREC REP TR BT idac VREC bias
+xin   VDD VSS VIN VCM SHORT xin xin C D ibcin N0 N1 N2 N3 N4 N5 ccii_in
+xcore VDD VSS VREF C D REP T VREC ibcout TR BT NULLPH CS DS core
 xitov VDD VSS VREC VOUT VREF idac D0 D1 D2 D3 D4 D5 itov
 xcmp  VDD VSS VOUT VREF CMPCLK CMPOUT ibcmp comparator
+xncmp VDD VSS CS DS NCMPCLK NCMPOUT ibncmp comparator
 .ends rectifier

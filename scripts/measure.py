@@ -9,7 +9,8 @@ script prints the reason and exits non-zero, and prints no figure.
 
     python3 scripts/measure.py lin   FILE     linearity: err_pct_fs
     python3 scripts/measure.py xover FILE     crossover: err_pct, imbalance_pct
-    python3 scripts/measure.py main  FILE     main: trim_us, code_margin_lsb, ...
+    python3 scripts/measure.py main  FILE     main: trim_us, code_margin_lsb, imbalance_pct, ...
+    python3 scripts/measure.py startup FILE   startup: ready_us
 
 The schedules (segment length, settling time, averaging window) are those of
 the decks; they are written once below and the decks follow them.
@@ -31,12 +32,19 @@ WINDOW = 40e-6  # 2 periods at 50 kHz, 20 at 500 kHz, 40 at 1 MHz
 XOVER_SEGMENTS = ("zero", "f50k", "f500k")
 
 # main: the trim bench's fixed schedule.
-MAIN_TRIM_EN = 500e-6            # TRIM_EN rises (the IP has settled from power-up by then)
-MAIN_BEFORE = (460e-6, 500e-6)    # offset window at the reset code, input at VCM
-MAIN_AFTER = (1450e-6, 1490e-6)   # offset window after the search, SHORT released
-MAIN_CARRIER = (1660e-6, 1700e-6)  # 200 mV, 50 kHz from 1500 us: two whole periods
+MAIN_TRIM_EN = 410e-6             # TRIM_EN rises, 400 us after VDD reached 90% (the startup row's bound)
+MAIN_BEFORE = (370e-6, 410e-6)    # offset window at the reset codes, input at VCM
+MAIN_AFTER = (1410e-6, 1450e-6)   # offset window after the search, SHORT released
+MAIN_IMBALANCE = (1620e-6, 1660e-6)  # 20 mV, 500 kHz from 1460 us: 20 whole periods
+MAIN_CARRIER = (1820e-6, 1860e-6)  # 200 mV, 50 kHz from 1660 us: two whole periods
 GAIN = 5.027                   # VOUT over the input peak's rectified mean: 0.64 / (0.2 * 2 / pi)
 LSB_V = 21.43e-9 * 51.4e3      # one DAC step at VOUT (I_LSB R2, typical), for trim settling
+
+# startup: VDD ramps 0 to VDD in 1 ms; the final values are the means over the
+# last STARTUP_FINAL of the record.
+STARTUP_FINAL = 50e-6
+STARTUP_VOUT_TOL = 1e-3        # VOUT within 1 mV of its final value
+STARTUP_IDD_TOL = 0.01         # the supply current within 1% of its final value
 
 
 class MeasureError(Exception):
@@ -241,13 +249,21 @@ def xover(columns):
             "settle_pct": 100 * settle_residue(t, vrec, vout, windows[1:]) / (m50 - zero)}
 
 
+def half_drift(t, y, start, stop):
+    """|mean of the window's second half - mean of its first half|: how far y still moves in the window."""
+    middle = (start + stop) / 2
+    return abs(window_mean(t, y, middle, stop) - window_mean(t, y, start, middle))
+
+
 def main(columns):
-    names = ["time", "vout", "vref", "done", "idd", "supply"] + [f"code{k}" for k in range(5, -1, -1)]
-    t, vout, vref, done, idd, vdd, *bits = need(columns, *names)
+    names = ["time", "vin", "vout", "vref", "vrec", "done", "idd", "supply"]
+    names += [f"code{k}" for k in range(5, -1, -1)] + [f"ncode{k}" for k in range(5, -1, -1)]
+    t, vin, vout, vref, vrec, done, idd, vdd, *bits = need(columns, *names)
     if t[-1] < MAIN_CARRIER[1] * (1 - 1e-6):
         raise MeasureError(f"the record ends at {t[-1]:g} s, before the carrier window")
     supply = vdd[-1]
     diff = [a - b for a, b in zip(vout, vref)]
+    rec = [a - b for a, b in zip(vrec, vref)]
     before = window_mean(t, diff, *MAIN_BEFORE)
     after = window_mean(t, diff, *MAIN_AFTER)
     full = window_mean(t, diff, *MAIN_CARRIER)
@@ -255,19 +271,54 @@ def main(columns):
     final = _at(t, diff, MAIN_AFTER[1])
     upto = sum(1 for a in t if a <= MAIN_AFTER[1])
     t_vout = settled_time(t[:upto], diff[:upto], final, LSB_V / 2, MAIN_TRIM_EN)
-    code = code_of([_at(t, bit, MAIN_AFTER[1]) for bit in bits], supply)
+    code = code_of([_at(t, bit, MAIN_AFTER[1]) for bit in bits[:6]], supply)
+    ncode = code_of([_at(t, bit, MAIN_AFTER[1]) for bit in bits[6:]], supply)
+    zero = window_mean(t, rec, *MAIN_AFTER)
+    p_pos, p_neg = half_wave_peaks(t, vin, rec, *MAIN_IMBALANCE, zero)
     return {
         "vout_fs_v": full,
         "trim_us": 1e6 * (max(t_done, t_vout) - MAIN_TRIM_EN),
         "idd_ua": 1e6 * window_mean(t, idd, *MAIN_CARRIER),
         "offset_before_mv": 1e3 * before / GAIN,
+        "before_drift_mv": 1e3 * half_drift(t, diff, *MAIN_BEFORE) / GAIN,
         "offset_after_mv": 1e3 * after / GAIN,
         "code": code,
         "code_margin_lsb": min(code, 63 - code),
+        "ncode": ncode,
+        "ncode_margin_lsb": min(ncode, 63 - ncode),
+        "p_pos_v": p_pos,
+        "p_neg_v": p_neg,
+        "imbalance_pct": imbalance_pct(p_pos, p_neg),
     }
 
 
-BENCHES = {"lin": lin, "xover": xover, "main": main}
+def startup(columns):
+    t, vout, vref, idd, vdd = need(columns, "time", "vout", "vref", "idd", "supply")
+    end = t[-1]
+    if end <= STARTUP_FINAL * 4:
+        raise MeasureError(f"the record ends at {end:g} s, too short for a start-up")
+    top = vdd[-1]
+    t90 = first_rise(t, vdd, 0.9 * top)
+    diff = [a - b for a, b in zip(vout, vref)]
+    final_window = (end - STARTUP_FINAL, end)
+    final_vout = window_mean(t, diff, *final_window)
+    final_idd = window_mean(t, idd, *final_window)
+    if final_idd <= 0:
+        raise MeasureError(f"the final supply current is {final_idd:g} A: the top did not start")
+    t_vout = settled_time(t, diff, final_vout, STARTUP_VOUT_TOL, t90)
+    t_idd = settled_time(t, idd, final_idd, STARTUP_IDD_TOL * final_idd, t90)
+    if max(t_vout, t_idd) > final_window[0]:
+        raise MeasureError("VOUT or the supply current is still moving in the final window")
+    return {
+        "ready_us": 1e6 * (max(t_vout, t_idd) - t90),
+        "vout_ready_us": 1e6 * (t_vout - t90),
+        "idd_ready_us": 1e6 * (t_idd - t90),
+        "vout_final_v": final_vout,
+        "idd_final_ua": 1e6 * final_idd,
+    }
+
+
+BENCHES = {"lin": lin, "xover": xover, "main": main, "startup": startup}
 
 
 def run(argv):

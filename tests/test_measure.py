@@ -223,13 +223,30 @@ class Benches(unittest.TestCase):
         unsettled["vout"] = [v + (1e-3 if 360e-6 <= a <= 400e-6 else 0.0) for a, v in zip(unsettled["time"], unsettled["vrec"])]
         self.assertAlmostEqual(m.xover(m.read_wrdata(write(unsettled)))["settle_pct"], 100 * 1e-3 / (5.0 * 0.02 * 2 / math.pi), delta=0.05)
 
-    def main_record(self, vout_of, done_at, code_bits, idd=90e-6):
+    def main_record(self, vout_of, done_at, code_bits, idd=90e-6, ncode_bits=(1, 0, 0, 0, 0, 0),
+                    pos_gain=1.0, neg_gain=1.0):
+        """A main record: VOUT from vout_of; VIN and VREC carry the 20 mV, 500 kHz segment (VREC's
+        half-waves scaled by pos_gain and neg_gain) and the 200 mV, 50 kHz carrier; VREC rests 10 mV
+        above VREF."""
         vdd = 1.8
-        t = grid(m.MAIN_CARRIER[1], 100e-9)
-        record = {"time": t, "vout": [vout_of(a) for a in t], "vref": [0.3] * len(t),
+        t = grid(m.MAIN_CARRIER[1], 20e-9)
+        seg20, seg200 = m.MAIN_IMBALANCE[0] - 160e-6, m.MAIN_CARRIER[0] - 160e-6
+        vin, vrec = [], []
+        for a in t:
+            if seg20 <= a < seg200:
+                s, amp = math.sin(2 * math.pi * 500e3 * (a - seg20)), 0.02
+            elif a >= seg200:
+                s, amp = math.sin(2 * math.pi * 50e3 * (a - seg200)), 0.2
+            else:
+                s, amp = 0.0, 0.0
+            vin.append(0.6 + amp * s)
+            vrec.append(0.31 + (pos_gain if s > 0 else neg_gain) * 5.0 * amp * abs(s))
+        record = {"time": t, "vin": vin, "vout": [vout_of(a) for a in t], "vref": [0.3] * len(t), "vrec": vrec,
                   "done": [vdd if a > done_at else 0.0 for a in t], "idd": [idd] * len(t), "supply": [vdd] * len(t)}
         for k, bit in zip(range(5, -1, -1), code_bits):
             record[f"code{k}"] = [vdd * bit if a > done_at - 3e-6 else 0.0 for a in t]
+        for k, bit in zip(range(5, -1, -1), ncode_bits):
+            record[f"ncode{k}"] = [vdd * bit for a in t]
         return record
 
     def test_main_known(self):
@@ -257,6 +274,47 @@ class Benches(unittest.TestCase):
         # TRIM_DONE: TRIM_DONE decides
         self.assertLess(10e-6 * math.log(1e-3 / (m.LSB_V / 2)), done - last)
         self.assertAlmostEqual(figures["trim_us"], 793.0, delta=0.2)
+        self.assertEqual(figures["ncode"], 32)
+        self.assertEqual(figures["ncode_margin_lsb"], 31)
+        self.assertLess(figures["imbalance_pct"], 0.1)
+        self.assertAlmostEqual(figures["p_pos_v"], 0.1, delta=0.001)
+        self.assertLess(figures["before_drift_mv"], 1e-9)
+
+    def test_main_imbalance_both_orders(self):
+        def vout(a):
+            return 0.3
+
+        low = m.main(m.read_wrdata(write(self.main_record(vout, 1200e-6, [0] * 6, pos_gain=1.0, neg_gain=0.96))))
+        high = m.main(m.read_wrdata(write(self.main_record(vout, 1200e-6, [0] * 6, pos_gain=0.96, neg_gain=1.0))))
+        self.assertAlmostEqual(low["imbalance_pct"], 4.0, delta=0.05)
+        self.assertAlmostEqual(high["imbalance_pct"], 4.0, delta=0.05)
+        self.assertGreater(low["p_pos_v"], low["p_neg_v"])
+        self.assertLess(high["p_pos_v"], high["p_neg_v"])
+
+    def test_main_before_drift(self):
+        # VOUT falls 5.027 mV (1 mV at the input) linearly over the before window: the second half's
+        # mean lies half of that below the first's, whichever way it moves
+        start, stop = m.MAIN_BEFORE
+        for sign in (1, -1):
+            def vout(a, sign=sign):
+                frac = min(max((a - start) / (stop - start), 0.0), 1.0)
+                return 0.3 + sign * m.GAIN * 1e-3 * (1 - frac)
+
+            figures = m.main(m.read_wrdata(write(self.main_record(vout, 1200e-6, [0] * 6))))
+            self.assertAlmostEqual(figures["before_drift_mv"], 0.5, delta=0.005)
+
+    def test_main_ncode_read(self):
+        figures = m.main(m.read_wrdata(write(self.main_record(lambda a: 0.3, 1200e-6, [0] * 6,
+                                                             ncode_bits=(0, 0, 0, 1, 1, 1)))))
+        self.assertEqual(figures["ncode"], 7)
+        self.assertEqual(figures["ncode_margin_lsb"], 7)
+
+    def test_main_missing_vector_fails(self):
+        record = self.main_record(lambda a: 0.3, 1200e-6, [0] * 6)
+        del record["ncode0"]
+        code, out = cli("main", write(record))
+        self.assertEqual(code, 1)
+        self.assertNotIn("imbalance_pct", out)
 
     def test_main_late_settling_decides(self):
         en, carrier = m.MAIN_TRIM_EN, m.MAIN_CARRIER[0] - 160e-6
@@ -272,6 +330,48 @@ class Benches(unittest.TestCase):
         self.assertGreater(expect, 793e-6)
         self.assertAlmostEqual(figures["trim_us"], 1e6 * expect, delta=0.3)
         self.assertEqual(figures["code_margin_lsb"], 31)
+
+
+def startup_record(t_vout_tau=20e-6, idd_step_at=1.1e-3, end=2.5e-3):
+    """VDD ramps 0 to 1.8 V in 1 ms; VOUT settles exponentially from 0.5 V to 0.31 V after the ramp;
+    the supply current steps to its final 100 uA at idd_step_at."""
+    t = grid(end, 1e-6)
+    vdd = [1.8 * min(a / 1e-3, 1.0) for a in t]
+    vout = [0.31 + (0.19 * math.exp(-(a - 1e-3) / t_vout_tau) if a > 1e-3 else 0.19) for a in t]
+    idd = [100e-6 if a >= idd_step_at else 50e-6 for a in t]
+    return {"time": t, "vout": vout, "vref": [0.3] * len(t), "idd": idd, "supply": vdd}
+
+
+class Startup(unittest.TestCase):
+    def test_known(self):
+        # VOUT within 1 mV: 20 us ln(190) after the ramp's end = 100 us + 104.9 us after VDD at 90%
+        # the supply current steps at 1.25 ms, 350 us after VDD at 90%: it is the later, and decides
+        figures = m.startup(m.read_wrdata(write(startup_record(idd_step_at=1.25e-3))))
+        self.assertAlmostEqual(figures["vout_ready_us"], 100 + 20 * math.log(190), delta=1.5)
+        self.assertAlmostEqual(figures["idd_ready_us"], 350, delta=1.5)
+        self.assertAlmostEqual(figures["ready_us"], 350, delta=1.5)
+        # now VOUT is the later, and decides
+        late_vout = m.startup(m.read_wrdata(write(startup_record(t_vout_tau=60e-6, idd_step_at=1.0e-3))))
+        self.assertAlmostEqual(late_vout["ready_us"], 100 + 60 * math.log(190), delta=1.5)
+        self.assertAlmostEqual(late_vout["idd_ready_us"], 100, delta=1.5)
+        self.assertAlmostEqual(m.startup(m.read_wrdata(write(startup_record())))["ready_us"],
+                               100 + 20 * math.log(190), delta=1.5)
+
+    def test_never_settles_fails(self):
+        code, out = cli("startup", write(startup_record(idd_step_at=2.47e-3)))
+        self.assertEqual(code, 1)
+        self.assertNotIn("ready_us", out)
+
+    def test_dead_top_fails(self):
+        record = startup_record()
+        record["idd"] = [0.0] * len(record["time"])
+        with self.assertRaises(m.MeasureError):
+            m.startup(record)
+
+    def test_garbled_fails(self):
+        code, out = cli("startup", write(None, text="time vout vref idd supply\n0 0.1 0.3 x 0\n1 2 3 4 5\n2 2 3 4 5\n"))
+        self.assertEqual(code, 1)
+        self.assertNotIn("ready_us", out)
 
 
 if __name__ == "__main__":
