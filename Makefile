@@ -1,13 +1,15 @@
 # errand-bridge: build from source, then simulate.
 #   make        netlists and logic from source, then the main bench at tt
 #   make test   what CI runs: build, the measurement tests, signoff run (whole)
+#   make crossings  each block's shortest bench at the crossings of the
+#               specification's ranges (outside CI; results in build/crossings/)
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := bias ccii_in bridge ccii_out itov comparator
 NETLISTS := $(BLOCKS:%=build/%.spice)
 CONFIG := signoff/rectifier.toml
 
-.PHONY: all build netlists logic main test unit signoff
+.PHONY: all build netlists logic main test unit signoff crossings
 all: main
 
 build: netlists logic
@@ -42,3 +44,18 @@ test: build unit
 	@echo "== signoff/pending: rows and parts not met or not built yet"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+
+# The crossings (crossings/crossings.toml, outside signoff/ so that CI does not
+# run it): every block bench at every crossing corner, one at a time. A failed
+# run is recorded with its exit status and the target goes on; it fails at the
+# end if any run failed.
+CROSS_BENCHES := blk_bias blk_ccii_in blk_core blk_itov blk_comparator
+CROSS_CORNERS := fh_lowv ff_rchigh ss_rclow
+crossings: build
+	@mkdir -p build/crossings
+	@fail=0; for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
+	  out=build/crossings/$$b.$$c.txt; \
+	  signoff sim crossings/crossings.toml $$b --corner $$c > $$out 2>&1; rc=$$?; \
+	  echo "exit status $$rc" >> $$out; echo "$$b $$c: exit $$rc"; \
+	  [ $$rc -eq 0 ] || fail=1; \
+	done; done; exit $$fail
