@@ -1,22 +1,19 @@
-* cmp: the comparator_offset row. The comparator sees VOUT through the itov
-* cell's real Rf-Cf (INP) and VREF 0.30 V through 10 Ohm (INN), clocked at
-* 1 MHz through 1 kOhm with 2 ns edges. A slow current ramp into VREC moves
-* VOUT - VREF from -4.5 mV up at 0.15 mV per decision (to +4.5 mV at 60 us at
-* tt; R2 scales both at the corners); the run stops once OUT has passed
-* 0.9 V. The trim DAC sits at code 20 (D2, D4). Prints offset_mv: VOUT - VREF
-* at the rising clock edge of the first decision that flips OUT to 1.
-* Bias: the bias cell from the bench's 1.0 uA IREF (refs.sp); its outputs
-* that feed other blocks are held at their working levels by voltage sources.
+* cmp: the comparator_offset row. The comparator (the cell's default input
+* pair, instance 1 at the top) sees VOUT through the itov cell's real Rf-Cf
+* (INP) and VREF 0.30 V through 10 Ohm (INN), clocked at 1 MHz through 1 kOhm
+* with 2 ns edges. A slow current ramp into VREC moves VOUT - VREF from
+* -4.5 mV up at 0.15 mV per decision (to +4.5 mV at 60 us at tt; R2 scales
+* both at the corners); the run stops once OUT has passed its mid level. The
+* trim DAC sits at code 20 (D2, D4). Prints offset_mv: VOUT - VREF at the
+* rising clock edge of the first decision that flips OUT to 1.
+* Bias: the comparator's 1.0 uA (IB_CMP) and the DAC's 214.3 nA (I_DAC) come
+* from bench stand-ins of the bias cell's outputs (sources.sp: 1 GOhm, real
+* compliance), so this row does not follow the bias cell's port list.
 
 vdd vdd 0 {vdd}
 .include refs.sp
-xbias vdd 0 iref ibcin ibcout ibias isx isrec irep idac iofs bias
-vhold_cin ibcin 0 {vdd - 0.7}
-vhold_cout ibcout 0 {vdd - 0.7}
-vhold_isx isx 0 0.9
-vhold_isrec isrec 0 0.3
-vhold_rep irep 0 {vdd - 0.7}
-vhold_ofs iofs 0 0.3
+xibcmp ibias 0 bsink i0=1u r=1g
+xidac vdd idac bsource i0=214.3n r=1g
 cload vout 0 2p
 
 * code 20 (D2, D4 high) through 1 kOhm
@@ -42,6 +39,11 @@ iin 0 vrec pwl(0 341.1n 1n 382.4n 80u 618.4n)
 vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 rclk clks clk 1k
 
+* stop flag: opens the stop condition after the first decision (OUT may start
+* at either level: the latch takes no .nodeset, and an operating point picks
+* one of its states)
+vgate gate 0 pwl(0 0 1.2u 0 1.21u 1)
+
 xitov vdd 0 vrec vout vref idac d0 d1 d2 d3 d4 d5 itov
 xcmp vdd 0 vout vref clk out ibias comparator
 cout out 0 5f
@@ -49,10 +51,11 @@ cout out 0 5f
 .control
 set num_threads=1
 * 0.5 ns max step: the default 1 ns step biases a decision by ~0.05 mV
-stop when v(out) > 0.9
+* stop past OUT's mid level at every corner (VDD / 2 <= 0.99 V) and below VDD
+stop when v(out) > 1.3 when v(gate) > 0.5
 tran 1n 62u 0 0.5n
 let vh = @vdd[dc] / 2
-meas tran tflip when v(out)=$&vh rise=1
+meas tran tflip when v(out)=$&vh rise=1 from=1.2u
 * the decision was made at the last rising clock edge before the flip
 let n = floor((tflip - 0.5u) / 1u)
 let tdec = 0.5u + n * 1u

@@ -11,10 +11,10 @@ C {iopin.sym} -700 -810 0 0 {name=p4 lab=INN}
 C {iopin.sym} -700 -780 0 0 {name=p5 lab=CLK}
 C {iopin.sym} -700 -750 0 0 {name=p6 lab=OUT}
 C {iopin.sym} -700 -720 0 0 {name=p7 lab=IBIAS}
-T {comparator: PMOS-input continuous-time preamp (the sized pair) + PMOS StrongARM + SR latch} -700 -1250 0 0 0.4 0.4 {}
+T {comparator: PMOS-input continuous-time preamp (the sized pair) + PMOS StrongARM + SR latch; two instances at the top} -700 -1250 0 0 0.4 0.4 {}
 T {CLK low: StrongARM reset (outputs low), latch holds; CLK rising: decision, OUT = 1 when INP > INN} -700 -1200 0 0 0.3 0.3 {}
 T {The StrongARM kick lands on the preamp outputs, not on VOUT (Cf) and VREF (design review R6)} -700 -1170 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -900 0 0 {name=MB0 W=2 L=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -900 0 0 {name=MB0 W=wt L=lt nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -22,7 +22,7 @@ C {lab_pin.sym} 20 -930 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -870 0 1 {name=l2 lab=IBIAS}
 C {lab_pin.sym} -20 -900 0 0 {name=l3 lab=IBIAS}
 C {lab_pin.sym} 20 -900 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -900 0 0 {name=MT W=2 L=4 nf=1 mult=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -900 0 0 {name=MT W=wt L=lt nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -30,9 +30,9 @@ C {lab_pin.sym} 220 -930 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 220 -870 0 1 {name=l6 lab=tail}
 C {lab_pin.sym} 180 -900 0 0 {name=l7 lab=IBIAS}
 C {lab_pin.sym} 220 -900 0 1 {name=l8 lab=VDD}
-T {MB0: PMOS diode for the 1.0 uA sunk by the bias cell (lvt: pin 0.76 V at ss_cold, 1.06 V at tt, inside 0.35 V..VDD);} -50 -1010 0 0 0.3 0.3 {}
-T {MT: 2 x MB0 = 2 uA preamp tail, L 4 for output resistance; lvt keeps 0.5 V across it at 1.62 V} -50 -980 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -700 0 0 {name=M1 W=120 L=5 nf=12 mult=1
+T {MB0: PMOS diode W wt L lt for the 1.0 uA sunk by the bias cell; pin inside 0.35 V..VDD: 0.76 V ss_cold, 1.06 V tt (wt 2 lt 4), 1.04 V ss_cold (wt 16 lt 1)} -50 -1010 0 0 0.3 0.3 {}
+T {MT: 2 x MB0 = 2 uA preamp tail; wt 2 lt 4 (VREF pair, 0.3 V inputs: output resistance); wt 16 lt 1 (null pair, inputs to 1.05 V: saturated from 0.15 V)} -50 -980 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -700 0 0 {name=M1 W=wp L=lp nf=nfp mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 120 -730 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 120 -670 0 1 {name=l10 lab=pap}
 C {lab_pin.sym} 80 -700 0 0 {name=l11 lab=INP}
 C {lab_pin.sym} 120 -700 0 1 {name=l12 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -700 0 0 {name=M2 W=120 L=5 nf=12 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -700 0 0 {name=M2 W=wp L=lp nf=nfp mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -48,8 +48,10 @@ C {lab_pin.sym} 320 -730 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 320 -670 0 1 {name=l14 lab=pan}
 C {lab_pin.sym} 280 -700 0 0 {name=l15 lab=INN}
 C {lab_pin.sym} 320 -700 0 1 {name=l16 lab=tail}
-T {M1, M2: the sized pair, lvt (inputs at 0.30 V), W 120 L 5 nf 12 (600 um2):} 450 -730 0 0 0.3 0.3 {}
+T {M1, M2: the sized pair, lvt, W wp L lp nf nfp; default wp 120 lp 5 nfp 12 (600 um2, instance 1, inputs at 0.30 V):} 450 -730 0 0 0.3 0.3 {}
 T {sigma(dVth) = 1.41 x 10.9 mV um / 24.5 um = 0.63 mV; W/L 24 keeps 1 uA in weak inversion (gain ~8); body on source} 450 -700 0 0 0.3 0.3 {}
+T {null instance wp 32 lp 0.5 nfp 4 (16 um2, W/L 64, inputs 0.7 to 1.05 V on 4 MOhm nodes): VSG 0.43 V at ss_cold leaves the tail 0.15 V at 1.05 V, 1.62 V (gain 7.4);} 450 -670 0 0 0.3 0.3 {}
+T {sigma(dVth) ~ 1.41 x 10.9 / 4 = 3.9 mV (ncmp, tt, 30 samples: 3.4 mV); input 21 fF (ncmp), against 0.73 pF for the 600 um2 pair} 450 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -450 0 0 {name=RLP1 W=1 L=306.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -480 0 1 {name=l17 lab=pap}
 C {lab_pin.sym} 0 -420 0 1 {name=l18 lab=rlp1}
@@ -314,8 +316,8 @@ C {lab_pin.sym} 2570 330 0 1 {name=l152 lab=VSS}
 C {lab_pin.sym} 2530 300 0 0 {name=l153 lab=qb}
 C {lab_pin.sym} 2570 300 0 1 {name=l154 lab=VSS}
 T {SR latch: inverters on xp, xn (equal loads on the StrongARM), NAND latch, OUT = not qb;} 1700 100 0 0 0.3 0.3 {}
-T {defined start: the latch is skewed to Q = 0 (OUT = 0): q has the strong pull-down and the weak hold-up,} 1700 130 0 0 0.3 0.3 {}
-T {qb the strong hold-up; near-minimum sizes otherwise (one switching per decision)} 1700 160 0 0 0.3 0.3 {}
+T {start: no .nodeset; the latch is skewed to Q = 0 (OUT = 0) from a supply ramp: q has the strong pull-down and the weak hold-up,} 1700 130 0 0 0.3 0.3 {}
+T {qb the strong hold-up (blk_comparator: OUT = 0 after a 1 ms ramp at every corner); an operating point may pick either state; near-minimum sizes} 1700 160 0 0 0.3 0.3 {}
 C {capa.sym} 0 0 0 0 {name=CW1 m=1 value=5f}
 C {lab_pin.sym} 0 -30 0 0 {name=l155 lab=tail}
 C {lab_pin.sym} 0 30 0 0 {name=l156 lab=VSS}
@@ -350,5 +352,5 @@ C {capa.sym} 1000 0 0 0 {name=CW11 m=1 value=2f}
 C {lab_pin.sym} 1000 -30 0 0 {name=l175 lab=qb}
 C {lab_pin.sym} 1000 30 0 0 {name=l176 lab=VSS}
 T {CW*: estimated wire loads (preamp outputs run to the StrongARM gates)} 0 -70 0 0 0.3 0.3 {}
-C {code_shown.sym} 1700 700 0 0 {name=s1 only_toplevel=false value=".nodeset v(q)=0"}
-T {defined start for the simulator: the operating point starts from Q = 0 (as the skewed latch powers up); not a device} 1700 640 0 0 0.3 0.3 {}
+C {code_shown.sym} 1700 700 0 0 {name=s1 only_toplevel=false value=".param wp=120 lp=5 nfp=12 wt=2 lt=4"}
+T {input-pair parameters and their defaults (instance 1): xschem writes no parameters on a top-level .subckt line, so they sit in the body; an instance's values override them} 1700 640 0 0 0.3 0.3 {}

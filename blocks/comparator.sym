@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @symname wp=@wp lp=@lp nfp=@nfp wt=@wt lt=@lt"
+template="name=x1 wp=120 lp=5 nfp=12 wt=2 lt=4"
 }
 V {}
 S {}
@@ -34,3 +34,4 @@ L 4 -100 -20 -80 -20 {}
 T {IBIAS} -75 -25 0 0 0.15 0.15 {}
 T {@symname} -30 -5 0 0 0.2 0.2 {}
 T {@name} 0 -135 0 0 0.2 0.2 {}
+T {wp=@wp lp=@lp nfp=@nfp wt=@wt lt=@lt} -75 70 0 0 0.12 0.12 {}

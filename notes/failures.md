@@ -108,6 +108,31 @@ says otherwise.
   its worse mismatch).
 - **tau 16.6 us in place of 14**: the 2 pF VOUT load adds to Cf. Fix: Cf
   11.0 pF.
+- **The latch's `.nodeset` hid its start** (the nodeset won't survive
+  extraction, and a cell may hold none). Fix: removed; the skewed latch now
+  starts by itself: `blk_comparator` ramps VDD from 0 in 1 ms with `uic` and
+  both instances sit at OUT = 0 before the first decision, then decide right
+  at +-1 mV (instance 1) and +-10 mV (null instance), tt, ss_cold and ff_hot,
+  schematic, nominal.
+- **cmp gave no figure in 5 of 30 samples** once the `.nodeset` was gone: an
+  operating point may settle the latch in either state, OUT started at VDD
+  and the bench's `stop when v(out) > 0.9` fired at t = 0. Cause: the bench
+  assumed OUT = 0 at the start. Fix: cmp and ncmp open the stop condition
+  only after the first decision (and look for the flip from there).
+- **ncmp found no flip at ff_hot**: the run stopped at OUT > 0.9 V, below the
+  flip level VDD/2 = 0.99 V there. Fix: stop at 1.3 V (above VDD/2 and below
+  VDD at every corner); cmp had the same latent fault (it runs at tt only).
+- **Null instance out of headroom with an L = 1 um pair**: pfet_01v8_lvt at
+  W/L 16 to 24, L 1, needs VSG 0.55-0.58 V at 1 uA at ss_cold, leaving
+  nothing for the tail with inputs at 1.05 V and VDD 1.62 V. Fix: W 32 L 0.5
+  nf 4 (W/L 64, VSG 0.43 V at ss_cold) on a wide tail (W 16 L 1): tail 0.15 V,
+  preamp gain 7.4 at 1.05 V (scratch DC runs at the three corners).
+- **xschem wrote no parameters on the cell's `.subckt` line**: a top-level
+  netlist (`top_is_subckt`) takes only the pins from the symbol, not its
+  template. Fix: the parameters and their defaults (instance 1's sizes) sit in
+  the body as one `.param` line; ngspice lets an instance's values override
+  them (the null instance's 21 fF input against 0.73 pF shows that they do,
+  under `signoff sim`).
 
 ## Open (not fixed in this first cut)
 
