@@ -12,7 +12,10 @@
 *        NULLPH = 1 (the null phase runs the bridge at IB/16, R17)
 *  itov: R2 VREC-VREF, Rf-Cf to VOUT, DAC sinks code x I_LSB from VREC
 *  comparators: VOUT against VREF (CMPCLK, CMPOUT) for the offset trim;
-*        CS against DS (NCMPCLK, NCMPOUT) for the null
+*        CS against DS (NCMPCLK, NCMPOUT) for the null: the same cell with a
+*        small input pair (wp, lp, nfp; tail wt, lt): pfet_01v8_lvt W 32 L 0.5
+*        (16 um2, 3.4 mV sigma, 21 fF an input, ncmp bench at tt), so that it
+*        loads the ~4 MOhm C and D nodes lightly in the null phase
 *
 * The logic (trim_sar) is not in this cell: it drives SHORT, NULLPH, D0..D5,
 * N0..N5, CMPCLK and NCMPCLK and reads CMPOUT and NCMPOUT. Nothing ideal
@@ -25,5 +28,5 @@ xin   VDD VSS VIN VCM SHORT xin xin C D ibcin N0 N1 N2 N3 N4 N5 ccii_in
 xcore VDD VSS VREF C D REP T VREC ibcout TR BT NULLPH CS DS core
 xitov VDD VSS VREC VOUT VREF idac D0 D1 D2 D3 D4 D5 itov
 xcmp  VDD VSS VOUT VREF CMPCLK CMPOUT ibcmp comparator
-xncmp VDD VSS CS DS NCMPCLK NCMPOUT ibncmp comparator
+xncmp VDD VSS CS DS NCMPCLK NCMPOUT ibncmp comparator wp=32 lp=0.5 nfp=4 wt=16 lt=1
 .ends rectifier

@@ -32,41 +32,56 @@ that their ratios hold over corners.
 
 | cell | ports, in order | job |
 |---|---|---|
-| bias | VDD VSS IREF IB_CIN IB_COUT IB_CMP IS_X IS_REC I_REP I_DAC I_OFS | cascoded mirrors from IREF |
-| ccii_in | VDD VSS VIN VCM SHORT X XS ZP ZN IBIAS | input class-AB CCII, SHORT mux at Y, R1 from X to VCM |
-| bridge | T C D BT REP | Da T->C, Db T->D, Dc C->BT, Dd D->BT; replica REP->mid->BT |
-| ccii_out | VDD VSS Y X XS Z IBIAS | output CCII: PMOS X stage into T, Z a cascoded 1:1 copy |
+| bias | VDD VSS IREF NULLPH IB_CIN IB_COUT IB_CMP IB_NCMP IS_X IS_REC I_REP I_TR IS_F I_DAC I_OFS | cascoded mirrors from IREF; the replica's bias drops to about 1/16 while NULLPH = 1 |
+| ccii_in | VDD VSS VIN VCM SHORT X XS ZP ZN IBIAS N0 N1 N2 N3 N4 N5 | input class-AB CCII, SHORT mux at Y, R1 from X to VCM, 6-bit null DAC into X |
+| bridge | VDD VSS T C D BT REP TR VREF NULLPH CS DS | Da T->C, Db T->D, Dc C->BT, Dd D->BT; replica REP->MID->BT; TR diode TR->VREF; sense switches C->CS, D->DS while NULLPH = 1 |
+| ccii_out | VDD VSS Y X XS Z IBIAS TR FS BT | output CCII: PMOS X stage into T, Z a cascoded 1:1 copy; foot driver: FS against TR, an NMOS sink on BT |
 | itov | VDD VSS VREC VOUT VREF IDAC D0 D1 D2 D3 D4 D5 | R2, Rf, Cf, 6-bit steered DAC sinking from VREC |
-| comparator | VDD VSS INP INN CLK OUT IBIAS | preamp + StrongARM + SR latch; OUT = 1 when INP > INN |
+| comparator | VDD VSS INP INN CLK OUT IBIAS | preamp + StrongARM + SR latch; OUT = 1 when INP > INN; two instances |
 
 X is the force node of a conveyor and XS its sense input (the error
-amplifier's inverting input). The level above ties XS to X; a loop bench
+amplifier's inverting input); likewise REP is the foot loop's force node and FS
+its sense input. The level above ties XS to X and FS to REP; a loop bench
 breaks the loop between them.
+
+Null polarity: the null DAC's current into X is (N - 32) I_NLSB (offset
+binary, code 32 = zero). Each step up of N lowers the current out of ZP and
+raises the current out of ZN by I_NLSB, which lowers V(C) - V(D); the search
+keeps a trial bit of NCODE when NCMPOUT = 1 (CS above DS), as it keeps a bit
+of CODE when CMPOUT = 1 (VOUT above VREF).
 
 ## The bias contract
 
 Every bias current is derived from IREF (1.0 uA sunk from the IREF pin by the
-bench). Directions are as seen from the bias cell.
+bench, from a source with 1 GOhm output resistance and real compliance).
+Directions are as seen from the bias cell. Currents from `blk_bias` at tt
+(schematic).
 
 | bias port | current | direction | lands on | compliance it needs |
 |---|---|---|---|---|
 | IB_CIN | 1.0 uA | sinks from the pin | ccii_in IBIAS (a PMOS diode to VDD there) | pin 0.35 V to VDD |
 | IB_COUT | 1.0 uA | sinks | ccii_out IBIAS (PMOS diode to VDD) | 0.35 V to VDD |
-| IB_CMP | 1.0 uA | sinks | comparator IBIAS (PMOS diode to VDD) | 0.35 V to VDD |
-| IS_X | 5.0 uA | sinks | T (core) | T is 0.5 V (ff_hot) to 1.2 V (ss_cold) |
-| IS_REC | 5.0 uA | sinks | VREC | VREC 0.28 to 1.35 V; matched to IS_X |
-| I_REP | 71 nA | sources | bridge REP (replica top, ccii_out Y) | REP up to VDD - 0.45 V |
+| IB_CMP | 1.0 uA | sinks | comparator IBIAS, VOUT instance | 0.35 V to VDD |
+| IB_NCMP | 1.0 uA | sinks | comparator IBIAS, null instance | 0.35 V to VDD |
+| IS_X | 5.0 uA | sinks | T (core) | T 0.9 to 1.2 V |
+| IS_REC | 5.0 uA | sinks | VREC | VREC 0.28 to 1.35 V; matched to IS_X (6 nA apart) |
+| I_REP | 71.5 nA; 4.6 nA with NULLPH = 1 | sources | bridge REP (replica top, ccii_out Y, foot sense) | REP up to VDD - 0.45 V |
+| I_TR | 10.0 uA | sources | bridge TR (the TR diode to VREF) | TR up to 1.25 V at 1.62 V |
+| IS_F | 5.0 uA | sources | bridge foot BT (returned by the foot driver) | BT 0.2 to 0.9 V |
 | I_DAC | 214 nA | sources | itov IDAC (an NMOS diode to VSS there) | pin 0.2 to 0.8 V |
 | I_OFS | 0.5 uA | sources | VREC | VREC 0.28 to 1.35 V |
 
 ## Top-level wiring (rectifier.spice)
 
 ```
-xbias  VDD VSS IREF ibcin ibcout ibcmp T VREC REP idac VREC        bias
-xin    VDD VSS VIN VCM SHORT xin xin C D ibcin                     ccii_in
-xcore  VDD VSS VREF C D REP T VREC ibcout                          core (bridge + ccii_out)
-xitov  VDD VSS VREC VOUT VREF idac D0 D1 D2 D3 D4 D5              itov
-xcmp   VDD VSS VOUT VREF CMPCLK CMPOUT ibcmp                       comparator
+xbias VDD VSS IREF NULLPH ibcin ibcout ibcmp ibncmp T VREC REP TR BT idac VREC   bias
+xin   VDD VSS VIN VCM SHORT xin xin C D ibcin N0 N1 N2 N3 N4 N5                 ccii_in
+xcore VDD VSS VREF C D REP T VREC ibcout TR BT NULLPH CS DS                      core
+xitov VDD VSS VREC VOUT VREF idac D0 D1 D2 D3 D4 D5                              itov
+xcmp  VDD VSS VOUT VREF CMPCLK CMPOUT ibcmp                                      comparator
+xncmp VDD VSS CS DS NCMPCLK NCMPOUT ibncmp                                       comparator
+core: xbridge VDD VSS T C D BT REP TR VREF NULLPH CS DS bridge
+      xout    VDD VSS REP T T VREC IBIAS TR REP BT ccii_out
 ```
 
 ## Comparator timing (trim_sar)
