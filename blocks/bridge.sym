@@ -7,24 +7,45 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -30 60 -30 {}
-L 4 60 -30 60 30 {}
-L 4 60 30 -60 30 {}
-L 4 -60 30 -60 -30 {}
-B 5 -22.5 -52.5 -17.5 -47.5 {name=T dir=inout}
-L 4 -20 -50 -20 -30 {}
-T {T} -28 -27 0 0 0.15 0.15 {}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=C dir=inout}
-L 4 -80 -10 -60 -10 {}
-T {C} -55 -16 0 0 0.15 0.15 {}
-B 5 77.5 -12.5 82.5 -7.5 {name=D dir=inout}
-L 4 60 -10 80 -10 {}
-T {D} 55 -16 0 1 0.15 0.15 {}
-B 5 -22.5 47.5 -17.5 52.5 {name=BT dir=inout}
-L 4 -20 30 -20 50 {}
-T {BT} -28 15 0 0 0.15 0.15 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=REP dir=inout}
-L 4 -80 10 -60 10 {}
-T {REP} -55 4 0 0 0.15 0.15 {}
+L 4 -70 -60 70 -60 {}
+L 4 70 -60 70 60 {}
+L 4 70 60 -70 60 {}
+L 4 -70 60 -70 -60 {}
+B 5 -32.5 -82.5 -27.5 -77.5 {name=VDD dir=inout}
+L 4 -30 -80 -30 -60 {}
+T {VDD} -38 -57 0 0 0.15 0.15 {}
+B 5 -32.5 77.5 -27.5 82.5 {name=VSS dir=inout}
+L 4 -30 60 -30 80 {}
+T {VSS} -38 45 0 0 0.15 0.15 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=T dir=inout}
+L 4 0 -80 0 -60 {}
+T {T} -8 -57 0 0 0.15 0.15 {}
+B 5 -92.5 -42.5 -87.5 -37.5 {name=C dir=inout}
+L 4 -90 -40 -70 -40 {}
+T {C} -65 -46 0 0 0.15 0.15 {}
+B 5 87.5 -42.5 92.5 -37.5 {name=D dir=inout}
+L 4 70 -40 90 -40 {}
+T {D} 65 -46 0 1 0.15 0.15 {}
+B 5 -2.5 77.5 2.5 82.5 {name=BT dir=inout}
+L 4 0 60 0 80 {}
+T {BT} -8 45 0 0 0.15 0.15 {}
+B 5 -92.5 -22.5 -87.5 -17.5 {name=REP dir=inout}
+L 4 -90 -20 -70 -20 {}
+T {REP} -65 -26 0 0 0.15 0.15 {}
+B 5 -92.5 -2.5 -87.5 2.5 {name=TR dir=inout}
+L 4 -90 0 -70 0 {}
+T {TR} -65 -6 0 0 0.15 0.15 {}
+B 5 -92.5 17.5 -87.5 22.5 {name=VREF dir=inout}
+L 4 -90 20 -70 20 {}
+T {VREF} -65 14 0 0 0.15 0.15 {}
+B 5 -92.5 37.5 -87.5 42.5 {name=NULLPH dir=inout}
+L 4 -90 40 -70 40 {}
+T {NULLPH} -65 34 0 0 0.15 0.15 {}
+B 5 87.5 -22.5 92.5 -17.5 {name=CS dir=inout}
+L 4 70 -20 90 -20 {}
+T {CS} 65 -26 0 1 0.15 0.15 {}
+B 5 87.5 -2.5 92.5 2.5 {name=DS dir=inout}
+L 4 70 0 90 0 {}
+T {DS} 65 -6 0 1 0.15 0.15 {}
 T {@symname} -40 -5 0 0 0.2 0.2 {}
-T {@name} 20 -65 0 0 0.2 0.2 {}
+T {@name} 20 -95 0 0 0.2 0.2 {}

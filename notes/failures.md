@@ -94,34 +94,57 @@ says otherwise.
   the output pole).
 - **The bias did not start** is listed under bias above.
 
-## itov and comparator
+Second cut (fixed top, moving foot, review R11, R15, R17, R18). Figures are
+schematic figures of blk_core and blk_foot, nominal unless a sample count is
+given.
 
-- **Comparator decided backwards** (all six decisions wrong at +-1 mV): the
-  fast StrongARM tail kicked the 500 kOhm preamp outputs by 0.3 V within the
-  1 ns decision. Fix: a weak clocked tail (0.42/4), StrongARM pair 16/2, and
-  a 0.5 ns maximum step in its benches.
-- **Latch start random across corners.** Fix: `.nodeset v(q)=0` inside the
-  cell, with skewed latch sizes as the power-up fallback (the nodeset won't
-  survive extraction; to be shown with a supply ramp before the layout).
-- **pfet_01v8 needs 1.14 V of VSG at 1 uA**: no headroom at 1.62 V. Fix:
-  pfet_01v8_lvt for the bias, the pair and the StrongARM (600 um2 a side for
-  its worse mismatch).
-- **tau 16.6 us in place of 14**: the 2 pF VOUT load adds to Cf. Fix: Cf
-  11.0 pF.
-
-## Open (not fixed in this first cut)
-
-- **The sink-side bridge node at full scale falls below what the Z outputs
-  accept.** The plan (architecture, headroom paragraph; design review R1)
-  expected VREF + 2 V_D(IB/2) - V_D(23 uA) ~ 0.25-0.3 V. With pfet_01v8_lvt,
-  bridge-core bench with ideal sources on C and D: 0.14 V at tt and -0.07 V at
-  ff_hot, and no bridge size from L 0.35 to 2 um gave more than 0.24 V at tt.
-  The span of 2 V_D(70 nA) over the corners (0.26 V ff_hot to 0.88 V ss_cold)
-  is what no fixed bridge foot can cover: T is already 1.18 V at ss_cold.
-  Listed as open in the review table and signoff/pending; the crossing rows
-  (linearity and function at ff_hot) show its effect.
-- **Z rest-current mismatch of the input conveyor** (ccii_in block bench, 30
-  mismatch samples at tt): ZP - ZN rest-current difference sigma 179 nA, the
-  same as an input offset of ~1.8 mV sigma, four times the follower's own
-  0.41 mV. It unbalances the half-waves the way an input offset does; the trim
-  can't remove it. Listed with design-review case 1 of the second review.
+- **Foot loop with the replica pole inside it: phase margin 17 deg at
+  ff_hot** (blk_foot, no bootstrap). Cause: the foot driver senses REP, which
+  the replica holds only through 2 r_d(IB/2), ~1 MOhm (16 MOhm in the null
+  phase), against the Y and FS gates. Fix: CB (~0.5 pF MIM) from REP to BT in
+  the bridge cell: REP follows BT above that pole; 57 deg or more at rest,
+  +-23 uA and in the null phase at all three corners.
+- **X loop phase margin 40 deg at ff_hot, at rest, once CB was in.** Cause:
+  M2's gate couples the X-loop tail into REP, and the foot loop answers
+  through BT and CB, so Y moves with T near the crossing. Fix: CC from
+  17 x 17 to 20 x 20 um (56 deg at ff_hot).
+- **Z copy error 0.33% (VREC held at 0.3 V) and 0.36% (1.35 V) at ss_cold,
+  +-23 uA** (budget 0.3%). Cause: at 28 uA MX and MZ keep only 0.14 V of VSD
+  under VREC = 1.35 V at 1.62 V (gds/Id ~2 per V), and the L = 1 cascodes
+  pass ~1.7 mV of the 0.85 V VREC-to-T difference to the MZ drain. Tried:
+  MBC L 4 to 10 (moves the error from one end to the other: 0.14/1.82% at
+  L = 10); MX/MZ 200/1, 150/1.5, 200/2 (0.27/0.35% at best; 200/2 left the
+  X loop 29 deg); regular-Vt MX/MZ (0.11/0.14%, but G falls under the
+  error-amplifier tail at ss_cold: T - REP 40 mV at full scale). Fix:
+  MXC/MZC 180/1.5 (twice the cascode gain at the same VDsat): 0.19/0.28%.
+- **X loop gain margin 1.5 dB (ss_cold) and 3.6 dB (tt) after that**: the
+  heavier NX node and gm(M1) x RZ, the level at which the loop gain flattens
+  above the Miller zero, put a -180 deg crossing near 12 MHz at ~0 dB.
+  Fix: error-amplifier tail 2 to 1 uA (MNT 8/2), CC 20 x 20: gain margin
+  7.0 dB or more, phase margin 56 deg or more (blk_foot, three corners).
+- **Foot offset (REP - TR) up to 17 mV, sigma 5.7 mV** (30 samples at tt)
+  with a 4/1 pair on 2/2 mirrors; it moves T, BT and every C/D window. Fix:
+  pair 8/2, mirrors 4/4 (2.7 mV sigma, 8 mV worst); their poles cost foot
+  phase margin (46 deg at ff_hot), so CF went from 16 x 16 to 20 x 20 um
+  (57 deg).
+- **Open: Z copy gain error 1.1% sigma** (copy_gain_pct, blk_core, 30
+  samples at tt: -3.5..+2.0%), against the plan's 0.5% for the copies and
+  1% for the whole output gain (R13). Cause: MX/MZ are lvt (13.9 mV um) at
+  100 um2 each, and at 28 uA they run at gm/I ~10 per V. Regular-Vt MX/MZ
+  (5.9 mV um, 2.4 times less; nominal copy error 0.11/0.14%) need the
+  error amplifier's output to reach ~0.45 V at ss_cold, below its NMOS-pair
+  tail (0.48 V); area (500 um2) would load G and T; source degeneration has
+  no headroom under VREC = 1.35 V at 1.62 V. Not fixed in this cut.
+- **The sink-side bridge node** (listed as open below) now keeps 0.27 V or
+  more at +-23 uA at all three corners (vcd_min_v 0.277 / 0.280 / 0.274 at
+  tt / ss_cold / ff_hot, 0.267 worst over 30 samples at tt), with T fixed at
+  TR and the foot moving.
+- **Z current 0.5% low at ff_hot, in proportion to the signal** (zerr
+  0.57..0.69% of 23 uA at ff_hot against 0.05..0.14% at tt; the copy itself
+  is within 0.1%). Cause: the two reversed bridge diodes (Db and Dc when D is
+  the source-side node) sit at 0.36 V of reverse bias at ff_hot, where their
+  drain junction in the source-tied well is forward biased: each passes 67 nA
+  at -23 uA (0.3 nA at tt), so T sources 130 nA less than sqrt(I^2 + IB^2).
+  A gain error within ~4 nA of a line, not a shape error; not fixed, the
+  bridge diodes and their wells are the plan's (lvt, W 6, L 0.75, body on
+  source).
