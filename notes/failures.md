@@ -94,6 +94,61 @@ says otherwise.
   the output pole).
 - **The bias did not start** is listed under bias above.
 
+Second cut (fixed top, moving foot, review R11, R15, R17, R18). Figures are
+schematic figures of blk_core and blk_foot, nominal unless a sample count is
+given.
+
+- **Foot loop with the replica pole inside it: phase margin 17 deg at
+  ff_hot** (blk_foot, no bootstrap). Cause: the foot driver senses REP, which
+  the replica holds only through 2 r_d(IB/2), ~1 MOhm (16 MOhm in the null
+  phase), against the Y and FS gates. Fix: CB (~0.5 pF MIM) from REP to BT in
+  the bridge cell: REP follows BT above that pole; 57 deg or more at rest,
+  +-23 uA and in the null phase at all three corners.
+- **X loop phase margin 40 deg at ff_hot, at rest, once CB was in.** Cause:
+  M2's gate couples the X-loop tail into REP, and the foot loop answers
+  through BT and CB, so Y moves with T near the crossing. Fix: CC from
+  17 x 17 to 20 x 20 um (56 deg at ff_hot).
+- **Z copy error 0.33% (VREC held at 0.3 V) and 0.36% (1.35 V) at ss_cold,
+  +-23 uA** (budget 0.3%). Cause: at 28 uA MX and MZ keep only 0.14 V of VSD
+  under VREC = 1.35 V at 1.62 V (gds/Id ~2 per V), and the L = 1 cascodes
+  pass ~1.7 mV of the 0.85 V VREC-to-T difference to the MZ drain. Tried:
+  MBC L 4 to 10 (moves the error from one end to the other: 0.14/1.82% at
+  L = 10); MX/MZ 200/1, 150/1.5, 200/2 (0.27/0.35% at best; 200/2 left the
+  X loop 29 deg); regular-Vt MX/MZ (0.11/0.14%, but G falls under the
+  error-amplifier tail at ss_cold: T - REP 40 mV at full scale). Fix:
+  MXC/MZC 180/1.5 (twice the cascode gain at the same VDsat): 0.19/0.28%.
+- **X loop gain margin 1.5 dB (ss_cold) and 3.6 dB (tt) after that**: the
+  heavier NX node and gm(M1) x RZ, the level at which the loop gain flattens
+  above the Miller zero, put a -180 deg crossing near 12 MHz at ~0 dB.
+  Fix: error-amplifier tail 2 to 1 uA (MNT 8/2), CC 20 x 20: gain margin
+  7.0 dB or more, phase margin 56 deg or more (blk_foot, three corners).
+- **Foot offset (REP - TR) up to 17 mV, sigma 5.7 mV** (30 samples at tt)
+  with a 4/1 pair on 2/2 mirrors; it moves T, BT and every C/D window. Fix:
+  pair 8/2, mirrors 4/4 (2.7 mV sigma, 8 mV worst); their poles cost foot
+  phase margin (46 deg at ff_hot), so CF went from 16 x 16 to 20 x 20 um
+  (57 deg).
+- **Open: Z copy gain error 1.1% sigma** (copy_gain_pct, blk_core, 30
+  samples at tt: -3.5..+2.0%), against the plan's 0.5% for the copies and
+  1% for the whole output gain (R13). Cause: MX/MZ are lvt (13.9 mV um) at
+  100 um2 each, and at 28 uA they run at gm/I ~10 per V. Regular-Vt MX/MZ
+  (5.9 mV um, 2.4 times less; nominal copy error 0.11/0.14%) need the
+  error amplifier's output to reach ~0.45 V at ss_cold, below its NMOS-pair
+  tail (0.48 V); area (500 um2) would load G and T; source degeneration has
+  no headroom under VREC = 1.35 V at 1.62 V. Not fixed in this cut.
+- **The sink-side bridge node** (listed as open below) now keeps 0.27 V or
+  more at +-23 uA at all three corners (vcd_min_v 0.277 / 0.280 / 0.274 at
+  tt / ss_cold / ff_hot, 0.267 worst over 30 samples at tt), with T fixed at
+  TR and the foot moving.
+- **Z current 0.5% low at ff_hot, in proportion to the signal** (zerr
+  0.57..0.69% of 23 uA at ff_hot against 0.05..0.14% at tt; the copy itself
+  is within 0.1%). Cause: the two reversed bridge diodes (Db and Dc when D is
+  the source-side node) sit at 0.36 V of reverse bias at ff_hot, where their
+  drain junction in the source-tied well is forward biased: each passes 67 nA
+  at -23 uA (0.3 nA at tt), so T sources 130 nA less than sqrt(I^2 + IB^2).
+  A gain error within ~4 nA of a line, not a shape error; not fixed, the
+  bridge diodes and their wells are the plan's (lvt, W 6, L 0.75, body on
+  source).
+
 ## itov and comparator
 
 - **Comparator decided backwards** (all six decisions wrong at +-1 mV): the
