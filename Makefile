@@ -49,7 +49,7 @@ test: build unit
 # run it): every block bench at every crossing corner, one at a time. A failed
 # run is recorded with its exit status and the target goes on; it fails at the
 # end if any run failed.
-CROSS_BENCHES := blk_bias blk_ccii_in blk_core blk_foot blk_itov blk_comparator ncmp
+CROSS_BENCHES := blk_bias blk_ccii_in blk_core blk_foot blk_itov blk_comparator ncmp cmp
 CROSS_CORNERS := fh_lowv ff_rchigh ss_rclow
 crossings: build
 	@mkdir -p build/crossings
