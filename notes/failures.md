@@ -67,6 +67,45 @@ says otherwise.
   filter capacitor through nearly-off resistors. Fix: MIM capacitor, low-Vt
   resistors.
 
+Second cut (input-side null R12, matched half-waves R13/R19, start-up R14).
+Figures are schematic, `blk_ccii_in` at tt, 30 fixed-seed mismatch samples
+unless a line says otherwise.
+
+- **Half-wave gain difference at +-2 uA far over its budget (1% sigma)**:
+  3.6% sigma over 30 samples (-5.6 to +10.5%), nominal 0.02%. Three recorded
+  attempts of the second cut, all with the X stage and its Z copies on
+  regular-Vt devices (pfet_01v8 W/L 60 at 27 um2, nfet_01v8 W/L 40 at
+  20 um2) and both Z- paths through one copy and one mirror stage each:
+  2.3% sigma (17 samples), 2.1% (12 samples) and 3.0% (12 samples) in scratch
+  runs of the cell's variants while designing, then 3.6% over 30 samples for
+  the cell kept. Cause (analysis): at the imbalance row's 2 uA peaks the
+  class-AB copies sit near their ~2 uA rest current, in moderate inversion at
+  gm/I ~20 per V; each copy pair's sigma(I)/I = gm/I x sigma(dVt) is ~2% at
+  these areas (5.9 and 3.4 mV um over sqrt(27) and sqrt(20) um), so each
+  half's gain spreads ~2-2.5% and their difference ~3.5%. 1% needs about ten
+  times the area on MPX/MPZP/MPH and MNX/MNZP/MNH, all on the fast gate nodes
+  A and B (about 0.45 and 0.35 pF of gate now, estimated from the areas at
+  8.4 fF/um2 and two thirds of it in saturation): the loop's rest bandwidth (2 to 3 MHz)
+  and the crossover row would not survive it. Not fixed: the imbalance row
+  stays pending with its figure; the next step is a balance trim from the
+  output path (architecture, gain match).
+- **Input-side offset current d over its budget**: 85 nA sigma (budget 70),
+  -193 to +163 nA; the null DAC's span (+-32 x 8.7 nA = +-278 nA) is 3.3
+  sigma, short of the plan's 4. Cause: the same copy mismatch at rest (Z+ rest
+  sigma 76 nA, Z- 115 nA). Not fixed; it goes with the gain match above.
+- **Follower offset 0.54 mV sigma** (budget 0.5 mV; first cut 0.59 mV over
+  150 samples). Not fixed; the output trim removes it, it costs null span.
+- **Large-signal slewing at 500 kHz and 1 MHz**: X's fundamental falls 11%
+  (500 kHz) and 57% (1 MHz) below its 50 kHz value at 200 mV peak (30-sample
+  means), against 0.2% and 1.3% at 20 mV. The stretch row linearity_1mhz
+  reads 17.8% at ss_cold (lin, nominal) against 1.7% in the first cut. Cause:
+  the class-AB handover at full scale with the larger regular-Vt X-stage
+  gates. Not fixed (a stretch row; the 50 kHz rows are met).
+- **Slow start at ss_cold in the first cut (about 300 us)**: the filtered top
+  mirror's MOS resistors had their bodies on VDD. Fix: RF1..RF6 in one n-well
+  tied to LG (no body effect), fewer of them; ready 112 us at tt over 30
+  samples, and the whole top's startup row 74 us at ss_cold.
+
 ## bridge and ccii_out (the core)
 
 - **Z copy depended on VREC (3% copy error at 0.3 V and 1.35 V).** Cause:
@@ -189,19 +228,12 @@ given.
   them (the null instance's 21 fF input against 0.73 pF shows that they do,
   under `signoff sim`).
 
-## Open (not fixed in this first cut)
+## Resolved since the first cut
 
-- **The sink-side bridge node at full scale falls below what the Z outputs
-  accept.** The plan (architecture, headroom paragraph; design review R1)
-  expected VREF + 2 V_D(IB/2) - V_D(23 uA) ~ 0.25-0.3 V. With pfet_01v8_lvt,
-  bridge-core bench with ideal sources on C and D: 0.14 V at tt and -0.07 V at
-  ff_hot, and no bridge size from L 0.35 to 2 um gave more than 0.24 V at tt.
-  The span of 2 V_D(70 nA) over the corners (0.26 V ff_hot to 0.88 V ss_cold)
-  is what no fixed bridge foot can cover: T is already 1.18 V at ss_cold.
-  Listed as open in the review table and signoff/pending; the crossing rows
-  (linearity and function at ff_hot) show its effect.
-- **Z rest-current mismatch of the input conveyor** (ccii_in block bench, 30
-  mismatch samples at tt): ZP - ZN rest-current difference sigma 179 nA, the
-  same as an input offset of ~1.8 mV sigma, four times the follower's own
-  0.41 mV. It unbalances the half-waves the way an input offset does; the trim
-  can't remove it. Listed with design-review case 1 of the second review.
+- **The sink-side bridge node at full scale** (first cut: 0.14 V at tt,
+  -0.07 V at ff_hot with the foot on VREF, R11). Fix: the bridge top held at
+  TR = VREF + V_D(I_TR) and the foot moved by a foot driver (see the core,
+  second cut): the lowest C/D node at 200 mV is 0.27 to 0.28 V in blk_core
+  and 0.32 V at ss_cold in lin (whole top, project row vcd_min).
+- **Z rest-current mismatch of the input conveyor** (first cut 179 nA sigma):
+  now 85 nA sigma, and the null phase removes it (see ccii_in, second cut).
