@@ -48,7 +48,7 @@ test: build unit
 # The crossings (crossings/crossings.toml, outside signoff/ so that CI does not
 # run it): every block bench at every crossing corner, one at a time. A failed
 # run is recorded with its exit status and the target goes on; it fails at the
-# end if any run failed.
+# end if any run failed. Each run's whole log is kept as build/crossings/B.C.log.
 CROSS_BENCHES := blk_bias blk_ccii_in blk_core blk_foot blk_itov blk_comparator ncmp cmp
 CROSS_CORNERS := fh_lowv ff_rchigh ss_rclow
 crossings: build
@@ -57,5 +57,6 @@ crossings: build
 	  out=build/crossings/$$b.$$c.txt; \
 	  signoff sim crossings/crossings.toml $$b --corner $$c > $$out 2>&1; rc=$$?; \
 	  echo "exit status $$rc" >> $$out; echo "$$b $$c: exit $$rc"; \
+	  cp build/signoff/crossings.sim.$$b/spec/$$b/$$c/run.log build/crossings/$$b.$$c.log 2>/dev/null; \
 	  [ $$rc -eq 0 ] || fail=1; \
 	done; done; exit $$fail

@@ -1,6 +1,6 @@
 * blk_itov: itov alone. DC current into VREC, VREF 0.30 V through 10 Ohm,
-* IDAC 214.3 nA from an ideal source (the bias cell's three units), VOUT
-* loaded by 2 pF.
+* IDAC 214.3 nA from a bench source with real compliance (the bias cell's
+* three units, sources.sp), VOUT loaded by 2 pF.
 * Prints tau_us (VOUT step response, 63 %), r2_kohm, idac_c0/c1/c30/c32/c63_na
 * (DAC current sunk from VREC), dac_compliance_pct (code 63 current at VREC
 * 0.28 V against 0.40 V), dac_swing_pct (at VREC 1.30 V against 0.40 V), dnl_max_lsb (largest abs DNL over 64 codes,
@@ -8,12 +8,17 @@
 * rectified 20 uA peak at 50 kHz on the 643 nA rest current, IB + I_OFS, at
 * the reset code 30) and
 * vout_mean_v (mean of VOUT - VREF over the same period), v_idac_v (IDAC pin
-* voltage; the bias cell needs 0.2 to 0.8 V).
+* voltage; the bias cell needs 0.2 to 0.8 V). SHORT is high (the half-LSB
+* centring unit dumped, as during a search) except for ihalf_na: the extra
+* current sunk from VREC once SHORT falls, at the reset code 30 (R16).
 
 vdd vdd 0 {vdd}
 vrefs vrefs 0 0.30
 rref vrefs vref 10
-iidac 0 idac 214.3n
+.include sources.sp
+xidac vdd idac bsource i0=214.3n r=1g
+vshort short_s 0 {vdd}
+rshort short_s short 1k
 cload vout 0 2p
 
 * code: swept by the DC analysis; each bit is an ideal 0/VDD source through
@@ -41,7 +46,7 @@ vmode mode 0 dc 0
 viset iset 0 dc 2
 bin 0 vrec i = v(mode) > 0.5 ? (time < 200u ? (time > 5u ? 10.643u : 0.643u) : 20u*abs(sin(2*3.14159265*50k*(time-200u))) + 0.643u) : 1u*v(iset)
 
-xdut vdd 0 vrec vout vref idac d0 d1 d2 d3 d4 d5 itov
+xdut vdd 0 vrec vout vref idac d0 d1 d2 d3 d4 d5 short itov
 
 .options reltol=1e-5 abstol=1e-14
 .control
@@ -71,6 +76,16 @@ echo "dnl_max_lsb = $&dnlmax"
 echo "vrec_c63_v = $&vrec63"
 let vidac = v(idac)[0]
 echo "v_idac_v = $&vidac"
+* --- the half-LSB centring unit: extra current sunk at code 30 once SHORT falls
+alter vcode dc = 30
+op
+let ion = (2e-6 - i(vrefs)) * 1e9
+set ion_na = $&ion
+alter vshort dc = 0
+op
+let ihalf = (2e-6 - i(vrefs)) * 1e9 - $ion_na
+echo "ihalf_na = $&ihalf"
+alter vshort dc = {vdd}
 * --- compliance: code 63, input current swept so that VREC crosses 0.28 V;
 * DAC current at VREC 0.28 V against VREC 0.40 V (percent)
 alter vcode dc = 63

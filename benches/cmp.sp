@@ -29,6 +29,8 @@ rd2 d2s d2 1k
 rd3 d3s d3 1k
 rd4 d4s d4 1k
 rd5 d5s d5 1k
+* SHORT high, as during the search: the half-LSB centring unit is dumped
+rshort vdd short 1k
 
 * VREC current: 428.6 nA (code 20 at the DAC's nominal 21.43 nA) - 4.5 mV / R2
 * (87.5 nA at 51.4 kOhm) at the operating point, then a ramp of about
@@ -44,7 +46,7 @@ rclk clks clk 1k
 * one of its states)
 vgate gate 0 pwl(0 0 1.2u 0 1.21u 1)
 
-xitov vdd 0 vrec vout vref idac d0 d1 d2 d3 d4 d5 itov
+xitov vdd 0 vrec vout vref idac d0 d1 d2 d3 d4 d5 short itov
 xcmp vdd 0 vout vref clk out ibias comparator
 cout out 0 5f
 

@@ -16,7 +16,7 @@ xbias   vdd 0 iref nullph ibcin ibcout ibcmp ibncmp lx vrec rep tr bt idac vrec 
 xin     vdd 0 vin vcm short xinx xinx c d ibcin n0 n1 n2 n3 n4 n5 ccii_in
 xbridge vdd 0 lx c d bt rep tr vref nullph cs ds bridge
 xout    vdd 0 rep lx lxs vrec ibcout tr rep bt ccii_out
-xitov   vdd 0 vrec vout vref idac d0 d1 d2 d3 d4 d5 itov
+xitov   vdd 0 vrec vout vref idac d0 d1 d2 d3 d4 d5 short itov
 xcmp    vdd 0 vout vref cmpclk cmpout ibcmp comparator
 xncmp   vdd 0 cs ds ncmpclk ncmpout ibncmp comparator wp=32 lp=0.5 nfp=4 wt=16 lt=1
 .include loop_probe.sp

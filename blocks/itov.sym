@@ -47,5 +47,8 @@ T {D4} -75 -45 0 0 0.15 0.15 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=D5 dir=inout}
 L 4 -100 -20 -80 -20 {}
 T {D5} -75 -25 0 0 0.15 0.15 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=SHORT dir=inout}
+L 4 -100 0 -80 0 {}
+T {SHORT} -75 -5 0 0 0.15 0.15 {}
 T {@symname} -30 -5 0 0 0.2 0.2 {}
 T {@name} 0 -235 0 0 0.2 0.2 {}

@@ -10,7 +10,8 @@
 *        sources a standing 0.5 uA into VREC, so the reset code C0 sits
 *        mid-range; I_TR into TR, IS_F into BT; I_REP drops to IB/32 while
 *        NULLPH = 1 (the null phase runs the bridge at IB/16, R17)
-*  itov: R2 VREC-VREF, Rf-Cf to VOUT, DAC sinks code x I_LSB from VREC
+*  itov: R2 VREC-VREF, Rf-Cf to VOUT, DAC sinks code x I_LSB from VREC, and
+*        half an LSB more once SHORT falls (the trim straddles VREF, R16)
 *  comparators: VOUT against VREF (CMPCLK, CMPOUT) for the offset trim;
 *        CS against DS (NCMPCLK, NCMPOUT) for the null: the same cell with a
 *        small input pair (wp, lp, nfp; tail wt, lt): pfet_01v8_lvt W 32 L 0.5
@@ -26,7 +27,7 @@
 xbias VDD VSS IREF NULLPH ibcin ibcout ibcmp ibncmp T VREC REP TR BT idac VREC bias
 xin   VDD VSS VIN VCM SHORT xin xin C D ibcin N0 N1 N2 N3 N4 N5 ccii_in
 xcore VDD VSS VREF C D REP T VREC ibcout TR BT NULLPH CS DS core
-xitov VDD VSS VREC VOUT VREF idac D0 D1 D2 D3 D4 D5 itov
+xitov VDD VSS VREC VOUT VREF idac D0 D1 D2 D3 D4 D5 SHORT itov
 xcmp  VDD VSS VOUT VREF CMPCLK CMPOUT ibcmp comparator
 xncmp VDD VSS CS DS NCMPCLK NCMPOUT ibncmp comparator wp=32 lp=0.5 nfp=4 wt=16 lt=1
 .ends rectifier
