@@ -4,8 +4,8 @@ errand-bridge: cases from the second review of the plan
 The second review read the plan and the specification without simulating.
 Each case below was held against the circuit as built, by the shortest run
 that shows it; what was run, and what it gave, is stated with the case. The
-project's first review table (findings R1 to R10, and R11 found while
-building) is in the project's review document, docs/review.md.
+project's review table (findings R1 to R19, each with its run and result) is
+in the project's review document.
 
 Case 1: an input-side offset unbalances the two half-waves
 ----------------------------------------------------------
@@ -22,14 +22,24 @@ second, larger term that acts the same way: the ZP - ZN difference of their
 rest currents is 179 nA sigma (same run), which at R1 = 10 kOhm is an input
 offset of about 1.8 mV sigma.
 
-Rule kept: the project's own row ``imbalance_mismatch`` runs the xover bench's
-imbalance figure over 8 fixed-seed mismatch samples at tt, ss_cold and
-ff_hot, against the same 3% limit. In the CI run on commit 1fa6d09 it read 3.6% to
-49% (worst at ff_hot), every sample over the limit, while the nominal
-imbalance row read 0.86 / 0.92 / 2.0% at tt / ss_cold / ff_hot. It stays on
-the pending list until the input conveyor has an offset
-null that also takes out the Z rest-current difference (an auto-zero or a
-trimmed null, leaving about 0.2 mV at the input, Z terms included).
+Rule kept then: a project row ran the xover bench's imbalance figure over 8
+fixed-seed mismatch samples at tt, ss_cold and ff_hot, against the same 3%
+limit. In the CI run on commit 1fa6d09 it read 3.6% to 49% (worst at ff_hot),
+every sample over the limit, while the nominal imbalance row read 0.86 / 0.92
+/ 2.0% at tt / ss_cold / ff_hot.
+
+Since then (second cut): the locked imbalance row itself runs over 8 samples
+at each corner, on the main bench after the whole trim search, and the input
+conveyor carries a null DAC into X that a null phase of the search sets from
+V(C) - V(D) at IB/16 (review findings R12 and R17). The null works: in
+``signoff sim`` runs of the main bench at the three corners (8 samples each,
+schematic) the null codes spread from 16 to 41, and the nominal imbalance is
+0.69 / 1.82 / 1.32%. The row is still missed, 0.06% to 5.9% with 10 of 24
+samples over 3%, now from the second term the null can't remove: the two
+half-waves' gain difference at the 2 uA peaks, 3.6% sigma over 30 samples of
+the input conveyor's block bench (finding R19; three recorded attempts in the
+failure notes). It stays on the pending list; the next step is a balance trim
+from the output path.
 
 Case 2: VREC read while the filter still moves
 -----------------------------------------------

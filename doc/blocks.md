@@ -18,11 +18,15 @@ inputs are 0 and VDD; its digital output swings 0 to VDD.
 | R1 | 10.0 kOhm, res_high_po, W = 1 um | inside ccii_in, X to VCM |
 | I_FS | 20 uA peak at 200 mV | 23 uA at ff_hot (res low) |
 | IB | 143 nA | bridge rest current, two branches of IB/2 = 71 nA (one bias unit) |
-| I_REP | 71 nA | IB/2 into the replica stack |
+| I_REP | 71 nA | IB/2 into the replica stack; 4.6 nA in the null phase (the bridge at IB/16) |
+| TR, T | 1.03 / 1.15 / 0.90 V | TR = VREF + V_D(I_TR), I_TR = 10 uA into one bridge-diode finger; the foot driver holds REP, hence T, at TR (tt / ss_cold / ff_hot, blk_core) |
+| BT | 0.44 / 0.27 / 0.64 V | bridge foot, TR - 2 V_D(IB/2), moved by the foot driver; IS_F = 5 uA standing through it |
+| I_NLSB | 8.7 nA | null DAC step into X, offset binary (code 32 = 0), span +-278 nA (blk_ccii_in, tt) |
 | I_LSB | 21.4 nA | I_DAC / 10; C0 = 30 cancels IB + I_OFS at tt, mid-range |
 | I_OFS | 0.5 uA | standing current into VREC (7 bias units), so rest errors of either sign are in the trim range |
 | Is | 5.0 uA | standing sink on T, cancelled by a matched sink on VREC; keeps the X stage fast at rest |
-| R2 | 5.15 x R1 = 51.4 kOhm | the plan's G (1 + pi IB / (2 I_FS)) = 5.082 R1 read 1.3% low on the main bench (Z copy and follower losses); G = 5.027 |
+| R2 | 5.084 x R1 = 50.8 kOhm | G (1 + pi IB / (2 I_FS)), G = 5.027, with the Z outputs saturated (R15); 5 pieces of L 30.12 against R1's one of L 29.6, ends included |
+| LSB/2 centring | 11.2 nA | half a DAC unit sunk from VREC once SHORT falls, so the trimmed VOUT lies within +-LSB/2 of VREF (blk_itov, tt) |
 | tau | (R2 + Rf) Cf = 14 us | >= 10 us ff_hot, <= 20 us ss_cold |
 
 All signal resistors (R1, R2, Rf) are res_high_po of one width (1 um), so
@@ -90,3 +94,17 @@ CMPCLK low resets the StrongARM; its rising edge starts a decision, which the SR
 latch holds on CMPOUT until the next rising edge. trim_sar raises CMPCLK for
 one CLK period (1 us at 1 MHz) and samples CMPOUT at the CLK edge that lowers
 it.
+
+## Trim search (trim_sar)
+
+TRIM_EN's rising edge (two-flop synchroniser) starts a search with
+SHORT = 1. Null phase: NULLPH = 1 (the bias cell drops the replica's current
+to about 1/16, so the bridge runs at IB/16), NCODE cleared, 32 periods of
+settling, then bits 5 to 0: the trial bit set, 8 periods, NCMPCLK high for
+one period, the bit kept when NCMPOUT = 1 (CS above DS). Then NULLPH = 0 and
+the offset phase: CODE cleared, 112 periods, then bits 5 to 0 with 112
+periods each, CMPCLK for one period, the bit kept when CMPOUT = 1 (VOUT above
+VREF). SHORT then falls (the half-LSB centring unit engages) and TRIM_DONE
+rises: 879 periods from TRIM_EN at 1 MHz. A TRIM_EN edge during a search is
+ignored. Reset: CODE = C0 = 30, NCODE = 32, SHORT = NULLPH = 0. The main bench
+raises TRIM_EN 400 us after VDD reaches 90%, the startup row's bound.
