@@ -1,9 +1,13 @@
 * cmp: the comparator_offset row. The comparator (the cell's default input
 * pair, instance 1 at the top) sees VOUT through the itov cell's real Rf-Cf
 * (INP) and VREF 0.30 V through 10 Ohm (INN), clocked at 1 MHz through 1 kOhm
-* with 2 ns edges. A slow current ramp into VREC moves VOUT - VREF from
-* -4.5 mV up at 0.15 mV per decision (to +4.5 mV at 60 us at tt; R2 scales
-* both at the corners); the run stops once OUT has passed its mid level. The
+* with 2 ns edges. A current ramp into VREC moves VOUT - VREF from -3.0 mV
+* up at 0.3 mV per decision (to +3.0 mV at 20 us at tt: 4.7 sigma of the
+* row's 0.64 mV either way; R2 scales both at the corners); the run stops
+* once OUT has passed its mid level. The 0.3 mV step quantises each sample's
+* figure (it adds 0.09 mV rms, 0.3 mV / sqrt(12), to a sigma of 0.64 mV) and
+* halves the run against 0.15 mV; an offset beyond +-3 mV gives no flip or a
+* flip at the first decision, and then no figure. The
 * trim DAC sits at code 20 (D2, D4). Prints offset_mv: VOUT - VREF at the
 * rising clock edge of the first decision that flips OUT to 1.
 * Bias: the comparator's 1.0 uA (IB_CMP) and the DAC's 214.3 nA (I_DAC) come
@@ -32,11 +36,11 @@ rd5 d5s d5 1k
 * SHORT high, as during the search: the half-LSB centring unit is dumped
 rshort vdd short 1k
 
-* VREC current: 428.6 nA (code 20 at the DAC's nominal 21.43 nA) - 4.5 mV / R2
-* (87.5 nA at 51.4 kOhm) at the operating point, then a ramp of about
-* 0.15 mV/us / R2 = 2.95 nA/us, started one tau (14 us) ahead so that VOUT
-* itself ramps from t = 0.
-iin 0 vrec pwl(0 341.1n 1n 382.4n 80u 618.4n)
+* VREC current: 428.6 nA (code 20 at the DAC's nominal 21.43 nA) - 3.0 mV / R2
+* (59.1 nA at 50.8 kOhm) at the operating point, then a ramp of 0.3 mV/us / R2
+* = 5.9 nA/us, started one tau (14 us, 82.6 nA) ahead so that VOUT itself
+* ramps from t = 0.
+iin 0 vrec pwl(0 369.5n 1n 452.1n 80u 924.1n)
 
 vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 rclk clks clk 1k
@@ -55,7 +59,7 @@ set num_threads=1
 * 0.5 ns max step: the default 1 ns step biases a decision by ~0.05 mV
 * stop past OUT's mid level at every corner (VDD / 2 <= 0.99 V) and below VDD
 stop when v(out) > 1.3 when v(gate) > 0.5
-tran 1n 62u 0 0.5n
+tran 1n 22u 0 0.5n
 let vh = @vdd[dc] / 2
 meas tran tflip when v(out)=$&vh rise=1 from=1.2u
 * the decision was made at the last rising clock edge before the flip

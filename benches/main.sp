@@ -49,9 +49,10 @@ rn3 ncode3 n3 1k
 rn2 ncode2 n2 1k
 rn1 ncode1 n1 1k
 rn0 ncode0 n0 1k
-* 40 ns max step: 50 points a period of the 500 kHz segment, so that a
-* half-wave's sampled peak is within 0.2% of the true one
-.tran 2n 1860u 0 40n
+* 100 ns max step: 20 points a period of the 500 kHz segment at least; the
+* measurement refines each half-wave's peak by a parabola through the largest
+* sample and its neighbours (within about 0.01% of a sine's peak at this step)
+.tran 2n 1860u 0 100n
 .control
 set num_threads=1
 set wr_singlescale

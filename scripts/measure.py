@@ -148,6 +148,27 @@ def crossover_pct(zero, m50, m500):
     return 100 * abs(above500 - above50) / above50
 
 
+def sampled_peak(t, y):
+    """The peak of a smooth record from its samples: the largest sample, refined by the parabola
+    through it and its two neighbours (unequal steps allowed), so that the figure does not depend
+    on where the simulator's time steps fell (a step of 1/20 period reads a sine's peak within
+    about 0.01%, against 1.2% for the largest sample alone)."""
+    k = max(range(len(y)), key=lambda i: y[i])
+    if k == 0 or k == len(y) - 1:
+        return y[k]
+    (t0, t1, t2), (y0, y1, y2) = t[k - 1:k + 2], y[k - 1:k + 2]
+    h0, h1 = t1 - t0, t2 - t1
+    if h0 <= 0 or h1 <= 0:
+        return y1
+    # slopes of the two chords, then the parabola's curvature and its slope at t1
+    s0, s1 = (y1 - y0) / h0, (y2 - y1) / h1
+    a = (s1 - s0) / (h0 + h1)
+    if a >= 0:
+        return y1
+    b = (s0 * h1 + s1 * h0) / (h0 + h1)
+    return y1 - b * b / (4 * a)
+
+
 def half_wave_peaks(t, vin, vrec, start, stop, zero):
     """Mean peak of VREC above `zero` over the half periods where the input is above, and below, its mean.
 
@@ -161,7 +182,7 @@ def half_wave_peaks(t, vin, vrec, start, stop, zero):
     edges = [i for i in range(1, len(pairs)) if sign[i] != sign[i - 1]]
     peaks = {1: [], -1: []}
     for i0, i1 in zip(edges, edges[1:]):
-        peaks[sign[i0]].append(max(r for _, _, r in pairs[i0:i1]) - zero)
+        peaks[sign[i0]].append(sampled_peak([a for a, _, _ in pairs[i0:i1]], [r for _, _, r in pairs[i0:i1]]) - zero)
     if not peaks[1] or not peaks[-1]:
         raise MeasureError("the window holds no whole half period of each sign")
     return sum(peaks[1]) / len(peaks[1]), sum(peaks[-1]) / len(peaks[-1])

@@ -97,6 +97,19 @@ class Primitives(unittest.TestCase):
         self.assertAlmostEqual(p_pos, 0.10, places=4)
         self.assertAlmostEqual(p_neg, 0.11, places=4)
 
+    def test_sampled_peak_between_samples(self):
+        # a sine's peak falls between coarse, unequal steps: the refined peak is
+        # within 0.05% whatever the phase, where the largest sample is 1-3% low
+        for phase in (0.0, 0.31, 0.5, 0.77):
+            t = [(k + phase) / 16 for k in range(9)]
+            t = [a + 0.004 * (k % 2) for k, a in enumerate(t)]
+            y = [2.0 * math.sin(2 * math.pi * a) for a in t]
+            self.assertAlmostEqual(m.sampled_peak(t, y), 2.0, delta=2.0 * 5e-4)
+        # the peak at a record's end is the last sample (no neighbour to refine with)
+        self.assertEqual(m.sampled_peak([0, 1, 2], [0.0, 1.0, 3.0]), 3.0)
+        # a flat top is not pushed up
+        self.assertEqual(m.sampled_peak([0, 1, 2], [1.0, 1.0, 1.0]), 1.0)
+
     def test_settled_time_exponential(self):
         t = grid(100e-6, 10e-9)
         tau = 10e-6
