@@ -52,48 +52,48 @@ T {M1, M2: the sized pair, lvt, W wp L lp nf nfp; default wp 120 lp 5 nfp 12 (60
 T {sigma(dVth) = 1.41 x 10.9 mV um / 24.5 um = 0.63 mV; W/L 24 keeps 1 uA in weak inversion (gain ~8); body on source} 450 -700 0 0 0.3 0.3 {}
 T {null instance wp 32 lp 0.5 nfp 4 (16 um2, W/L 64, inputs 0.7 to 1.05 V on 4 MOhm nodes): VSG 0.43 V at ss_cold leaves the tail 0.15 V at 1.05 V, 1.62 V (gain 7.4);} 450 -670 0 0 0.3 0.3 {}
 T {sigma(dVth) ~ 1.41 x 10.9 / 4 = 3.9 mV (ncmp, tt, 30 samples: 3.4 mV); input 21 fF (ncmp), against 0.73 pF for the 600 um2 pair} 450 -640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -450 0 0 {name=RLP1 W=1 L=306.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -450 0 0 {name=RLP1 W=1 L=245.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -480 0 1 {name=l17 lab=pap}
 C {lab_pin.sym} 0 -420 0 1 {name=l18 lab=rlp1}
 C {lab_pin.sym} -20 -450 0 0 {name=l19 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=RLN1 W=1 L=306.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=RLN1 W=1 L=245.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -330 0 1 {name=l20 lab=pan}
 C {lab_pin.sym} 0 -270 0 1 {name=l21 lab=rln1}
 C {lab_pin.sym} -20 -300 0 0 {name=l22 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 120 -450 0 0 {name=RLP2 W=1 L=306.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 120 -450 0 0 {name=RLP2 W=1 L=245.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 120 -480 0 1 {name=l23 lab=rlp1}
 C {lab_pin.sym} 120 -420 0 1 {name=l24 lab=rlp2}
 C {lab_pin.sym} 100 -450 0 0 {name=l25 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 120 -300 0 0 {name=RLN2 W=1 L=306.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 120 -300 0 0 {name=RLN2 W=1 L=245.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 120 -330 0 1 {name=l26 lab=rln1}
 C {lab_pin.sym} 120 -270 0 1 {name=l27 lab=rln2}
 C {lab_pin.sym} 100 -300 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 240 -450 0 0 {name=RLP3 W=1 L=306.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 240 -450 0 0 {name=RLP3 W=1 L=245.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 240 -480 0 1 {name=l29 lab=rlp2}
 C {lab_pin.sym} 240 -420 0 1 {name=l30 lab=rlp3}
 C {lab_pin.sym} 220 -450 0 0 {name=l31 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 240 -300 0 0 {name=RLN3 W=1 L=306.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 240 -300 0 0 {name=RLN3 W=1 L=245.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 240 -330 0 1 {name=l32 lab=rln2}
 C {lab_pin.sym} 240 -270 0 1 {name=l33 lab=rln3}
 C {lab_pin.sym} 220 -300 0 0 {name=l34 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 360 -450 0 0 {name=RLP4 W=1 L=306.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 360 -450 0 0 {name=RLP4 W=1 L=245.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 360 -480 0 1 {name=l35 lab=rlp3}
 C {lab_pin.sym} 360 -420 0 1 {name=l36 lab=rlp4}
 C {lab_pin.sym} 340 -450 0 0 {name=l37 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 360 -300 0 0 {name=RLN4 W=1 L=306.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 360 -300 0 0 {name=RLN4 W=1 L=245.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 360 -330 0 1 {name=l38 lab=rln3}
 C {lab_pin.sym} 360 -270 0 1 {name=l39 lab=rln4}
 C {lab_pin.sym} 340 -300 0 0 {name=l40 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 480 -450 0 0 {name=RLP5 W=1 L=306.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 480 -450 0 0 {name=RLP5 W=1 L=245.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 480 -480 0 1 {name=l41 lab=rlp4}
 C {lab_pin.sym} 480 -420 0 1 {name=l42 lab=VSS}
 C {lab_pin.sym} 460 -450 0 0 {name=l43 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 480 -300 0 0 {name=RLN5 W=1 L=306.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 480 -300 0 0 {name=RLN5 W=1 L=245.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 480 -330 0 1 {name=l44 lab=rln4}
 C {lab_pin.sym} 480 -270 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 460 -300 0 0 {name=l46 lab=VSS}
-T {RLP, RLN: 5 x res_high_po W 1 L 306.7 = 500 kOhm: 1 uA x 500k = 0.5 V output level} 650 -450 0 0 0.3 0.3 {}
-T {gain gm R = 0.5 V x gm/I ~ 8 (weak inversion, n ~1.5): the StrongARM offset divides by 8; poly pair matches to 0.1 %} 650 -420 0 0 0.3 0.3 {}
+T {RLP, RLN: 5 x res_high_po W 1 L 245.3 = 400 kOhm: 1 uA x 400k = 0.4 V output level, ~0.5 V at res high; at 500 kOhm the lvt pair (VSG ~0.3 V at ff, 70 C) lost saturation at ff with res high (crossing ff_rchigh)} 650 -450 0 0 0.3 0.3 {}
+T {gain gm R = 0.4 V x gm/I ~ 6.5 (weak inversion, n ~1.5): the StrongARM offset divides by 6.5; poly pair matches to 0.1 %} 650 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -900 0 0 {name=MCP W=1.68 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

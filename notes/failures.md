@@ -227,6 +227,18 @@ given.
   the body as one `.param` line; ngspice lets an instance's values override
   them (the null instance's 21 fF input against 0.73 pF shows that they do,
   under `signoff sim`).
+- **Instance 1 decided wrong at +-1 mV at the crossing ff, 1.98 V, 70 C,
+  res/cap high** (blk_comparator: 5 of 6 wrong; cmp offset 0.93 mV; `make
+  crossings`, commit 2706d46). Cause: the preamp's 500 kOhm loads put its
+  outputs at ~0.60 V with res high, while the lvt pair's VSG at 1 uA is only
+  ~0.3 V at ff and 70 C: with the inputs at 0.30 V the tail sat at ~0.6 V, the
+  pair left saturation and the preamp's gain fell to about 1 (its outputs
+  1 mV apart for 1 mV in), so the StrongARM's own offset decided. Fix: loads
+  400 kOhm (5 x L 245.3): 0.4 V nominal, ~0.5 V at res high; gain ~6.5 in
+  place of 8. After it: no wrong decision at the three crossings and at tt,
+  ss_cold, ff_hot (blk_comparator), cmp offset 0.12 mV at ff_rchigh, sigma
+  0.64 mV over 30 samples at tt (0.60 mV with the 500 kOhm loads, same bench).
+  The crossings configuration keeps the case as two rows.
 
 ## Resolved since the first cut
 
