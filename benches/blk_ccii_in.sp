@@ -27,6 +27,8 @@ ccii_in block bench: offset, rest currents, null DAC, half-wave gains, Z headroo
 *   gdiff_pct         100 (gpos - gneg)
 *   gpos_fs gneg_fs gdiff_fs_pct  the same at VIN = VCM +- 0.2 V (full scale),
 *                     per unit of the actual I_X change; ix_fs_ua that change
+*   gavg_fs_pct       100 ((gpos_fs + gneg_fs)/2 - 1): the full-scale half-wave
+*                     gains' mean, the share of the function row (mean output)
 *   hr_*_mv           Vds - Vdsat (PMOS: |Vds| - |Vdsat|) of the Z output
 *                     devices at the full-scale peaks, Z outputs at the bridge's
 *                     full-scale levels: sink side 0.25 V, source side 1.20 V
@@ -198,6 +200,8 @@ let ixfs = 1e6*(dxp + dxm)/2
 echo "gpos_fs = $&gposf"
 echo "gneg_fs = $&gnegf"
 echo "gdiff_fs_pct = $&gdifff"
+let gavgf = 100*((gposf + gnegf)/2 - 1)
+echo "gavg_fs_pct = $&gavgf"
 echo "ix_fs_ua = $&ixfs"
 let zn75 = iznf[1]
 let zp75 = izpf[0]

@@ -106,6 +106,43 @@ unless a line says otherwise.
   tied to LG (no body effect), fewer of them; ready 112 us at tt over 30
   samples, and the whole top's startup row 74 us at ss_cold.
 
+Third cut (full-scale half-wave gains, the function row's share; review R13).
+blk_ccii_in now prints gavg_fs_pct = 100 ((gpos_fs + gneg_fs)/2 - 1). Before
+it: gpos_fs 3.07%, gneg_fs 1.93%, gavg_fs 1.49% sigma (30 fixed-seed samples
+at tt, the bench's own full-scale points in a scratch deck; the same seeds as
+`signoff sim`). Where the spread comes from (scratch, tt, nominal: each
+device's gate offset by 1 mV, times its sigma(Vt) = A_VT/sqrt(WL) from the
+kit: 5.856 mV um pfet_01v8, 3.356 nfet_01v8): gpos_fs MPX 1.47, MPH 1.45,
+MNZN 0.89, MNHD 0.88% per sigma, the rest under 0.11; gneg_fs MNZP 1.31, MNX
+1.29. At 20 uA the A copies run at gm/I ~13 per V, the B copies ~17.
+
+- **Attempt 1, the Z- paths' second mirror stage at 4x the area** (MNHD/MNZN
+  80/2 at W/L 40, 160 um2; MPHD/MPZN 120/2, 240 um2): gpos_fs 2.59% sigma,
+  gavg_fs 1.33% (scratch, 30 samples at tt). It fell short at 500 kHz: with
+  attempt 2 also in, xover at tt read imbalance_pct 3.31% (project row
+  imbalance_reset, at most 3%) and err_pct 0.54%; without the bigger mirrors
+  1.59% and 0.07%. Cause: the HN and HP diode nodes carry 4x the gate, so
+  ZN lags ZP at the 2 uA peaks, as the first try at more area here found.
+  Not kept: the mirror stays 40/1 and 60/1.
+- **Attempt 2, source degeneration of the A copies** (MPX, MPZP, MPH on
+  3.3 kOhm res_high_po W 2 L 19 each; MPB1, the class-AB replica, on 22 kOhm
+  so that the rest current holds): gm R ~0.9 at 20 uA halves the A pairs'
+  share, 6 mV at rest leaves the rest bandwidth and the crossover alone.
+  Headroom (scratch, nominal, +-0.2 V, Z at the bridge levels): A falls from
+  0.50 to 0.42 V at ss_cold full source current, MN6A keeps 49 mV over its
+  Vdsat there; MPX 100 mV. No degeneration on the B copies: MNZP keeps only
+  15 mV at ff_hot (hr_min_mv) under ZP at 0.25 V.
+  Kept. blk_ccii_in, 30 samples at tt: gpos_fs 3.07 -> 2.00% sigma (0.953
+  to 1.038), gneg_fs 1.93% (unchanged), gavg_fs_pct 1.49 -> 1.14% sigma
+  (-2.49 to +2.97), gdiff_fs_pct 3.20%, gdiff_pct (+-2 uA) 3.30% sigma (was
+  3.6), vos 0.54 mV and d 81.5 nA sigma. Nominal: hr_min_mv 41.6 / 37.6 mV,
+  ready 113 / 152 us, iq 20.6 / 17.6 uA at tt / ss_cold; loop_in pm_deg
+  54.2 / 55.6 / 49.7 deg at tt / ss_cold / ff_hot; xover at tt err_pct
+  0.07%, imbalance_pct 1.59%, bt_pp 13.9 mV. Still open: gneg_fs (the B
+  pair, no headroom for degeneration, area on the fast node B) and so the
+  0.5% budget of the Z copies; next, the B copies' area against the loop, or
+  the balance trim (architecture, gain match).
+
 ## bridge and ccii_out (the core)
 
 - **Z copy depended on VREC (3% copy error at 0.3 V and 1.35 V).** Cause:
