@@ -166,7 +166,7 @@ given.
   pair 8/2, mirrors 4/4 (2.7 mV sigma, 8 mV worst); their poles cost foot
   phase margin (46 deg at ff_hot), so CF went from 16 x 16 to 20 x 20 um
   (57 deg).
-- **Open: Z copy gain error 1.1% sigma** (copy_gain_pct, blk_core, 30
+- **Z copy gain error 1.1% sigma** (addressed in the third cut below; copy_gain_pct, blk_core, 30
   samples at tt: -3.5..+2.0%), against the plan's 0.5% for the copies and
   1% for the whole output gain (R13). Cause: MX/MZ are lvt (13.9 mV um) at
   100 um2 each, and at 28 uA they run at gm/I ~10 per V. Regular-Vt MX/MZ
@@ -187,6 +187,66 @@ given.
   A gain error within ~4 nA of a line, not a shape error; not fixed, the
   bridge diodes and their wells are the plan's (lvt, W 6, L 0.75, body on
   source).
+
+Third cut (the Z copy gain over mismatch). Figures are schematic. "Scratch"
+runs are a DC-only copy of blk_core's sweeps (same models, same fixed
+seeds 1..30, same .spiceinit; it reproduces blk_core's copy_gain_pct of the
+second cut sample for sample); the rest are `signoff sim` runs of the benches
+named.
+
+- **What the copy gain error is made of.** The sky130 models vary only the
+  threshold in mismatch. Measured on 100 instances at tt: 1.05 mV sigma a
+  device for pfet_01v8_lvt 100/1 and 0.64 mV for pfet_01v8 100/1 (1.6 times
+  less, not 2.4). A 1 mV source in series with the MZ gate moves
+  copy_gain_pct by 1.07% (lvt 100/1), 1.36% (regular, W/L 100), 1.05%
+  (regular, W/L 50) and 0.82% (regular, W/L 33): the sensitivity is about
+  gm/I, lower where the device runs in stronger inversion. sigma(copy gain)
+  is the product of the two, and the 0.27 V Z stack at 1.62 V
+  (VREC = 1.35 V) bounds how far the inversion can be pushed.
+- **Attempt 1: regular-Vt MX/MZ 100/1 on a folded-cascode amplifier: no
+  better (1.36% sigma, scratch, 30 samples at tt).** The folded cascode
+  (NMOS pair into fold sources MP1/MP2, cascodes MC1/MC2, NMOS mirror MN4/MN5)
+  lets G fall to ~0.3 V, below the pair's tail, which regular-Vt MX/MZ need at
+  ss_cold (G 0.49 V at full scale with 100/1). But at the same area the
+  regular device's higher gm/I ate most of its better threshold matching
+  (prediction 1.23%, sample 1.36%). The folded cascode also brought a
+  systematic offset of 1.0 / 2.3 mV (tt / ff_hot): the plain NMOS mirror's
+  diode sat at 0.55 V and its output (G) at 0.8..1.1 V. Fix of that part:
+  cascodes MN6/MN7 on the mirror (gate diode MNCB, 0.5 uA from MP3), offs_mv
+  0.04 / -0.02 / 0.11 mV at tt / ss_cold / ff_hot (blk_core; 0.15 / 0.07 / 0.29
+  with the old amplifier).
+- **Attempt 2: regular-Vt MX/MZ 150/3 (W/L 50, 450 um2) on the old
+  compensation: X loop phase margin 25 to 36 deg at rest** (loop_out 24.7 /
+  36.2 / 30.1 deg at ff_hot / ss_cold / tt; 22 deg at ff_hot in the null
+  phase, blk_foot), against 56 deg or more before. Cause: the gate on G
+  grew from ~0.5 pF (lvt 100/1, both devices) to ~4 pF, which put the
+  X-stage pole gm(MX)/C_G and the nulling network's pole 1/(RZ C_G) near the
+  2 MHz crossing. Its copy gain predicted 0.45% (1.06%/mV x 0.43 mV).
+- **Attempt 3 (kept): regular-Vt MX/MZ 110/3.3 (W/L 33, 363 um2), CC 28 x 28
+  (~1.6 pF), RZ 120 squares (~39 kOhm), on the folded cascode with the
+  cascoded mirror.** copy_gain_pct over 30 samples at tt (blk_core): -0.02% mean, 0.44%
+  sigma, -0.94..+0.89% (was -0.19% mean, 1.17% sigma, -3.46..+2.04%). The sensitivity at W/L 33 is
+  0.82%/mV and the pair's threshold difference 0.48 mV sigma (prediction
+  0.39%); Y-X offset sigma 0.91 mV over the same samples (was
+  1.18 mV). X loop crossing 1.25 MHz (was 2.1 MHz); phase margin (loop_out) 66.9 /
+  73.6 / 59.7 deg at tt / ss_cold / ff_hot, loop_foot 61.5 / 65.8 / 56.8 deg;
+  blk_foot X loop 59.4 deg or more at rest, +-23 uA and in the null phase,
+  gain margin 9.4 dB or more. Nominal copy errors (blk_core) 0.093 / 0.034 /
+  0.076 / 0.072% at tt (VREC 0.3, 0.8, 1.35 V, loaded), 0.177 / 0.096 /
+  0.249 / 0.203% at ss_cold (were 0.194 / 0.105 / 0.277 / 0.221), 0.065 / 0.009 /
+  0.053 / 0.051% at ff_hot; vrec_max_v 1.341 / 1.339 / 1.335 V. At the fh_lowv
+  crossing (crossings.toml, blk_core) the Z copy error is 0.52% at VREC =
+  1.35 V and 0.34% loaded as at the top (were 1.13 / 0.46%): better, still
+  over 0.3%, so that crossing stays open (MZC keeps only ~0.11 V there at
+  28 uA; VC, set by MBC, was not moved in this cut). Costs: quiescent current 18.0 / 17.6 / 18.5 uA
+  (was 15.4 / 15.2 at tt / ss_cold; limit 20): 2 uA in the fold sources and
+  1 uA in the two cascode-gate diodes; the lower crossing lets T move 44 mV
+  pp at 500 kHz, 2 uA peak (t_pp_mv, 13 mV before), bt_pp_mv 18 mV (13), and
+  xover_core_pct 0.21 / 0.19 / 0.24% (0.04% at tt before; the whole
+  crossover row's limit is 3%, not rerun). Layout must interleave MX and MZ
+  finger by finger in one common-centroid row with end dummies, so that
+  gradients add no more than ~0.1 mV between them (0.08% of copy gain).
+  Not rerun here: main, lin, xover, startup (the whole top).
 
 ## itov and comparator
 
