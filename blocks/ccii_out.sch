@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {ccii_out: output CCII of errand-bridge with the foot driver. Y = REP (replica top), X = T (bridge top), XS = sense of X (tied to X one level up), FS = sense of REP for the foot loop (tied to REP one level up), TR = the bridge-top reference (TR diode in the bridge cell), BT = the bridge foot.} -400 -600 0 0 0.2 0.2 {}
-T {X loop: the folded-cascode error amplifier (NMOS pair M1/M2, fold sources MP1/MP2, cascodes MC1/MC2, cascoded NMOS mirror MN4..MN7) drives the PMOS X stage MX/MXC from G, which sources IB + Is .. 23 uA + IB + Is into T (Is = 5 uA sunk by the bias cell); Z is MZ/MZC, a 1:1 copy of MX/MXC with the same cascode gate VC. Miller CC with nulling RZ from G to X. G swings down to ~0.3 V, below the pair's tail, which the regular-Vt X stage needs at ss_cold.} -400 -580 0 0 0.2 0.2 {}
+T {X loop: the NMOS-input error amplifier M1..M4 drives the PMOS X stage MX/MXC, which sources IB + Is .. 23 uA + IB + Is into T (Is = 5 uA sunk by the bias cell); Z is MZ/MZC, a 1:1 copy of MX/MXC with the same cascode gate VC. Miller CC with nulling RZ from the X-stage gate G to X.} -400 -580 0 0 0.2 0.2 {}
 T {Foot loop: the error amplifier MF1..MF8 compares FS (REP) with TR and drives the NMOS sink MNF on BT; REP = BT + 2 V_D(IB/2) through the replica, so the loop holds REP = TR, hence T = TR and BT = TR - 2 V_D(IB/2). IS_F (5 uA, sourced into BT by the bias cell) returns through MNF only, which runs from ~5 to ~30 uA and never through the 143 nA cusps of the bridge current. Miller CF with nulling RF from BT to the MNF gate FG; the bridge cell bootstraps REP to BT (CB), so the replica pole stays out of this loop.} -400 -560 0 0 0.2 0.2 {}
-T {Bias: 1 uA sunk from IBIAS by the bias cell; NB (0.5 uA reference) sets both tails, the cascode-gate diodes MBC and MCB and the fold reference MPB; PB sets the fold sources and MP3 (the mirror-cascode diode MNCB). Figures in these notes are schematic figures of blk_core and blk_foot (tt, ss_cold, ff_hot, nominal unless a sample count is given).} -400 -540 0 0 0.2 0.2 {}
+T {Bias: 1 uA sunk from IBIAS by the bias cell; NB (0.5 uA reference) sets both tails and the cascode-gate diode. Figures in these notes are schematic figures of blk_core and blk_foot (tt, ss_cold, ff_hot, nominal unless a sample count is given).} -400 -540 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=Y}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l13 lab=TAIL}
 C {lab_pin.sym} 20 30 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l15 lab=NB}
 C {lab_pin.sym} 20 0 0 1 {name=l16 lab=VSS}
-T {MNT: W/L = 8/2, nf = 2 (2 x MN0): X-loop error-amplifier tail, 1 uA (0.5 uA a side): gm(M1) ~14 uS sets the ~1.25 MHz crossing with CC; a 2 uA tail doubled gm(M1) x RZ, the level at which the loop gain flattens above the Miller zero, and left 1.5 to 3.6 dB of gain margin} 60 -30 0 0 0.2 0.2 {}
+T {MNT: W/L = 8/2, nf = 2 (2 x MN0): X-loop error-amplifier tail, 1 uA (0.5 uA a side): gm(M1) ~14 uS sets the ~2.2 MHz crossing with CC; a 2 uA tail doubled gm(M1) x RZ, the level at which the loop gain flattens above the Miller zero, and left 1.5 to 3.6 dB of gain margin} 60 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MN1 W=4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -71,160 +71,52 @@ C {lab_pin.sym} 20 270 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 20 330 0 1 {name=l22 lab=VC}
 C {lab_pin.sym} -20 300 0 0 {name=l23 lab=VC}
 C {lab_pin.sym} 20 300 0 1 {name=l24 lab=VDD}
-T {MBC: W/L = 1/6, nf = 1: cascode-gate diode, regular Vt like MXC/MZC, at 0.5 uA: its VSG puts NX and NZ 0.14 V below VDD at 28 uA (MX/MZ at the edge of saturation) and leaves MZC 0.13 V at VREC = 1.35 V, ss_cold 1.62 V; L = 5 or 7 moves the copy error from one end of the VREC range to the other} 60 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -450 0 0 {name=MN2 W=4 L=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -480 0 1 {name=l301 lab=PB}
-C {lab_pin.sym} 1320 -420 0 1 {name=l302 lab=VSS}
-C {lab_pin.sym} 1280 -450 0 0 {name=l303 lab=NB}
-C {lab_pin.sym} 1320 -450 0 1 {name=l304 lab=VSS}
-T {MN2: W/L = 4/2, nf = 1 (a copy of MN0): 0.5 uA through MPB} 1360 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=MPB W=3 L=12 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -330 0 1 {name=l305 lab=VDD}
-C {lab_pin.sym} 1320 -270 0 1 {name=l306 lab=PB}
-C {lab_pin.sym} 1280 -300 0 0 {name=l307 lab=PB}
-C {lab_pin.sym} 1320 -300 0 1 {name=l308 lab=VDD}
-T {MPB: W/L = 3/12, nf = 1: reference diode of the fold sources MP1/MP2 and of MP3, regular Vt at W/L 1/4 (strong inversion, gm/I ~5 per V), so that the sources' mismatch refers little to the input: 0.5 uA} 1360 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -150 0 0 {name=MN3 W=4 L=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -180 0 1 {name=l309 lab=VPC}
-C {lab_pin.sym} 1320 -120 0 1 {name=l310 lab=VSS}
-C {lab_pin.sym} 1280 -150 0 0 {name=l311 lab=NB}
-C {lab_pin.sym} 1320 -150 0 1 {name=l312 lab=VSS}
-T {MN3: W/L = 4/2, nf = 1 (a copy of MN0): 0.5 uA through MCB} 1360 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MCB W=1 L=8 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l313 lab=VDD}
-C {lab_pin.sym} 1320 30 0 1 {name=l314 lab=VPC}
-C {lab_pin.sym} 1280 0 0 0 {name=l315 lab=VPC}
-C {lab_pin.sym} 1320 0 0 1 {name=l316 lab=VDD}
-T {MCB: W/L = 1/8, nf = 1: gate diode of the fold cascodes MC1/MC2 at 0.5 uA; its VSG less theirs leaves the fold sources 0.31..0.39 V of VSD (F1, F2 at 1.31 V at ss_cold, 1.59 V at ff_hot), both devices lvt so that the difference tracks} 1360 -30 0 0 0.2 0.2 {}
+T {MBC: W/L = 1/6, nf = 1: cascode-gate diode, regular Vt like MXC/MZC, at 0.5 uA: its VSG puts NX and NZ 0.14 V below VDD at 28 uA (MX/MZ just saturated) and leaves MZC 0.13 V at VREC = 1.35 V, ss_cold 1.62 V; L = 5 or 7 moves the copy error from one end of the VREC range to the other} 60 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=M1 W=40 L=2 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 420 0 1 {name=l25 lab=F1}
+C {lab_pin.sym} 20 420 0 1 {name=l25 lab=N1}
 C {lab_pin.sym} 20 480 0 1 {name=l26 lab=TAIL}
 C {lab_pin.sym} -20 450 0 0 {name=l27 lab=XS}
 C {lab_pin.sym} 20 450 0 1 {name=l28 lab=VSS}
-T {M1: W/L = 40/2, nf = 4: input pair (XS side), regular Vt, 80 um2: Y-X offset sigma 0.91 mV (blk_core, 30 samples at tt, folded-cascode amplifier; an lvt pair of 20 um2 gave ~3 mV); W/L = 20 keeps VGS low enough for T = 0.90 V at ff_hot; its gate is most of the capacitance on T} 60 420 0 0 0.2 0.2 {}
+T {M1: W/L = 40/2, nf = 4: input pair (XS side), regular Vt, 80 um2: Y-X offset sigma 1.2 mV (blk_core, 30 samples at tt; an lvt pair of 20 um2 gave ~3 mV); W/L = 20 keeps VGS low enough for T = 0.90 V at ff_hot; its gate is most of the capacitance on T} 60 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M2 W=40 L=2 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l29 lab=F2}
+C {lab_pin.sym} 20 570 0 1 {name=l29 lab=G}
 C {lab_pin.sym} 20 630 0 1 {name=l30 lab=TAIL}
 C {lab_pin.sym} -20 600 0 0 {name=l31 lab=Y}
 C {lab_pin.sym} 20 600 0 1 {name=l32 lab=VSS}
 T {M2: W/L = 40/2, nf = 4: input pair (Y side), matched to M1; its gate-source capacitance couples the tail into REP, which the replica holds only through ~1 MOhm} 60 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 150 0 0 {name=MP1 W=6 L=12 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 120 0 1 {name=l317 lab=VDD}
-C {lab_pin.sym} 1320 180 0 1 {name=l318 lab=F1}
-C {lab_pin.sym} 1280 150 0 0 {name=l319 lab=PB}
-C {lab_pin.sym} 1320 150 0 1 {name=l320 lab=VDD}
-T {MP1: W/L = 6/12, nf = 2 (3 um fingers, as MPB): fold source, 1 uA (the M1 half of the tail and 0.5 uA down MC1); 72 um2 at gm/I ~5 per V: about 0.4 mV of input offset sigma} 1360 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 300 0 0 {name=MP2 W=6 L=12 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 270 0 1 {name=l321 lab=VDD}
-C {lab_pin.sym} 1320 330 0 1 {name=l322 lab=F2}
-C {lab_pin.sym} 1280 300 0 0 {name=l323 lab=PB}
-C {lab_pin.sym} 1320 300 0 1 {name=l324 lab=VDD}
-T {MP2: W/L = 6/12, nf = 2: fold source of the M2 side, matched to MP1} 1360 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 450 0 0 {name=MC1 W=4 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=M3 W=24 L=3 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1320 420 0 1 {name=l325 lab=F1}
-C {lab_pin.sym} 1320 480 0 1 {name=l326 lab=D1}
-C {lab_pin.sym} 1280 450 0 0 {name=l327 lab=VPC}
-C {lab_pin.sym} 1320 450 0 1 {name=l328 lab=VDD}
-T {MC1: W/L = 4/1, nf = 1: fold cascode (XS side) into the NMOS mirror; a low-impedance fold node keeps the pair's drain pole far above the crossing} 1360 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 600 0 0 {name=MC2 W=4 L=1 nf=1 mult=1
+C {lab_pin.sym} 20 720 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 20 780 0 1 {name=l34 lab=N1}
+C {lab_pin.sym} -20 750 0 0 {name=l35 lab=N1}
+C {lab_pin.sym} 20 750 0 1 {name=l36 lab=VDD}
+T {M3: W/L = 24/3, nf = 4: mirror load diode, lvt so that N1 stays above the tail at ss_cold (T = 1.15 V); 72 um2 for offset; its mirror pole sits near 10 MHz, above the crossing} 60 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=M4 W=24 L=3 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1320 570 0 1 {name=l329 lab=F2}
-C {lab_pin.sym} 1320 630 0 1 {name=l330 lab=G}
-C {lab_pin.sym} 1280 600 0 0 {name=l331 lab=VPC}
-C {lab_pin.sym} 1320 600 0 1 {name=l332 lab=VDD}
-T {MC2: W/L = 4/1, nf = 1: fold cascode (Y side) into G, matched to MC1; Y up takes current from F2, so MC2 sources less into G and the mirror sinks more: G falls and MX sources more (T follows Y)} 1360 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 750 0 0 {name=MP3 W=3 L=12 nf=1 mult=1
+C {lab_pin.sym} 20 870 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 20 930 0 1 {name=l38 lab=G}
+C {lab_pin.sym} -20 900 0 0 {name=l39 lab=N1}
+C {lab_pin.sym} 20 900 0 1 {name=l40 lab=VDD}
+T {M4: W/L = 24/3, nf = 4: mirror load output, matched to M3; leaves G room to rise to VDD - 0.27 V (MX at rest, ff_hot)} 60 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -450 0 0 {name=MX W=100 L=1 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 720 0 1 {name=l333 lab=VDD}
-C {lab_pin.sym} 1320 780 0 1 {name=l334 lab=VNC}
-C {lab_pin.sym} 1280 750 0 0 {name=l335 lab=PB}
-C {lab_pin.sym} 1320 750 0 1 {name=l336 lab=VDD}
-T {MP3: W/L = 3/12, nf = 1: 0.5 uA copy of MPB into MNCB} 1360 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 900 0 0 {name=MNCB W=1 L=8 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 870 0 1 {name=l337 lab=VNC}
-C {lab_pin.sym} 1320 930 0 1 {name=l338 lab=VSS}
-C {lab_pin.sym} 1280 900 0 0 {name=l339 lab=VNC}
-C {lab_pin.sym} 1320 900 0 1 {name=l340 lab=VSS}
-T {MNCB: W/L = 1/8, nf = 1: gate diode of the mirror cascodes MN6/MN7 at 0.5 uA: VNC 0.70..0.76 V holds the mirror drains S4, S5 at ~0.15 V} 1360 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1050 0 0 {name=MN6 W=4 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 1020 0 1 {name=l341 lab=D1}
-C {lab_pin.sym} 1320 1080 0 1 {name=l342 lab=S4}
-C {lab_pin.sym} 1280 1050 0 0 {name=l343 lab=VNC}
-C {lab_pin.sym} 1320 1050 0 1 {name=l344 lab=VSS}
-T {MN6: W/L = 4/1, nf = 1: cascode of the mirror diode MN4 (its gate taken from D1 above it)} 1360 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1200 0 0 {name=MN7 W=4 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 1170 0 1 {name=l345 lab=G}
-C {lab_pin.sym} 1320 1230 0 1 {name=l346 lab=S5}
-C {lab_pin.sym} 1280 1200 0 0 {name=l347 lab=VNC}
-C {lab_pin.sym} 1320 1200 0 1 {name=l348 lab=VSS}
-T {MN7: W/L = 4/1, nf = 1: cascode of the mirror output MN5, so that MN4 and MN5 see the same drain voltage while G moves 0.4..1.1 V: without the pair MN6/MN7 the mirror's drain mismatch gave a systematic offset of 1 to 2.3 mV (tt, ff_hot); with it offs_mv 0.04 / -0.02 / 0.11 mV at tt / ss_cold / ff_hot (blk_core)} 1360 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1350 0 0 {name=MN4 W=8 L=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 1320 0 1 {name=l349 lab=S4}
-C {lab_pin.sym} 1320 1380 0 1 {name=l350 lab=VSS}
-C {lab_pin.sym} 1280 1350 0 0 {name=l351 lab=D1}
-C {lab_pin.sym} 1320 1350 0 1 {name=l352 lab=VSS}
-T {MN4: W/L = 8/4, nf = 2: NMOS mirror diode of the XS-side fold current, 0.5 uA, moderate inversion; 32 um2 for offset, its pole above the crossing} 1360 1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1500 0 0 {name=MN5 W=8 L=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 1470 0 1 {name=l353 lab=S5}
-C {lab_pin.sym} 1320 1530 0 1 {name=l354 lab=VSS}
-C {lab_pin.sym} 1280 1500 0 0 {name=l355 lab=D1}
-C {lab_pin.sym} 1320 1500 0 1 {name=l356 lab=VSS}
-T {MN5: W/L = 8/4, nf = 2: mirror output into G, matched to MN4: G can fall to ~0.3 V, below the pair's tail (0.40..0.53 V), which the regular-Vt MX/MZ need at ss_cold (G ~0.39 V at full scale)} 1360 1470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -450 0 0 {name=MX W=110 L=3.3 nf=10 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 -480 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 2620 -420 0 1 {name=l42 lab=NX}
 C {lab_pin.sym} 2580 -450 0 0 {name=l43 lab=G}
 C {lab_pin.sym} 2620 -450 0 1 {name=l44 lab=VDD}
-T {MX: W/L = 110/3.3, nf = 10 (11 um fingers), regular Vt: X stage, 5.14 uA at rest (Is + IB) to 28 uA at full scale. Sized for the Z copy gain over mismatch (copy_gain_pct): sigma = sigma(dVt of the pair) x its sensitivity, 1.36 %/mV at W/L 100 (lvt 100/1: 1.07 %/mV, but 1.05 mV a device against 0.64 mV for regular Vt at 100 um2) and 0.82 %/mV at W/L 33, where the stronger inversion (and ~0.14 V of VSD at full scale, near triode) lowers gm/I. 363 um2 gives 0.34 mV a device, copy_gain_pct -0.94..+0.89%, 0.44% sigma over 30 samples at tt (blk_core; 1.17% with lvt 100/1). The price is about 1.6 pF of gate a device at rest, 2 pF at full scale (lvt 100/1: 0.24 / 0.32 pF), hence CC and RZ; G falls to ~0.39 V at full scale at ss_cold, under the tail, hence the folded-cascode amplifier. Layout: MX and MZ interleaved finger by finger in one common-centroid row (ABBA..), dummies at both ends, so that gradients add no more than 0.1 mV between them (0.04% of copy gain)} 2660 -480 0 0 0.2 0.2 {}
+T {MX: W/L = 100/1, nf = 10: X stage, 5.14 uA at rest (Is + IB) to 28 uA at full scale; W/L = 100 keeps VDsat ~0.1 V at 28 uA for the tight Z stack; lvt because a regular-Vt X stage put G under the error amplifier tail at ss_cold (T - REP 40 mV at full scale); not larger: its gate (with MZ) sets the X-stage pole. MX/MZ mismatch is a Z rest-current error (100 nA sigma) that the trim covers, and a copy gain error of 1.1% sigma (blk_core, 30 samples at tt) that it does not} 2660 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -300 0 0 {name=MXC W=180 L=1.5 nf=15 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -234,15 +126,15 @@ C {lab_pin.sym} 2620 -270 0 1 {name=l46 lab=X}
 C {lab_pin.sym} 2580 -300 0 0 {name=l47 lab=VC}
 C {lab_pin.sym} 2620 -300 0 1 {name=l48 lab=VDD}
 T {MXC: W/L = 180/1.5, nf = 15 (12 um fingers): X-side cascode, the twin of MZC, so that MX and MZ drains sit at the same voltage; regular Vt for intrinsic gain; L = 1.5 um doubles the cascode gain of L = 1 (copy error 0.33% at VREC = 0.3 V, ss_cold, with 100/1) and W/L = 120 keeps its VDsat ~0.09 V at 28 uA; larger (200/2) loads NX and took the X loop gain margin to 2 dB} 2660 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -150 0 0 {name=MZ W=110 L=3.3 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -150 0 0 {name=MZ W=100 L=1 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 -180 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 2620 -120 0 1 {name=l50 lab=NZ}
 C {lab_pin.sym} 2580 -150 0 0 {name=l51 lab=G}
 C {lab_pin.sym} 2620 -150 0 1 {name=l52 lab=VDD}
-T {MZ: W/L = 110/3.3, nf = 10: Z copy of MX, same size, orientation and finger width, interleaved with it (see MX); drives VREC} 2660 -180 0 0 0.2 0.2 {}
+T {MZ: W/L = 100/1, nf = 10: Z copy of MX (a separate instance, same size and orientation); drives VREC} 2660 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MZC W=180 L=1.5 nf=15 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -251,16 +143,16 @@ C {lab_pin.sym} 2620 -30 0 1 {name=l53 lab=NZ}
 C {lab_pin.sym} 2620 30 0 1 {name=l54 lab=Z}
 C {lab_pin.sym} 2580 0 0 0 {name=l55 lab=VC}
 C {lab_pin.sym} 2620 0 0 1 {name=l56 lab=VDD}
-T {MZC: W/L = 180/1.5, nf = 15: Z cascode, the twin of MXC (both on VC, which MBC sets; VC is left where it was: MX/MZ keep 0.14 V of VSD at 28 uA at ss_cold and 0.17 V at ff 1.62 V 70 C, and both copies sit at the same drain voltage through the twin cascodes); Z copy error at VREC = 1.35 V 0.25% at ss_cold (blk_core) and 0.52% at the fh_lowv crossing, 0.34% loaded as at the top (1.13 / 0.46% with the lvt X stage)} 2660 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2600 150 0 0 {name=RZ W=1 L=120 model=res_high_po spiceprefix=X mult=1}
+T {MZC: W/L = 180/1.5, nf = 15: Z cascode, the twin of MXC: MZ drain moves ~1 mV as VREC swings 0.3..1.35 V; Z keeps saturation to VREF + 1.05 V at 1.62 V, 28 uA (copy error 0.28% at ss_cold, blk_core)} 2660 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2600 150 0 0 {name=RZ W=1 L=90 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 120 0 0 {name=l57 lab=NCC}
 C {lab_pin.sym} 2600 180 0 0 {name=l58 lab=G}
 C {lab_pin.sym} 2580 150 0 0 {name=l59 lab=VSS}
-T {RZ: W/L = 1/120 um: nulling resistor, ~39 kOhm, above 1/gm(MX) at rest (~12 kOhm at 5.14 uA): the Miller zero sits in the left half-plane at every current and, with the heavier G, gives phase back near the crossing; 90 left 56 deg at ff_hot at rest, 150 cut the gain margin at ss_cold to 6.8 dB (blk_foot)} 2640 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 300 0 0 {name=CC model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+T {RZ: W/L = 1/90 um: nulling resistor, ~29 kOhm (90 squares), above 1/gm(MX) at rest (~11 kOhm at 5.14 uA): the Miller zero sits in the left half-plane at every current; not larger, because gm(M1) x RZ flattens the loop gain above the zero and sets the gain margin} 2640 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 300 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 270 0 0 {name=l60 lab=NCC}
 C {lab_pin.sym} 2600 330 0 0 {name=l61 lab=X}
-T {CC: 28 x 28 um: Miller capacitor G to X, ~1.6 pF: X-loop crossing ~1.25 MHz with the ~3 pF of MX/MZ gate on G; 20 x 20 (RZ 30 to 90 um) left 22 to 39 deg at rest at the three corners (blk_foot); the lower crossing lets T move 44 mV pp at 500 kHz, 2 uA peak (t_pp_mv, tt; 13 mV before) and xover_core_pct is 0.21% (0.04% before)} 2640 280 0 0 0.2 0.2 {}
+T {CC: 20 x 20 um: Miller capacitor G to X, ~0.8 pF: crossing ~2.2 MHz; phase margin 63 / 70 / 56 deg at rest at tt / ss_cold / ff_hot and more at +-23 uA (blk_foot), gain margin 7 dB or more; 17 x 17 with the CB bootstrap on REP left 40 deg at ff_hot} 2640 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5200 -450 0 0 {name=MFT W=8 L=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -373,9 +265,9 @@ C {lab_pin.sym} 5200 1620 0 0 {name=l111 lab=NZ}
 C {lab_pin.sym} 5200 1680 0 0 {name=l112 lab=VSS}
 T {CW3: wire MZ-MZC} 5240 1640 0 0 0.2 0.2 {}
 C {capa.sym} 5200 1800 0 0 {name=CW4 m=1 value=2f}
-C {lab_pin.sym} 5200 1770 0 0 {name=l113 lab=F1}
+C {lab_pin.sym} 5200 1770 0 0 {name=l113 lab=N1}
 C {lab_pin.sym} 5200 1830 0 0 {name=l114 lab=VSS}
-T {CW4: wire M1-MP1-MC1 (F1)} 5240 1790 0 0 0.2 0.2 {}
+T {CW4: wire M1-M3-M4} 5240 1790 0 0 0.2 0.2 {}
 C {capa.sym} 5200 1950 0 0 {name=CW5 m=1 value=2f}
 C {lab_pin.sym} 5200 1920 0 0 {name=l115 lab=TAIL}
 C {lab_pin.sym} 5200 1980 0 0 {name=l116 lab=VSS}
@@ -392,11 +284,3 @@ C {capa.sym} 5200 2400 0 0 {name=CW8 m=1 value=1f}
 C {lab_pin.sym} 5200 2370 0 0 {name=l121 lab=FTAIL}
 C {lab_pin.sym} 5200 2430 0 0 {name=l122 lab=VSS}
 T {CW8: wire MF1-MF2-MFT} 5240 2390 0 0 0.2 0.2 {}
-C {capa.sym} 5200 2550 0 0 {name=CW9 m=1 value=2f}
-C {lab_pin.sym} 5200 2520 0 0 {name=l401 lab=F2}
-C {lab_pin.sym} 5200 2580 0 0 {name=l402 lab=VSS}
-T {CW9: wire M2-MP2-MC2 (F2)} 5240 2540 0 0 0.2 0.2 {}
-C {capa.sym} 5200 2700 0 0 {name=CW10 m=1 value=2f}
-C {lab_pin.sym} 5200 2670 0 0 {name=l403 lab=D1}
-C {lab_pin.sym} 5200 2730 0 0 {name=l404 lab=VSS}
-T {CW10: wire MC1-MN6-MN4/MN5 gates (D1)} 5240 2690 0 0 0.2 0.2 {}

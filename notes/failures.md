@@ -203,7 +203,7 @@ given.
   pair 8/2, mirrors 4/4 (2.7 mV sigma, 8 mV worst); their poles cost foot
   phase margin (46 deg at ff_hot), so CF went from 16 x 16 to 20 x 20 um
   (57 deg).
-- **Z copy gain error 1.1% sigma** (addressed in the third cut below; copy_gain_pct, blk_core, 30
+- **Z copy gain error 1.1% sigma** (three attempts in the third cut below, none kept; copy_gain_pct, blk_core, 30
   samples at tt: -3.5..+2.0%), against the plan's 0.5% for the copies and
   1% for the whole output gain (R13). Cause: MX/MZ are lvt (13.9 mV um) at
   100 um2 each, and at 28 uA they run at gm/I ~10 per V. Regular-Vt MX/MZ
@@ -259,7 +259,7 @@ named.
   grew from ~0.5 pF (lvt 100/1, both devices) to ~4 pF, which put the
   X-stage pole gm(MX)/C_G and the nulling network's pole 1/(RZ C_G) near the
   2 MHz crossing. Its copy gain predicted 0.45% (1.06%/mV x 0.43 mV).
-- **Attempt 3 (kept): regular-Vt MX/MZ 110/3.3 (W/L 33, 363 um2), CC 28 x 28
+- **Attempt 3 (met its block budget, then taken out at the top): regular-Vt MX/MZ 110/3.3 (W/L 33, 363 um2), CC 28 x 28
   (~1.6 pF), RZ 120 squares (~39 kOhm), on the folded cascode with the
   cascoded mirror.** copy_gain_pct over 30 samples at tt (blk_core): -0.02% mean, 0.44%
   sigma, -0.94..+0.89% (was -0.19% mean, 1.17% sigma, -3.46..+2.04%). The sensitivity at W/L 33 is
@@ -284,6 +284,24 @@ named.
   finger by finger in one common-centroid row with end dummies, so that
   gradients add no more than ~0.1 mV between them (0.08% of copy gain).
   Not rerun here: main, lin, xover, startup (the whole top).
+  At the whole top (xover, nominal, `signoff sim`, the input conveyor's
+  third cut in place) it failed: the project row imbalance_reset (20 mV,
+  500 kHz, reset codes) read 2.52 / 0.29 / 4.61% at tt / ss_cold / ff_hot
+  (limit 3%), against 1.59% at tt with the second-cut ccii_out (same input
+  conveyor) and 1.58 / 0.60 / 2.79% before either third cut; bt_pp 18.8 /
+  14.7 / 25.9 mV. The null can't remove this part (a dynamic difference of
+  the half-waves at 500 kHz, not an offset current), so the locked
+  imbalance row would fail nominally at ff_hot. A smaller CC, for a faster
+  X loop, made it worse: 7.55% at ff_hot with CC 22 x 22 (loop_out 38.7 deg
+  there) and 5.46% with 24 x 24 (46.6 deg). Cause, not yet traced: the
+  slower, larger X stage lets T move 44 to 52 mV pp at 500 kHz, and the
+  half-waves charge the C and D nodes' unequal capacitances (the Z+ and Z-
+  outputs are built differently) through different diodes. Decision: the
+  second-cut ccii_out (lvt 100/1) is back in the product; the function row
+  stays pending with the Z copy gain at 1.17% sigma. Next step: this X
+  stage with its bandwidth restored (more gm in the folded cascode, or a
+  split of MX from the copy so that the copy's area stays off G), rechecked
+  on xover at ff_hot first.
 
 ## itov and comparator
 
