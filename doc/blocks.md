@@ -32,6 +32,27 @@ inputs are 0 and VDD; its digital output swings 0 to VDD.
 All signal resistors (R1, R2, Rf) are res_high_po of one width (1 um), so
 that their ratios hold over corners.
 
+## Matching figures (30 fixed-seed mismatch samples at tt, schematic)
+
+From `signoff sim signoff/rectifier.toml BENCH --corner tt --samples 30` on
+the cells named; the architecture's budgets in brackets.
+
+| block, bench | figure | sigma (min .. max) | budget |
+|---|---|---|---|
+| ccii_in third cut (A copies on 3.3 kOhm), blk_ccii_in | half-wave gain difference at +-2 uA, gdiff_pct | 3.30 % (-5.44 .. +9.15) | 1 % |
+| ccii_in, blk_ccii_in | input-side offset current at rest, d_na (Z+/Z- rest difference over 2, Vos/R1 included) | 81.5 nA | 70 nA |
+| ccii_in, blk_ccii_in | full-scale half-wave gains gpos_fs / gneg_fs | 2.00 / 1.93 % | 0.5 % (Z copies) |
+| ccii_in, blk_ccii_in | their mean, gavg_fs_pct (the function row's share) | 1.14 % (-2.49 .. +2.97) | |
+| ccii_in, blk_ccii_in | Y - X offset, vos_mv | 0.54 mV | 0.5 mV |
+| ccii_out second cut (lvt 100/1), blk_core | Z copy gain, copy_gain_pct | 1.17 % (-3.46 .. +2.04) | 0.5 % |
+| comparator (400 kOhm loads), cmp | offset_mv (the comparator_offset row) | 0.64 mV | 1.0 mV (row 1.5) |
+
+The ccii_in and ccii_out figures come from the helpers' runs on the cells
+committed as 2d737be (ccii_in) and the second-cut ccii_out; the comparator's
+from the cmp run on 41b70d3. Three attempts each on the half-wave gains and on
+the Z copy are in the failure notes; the Z copy's third attempt met 0.44 %
+on blk_core but was taken out at the top (imbalance at 500 kHz, ff_hot).
+
 ## Ports
 
 | cell | ports, in order | job |
