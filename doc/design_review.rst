@@ -28,18 +28,18 @@ limit. In the CI run on commit 1fa6d09 it read 3.6% to 49% (worst at ff_hot),
 every sample over the limit, while the nominal imbalance row read 0.86 / 0.92
 / 2.0% at tt / ss_cold / ff_hot.
 
-Since then (second cut): the locked imbalance row itself runs over 8 samples
-at each corner, on the main bench after the whole trim search, and the input
-conveyor carries a null DAC into X that a null phase of the search sets from
-V(C) - V(D) at IB/16 (review findings R12 and R17). The null works: in
-``signoff sim`` runs of the main bench at the three corners (8 samples each,
-schematic) the null codes spread from 16 to 41, and the nominal imbalance is
-0.69 / 1.82 / 1.32%. The row is still missed, 0.06% to 5.9% with 10 of 24
-samples over 3%, now from the second term the null can't remove: the two
-half-waves' gain difference at the 2 uA peaks, 3.6% sigma over 30 samples of
-the input conveyor's block bench (finding R19; three recorded attempts in the
-failure notes). It stays on the pending list; the next step is a balance trim
-from the output path.
+Since then (second and third cuts): the locked imbalance row itself runs over
+8 samples at each corner, on the main bench after the whole trim search, and
+the input conveyor carries a null DAC into X that a null phase of the search
+sets from V(C) - V(D) at IB/16 (review findings R12 and R17). The null works:
+in the CI run on commit 310b26f (main bench, 8 samples at each corner,
+schematic) the null codes spread from 17 to 41, and the nominal imbalance is
+0.64 / 1.87 / 1.31% at tt / ss_cold / ff_hot. The row is still missed, 0.37%
+to 5.74% with 7 of 24 samples over 3%, now from the second term the null
+can't remove: the two half-waves' gain difference at the 2 uA peaks, 3.3%
+sigma over 30 samples of the input conveyor's block bench (finding R19; five
+recorded attempts in the failure notes). It stays on the pending list; the
+next step is a balance trim from the output path.
 
 Case 2: VREC read while the filter still moves
 -----------------------------------------------

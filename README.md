@@ -9,30 +9,41 @@ bridge: the bridge bias is set as a current (a replica of two diodes fed
 IB/2), passed from the output conveyor's Y to its X, and the bridge current is
 taken from its Z.
 
-Status: first cut of the whole circuit, schematics, simulated at the three corners.
-The main function is met at tt with the trim logic running in the loop; the
+Status: second cut of the whole circuit, schematics, simulated at the three
+sign-off corners and over mismatch, and each block at the crossings of the
+specification's ranges. Every binding transistor row is met at tt, ss_cold
+and ff_hot except `imbalance` over mismatch (7 of 24 samples over 3%), which
+stays on the pending list with its figure and five recorded attempts. CI
+takes 35 min on 8 cores, over the 30 min asked (see CI time). The
 rows not met yet, and the parts not built yet (the drawn core, the
-real-number model, the logic bench and flow), are listed in `signoff/pending`,
-which CI prints.
+real-number model, the logic bench and flow), are listed in
+`signoff/pending`, which CI prints.
 
 ## Block diagram
 
 ```
  VIN -1k-[SHORT mux]-Y  ccii_in  X--R1--VCM          I = (VIN - VCM) / R1
+                        |  X <- null DAC (N[5:0], offset binary, 8.7 nA a step)
                         ZP -> C    ZN -> D
                                 |      |
-   bias (from IREF)     T +--Da--C--Dc--+ BT = VREF     bridge: 4 diode-connected
-     IS_X -> T          +--Db--D--Dd--+                  pfet_01v8_lvt, own wells
-     IS_REC -> VREC     T = X of ccii_out, Y = REP = VREF + 2 V_D(IB/2) (replica)
-     I_REP -> REP       current out of X: sqrt(I^2 + IB^2) + Is, copied to Z
-     I_DAC -> itov
+   bias (from IREF)     T +--Da--C--Dc--+ BT          bridge: 4 diode-connected
+     IS_X -> T          +--Db--D--Dd--+  ^             pfet_01v8_lvt, own wells
+     IS_REC -> VREC     |  C, D -> CS, DS (switches closed in the null phase)
+     I_REP -> REP       T = X of ccii_out, held at TR = VREF + V_D(I_TR)
+     I_TR -> TR         REP = Y of ccii_out: replica of two diodes fed IB/2,
+     IS_F -> BT           foot on BT; the foot driver (in ccii_out) compares
+     I_DAC -> itov        REP with TR and sinks BT: BT = TR - 2 V_D(IB/2)
+     NULLPH: I_REP/16   current out of X: sqrt(I^2 + IB^2) + Is, copied to Z
                         Z -> VREC --R2-- VREF       DAC sinks code x I_LSB
                              VREC --Rf-- VOUT --Cf-- VREF
                              comparator(VOUT, VREF) -> CMPOUT -> trim_sar
-                             trim_sar -> SHORT, D[5:0], CMPCLK, TRIM_DONE, CODE
+                             comparator(CS, DS)     -> NCMPOUT -> trim_sar
+                             trim_sar -> SHORT, NULLPH, N[5:0], D[5:0],
+                                         CMPCLK, NCMPCLK, TRIM_DONE
 ```
 
-Blocks, ports and the bias contract: `docs/blocks.md`. The leaf cells are
+Blocks, ports, the bias contract, the trim timing and the block matching
+figures: `doc/blocks.md`. The leaf cells are
 xschem schematics in `blocks/` (bias, ccii_in, bridge, ccii_out, itov,
 comparator); the levels above are SPICE (`blocks/core.spice`,
 `blocks/rectifier.spice`); the trim search is `rtl/trim_sar.sv`.
@@ -40,45 +51,53 @@ comparator); the levels above are SPICE (`blocks/core.spice`,
 ## Table of results
 
 All figures are from the schematics (no layout is drawn yet), from the CI run
-`signoff run signoff/rectifier.toml` on commit 1fa6d09 (2026-12-24), verdict
-SIGNOFF OPEN. A range is the least and greatest over 8 fixed-seed mismatch
-samples; loop rows give the worst of rest, full source and full sink current.
+(`.ci/run` on a clean clone, `signoff run signoff/rectifier.toml`) on commit
+310b26f (2026-12-24), verdict SIGNOFF OPEN. A range is the least and greatest
+over 8 fixed-seed mismatch samples at that corner; loop rows give the worst of
+rest, full source and full sink current; other figures are nominal.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_tt: VOUT - VREF at 200 mV, 50 kHz, trimmed | 0.6272..0.6528 V | 0.6395 | | | met |
-| function | 0.6144..0.6656 V | 0.6395 | 0.6456 | 0.3915 | missed at ff_hot (pending, R11) |
-| trim_time | <= 1000 us | 803 | 793 | 802 | met |
-| supply_current | <= 150 uA | 98.5 | | | met |
-| offset (after trim, 8 samples) | -1..1 mV | -0.12..0.32 | -0.13..0.20 | -0.12..0.36 | met |
-| offset_untrimmed (printed, 8 samples) | | -1.24..3.89 | -1.08..4.32 | -0.83..4.93 | printed |
-| trim_range (8 samples) | >= 1 LSB | 16..31 | 21..31 | 9..30 | met |
-| linearity, 50 kHz | <= 1 % FS | 0.29 | 0.35 | 11.07 | missed at ff_hot (pending, R11) |
-| crossover | <= 3 % | 0.039 | 0.005 | 0.151 | met |
-| imbalance | <= 3 % | 0.86 | 0.92 | 2.01 | met |
+| function_tt: VOUT - VREF at 200 mV, 50 kHz, trimmed | 0.6272..0.6528 V | 0.6396 | | | met |
+| function (8 samples) | 0.6144..0.6656 V | 0.6181..0.6609 | 0.6159..0.6624 | 0.6168..0.6537 | met |
+| trim_time | <= 1000 us | 878.6 | 879.2 | 878.6 | met |
+| supply_current | <= 150 uA | 117.1 | | | met |
+| offset (after trim, 8 samples) | -1..1 mV | -0.14..0.25 | -0.23..0.19 | -0.19..0.16 | met |
+| offset_untrimmed (printed, 8 samples) | | -1.66..2.25 | -1.77..2.69 | -1.51..1.84 | printed |
+| trim_range (8 samples) | >= 1 LSB | 22..30 | 21..30 | 22..30 | met |
+| linearity, 50 kHz | <= 1 % FS | 0.27 | 0.33 | 0.23 | met |
+| crossover | <= 3 % | 0.07 | 0.12 | 0.34 | met |
+| imbalance (after the whole trim, 8 samples) | <= 3 % | 0.65..4.99 | 0.37..5.74 | 0.57..5.26 | missed: 7 of 24 over (pending) |
 | comparator_offset (sigma, 30 samples at tt) | <= 1.5 mV | 0.64 | | | met |
-| stability_in (phase margin) | >= 45 deg | 54.6 | 48.0 | 50.6 | met |
-| stability_out (phase margin) | >= 45 deg | 62.0 | 69.0 | 51.7 | met |
+| stability_in (phase margin) | >= 45 deg | 54.2 | 55.6 | 49.7 | met |
+| stability_out (phase margin) | >= 45 deg | 62.9 | 69.6 | 55.9 | met |
+| stability_foot (phase margin) | >= 45 deg | 61.6 | 65.8 | 57.0 | met |
+| startup (1 ms ramp to VOUT and IDD settled) | <= 400 us | 55 | 76 | 59 | met |
 | model, logic_bench, logic_reset, flow_* | | | | | not built yet (pending) |
-| linearity_1mhz (stretch) | <= 1 % FS | 1.17 | 1.71 | 12.73 | missed (stretch, gates nothing) |
-| offset_stretch (stretch, 8 samples) | -0.5..0.5 mV | -0.12..0.32 | -0.13..0.20 | -0.12..0.36 | met |
-| imbalance_mismatch (project row, 8 samples) | <= 3 % | 3.8..42.8 | 3.6..38.7 | 5.1..49.1 | missed (pending) |
-| lin_settled (project row) | <= 0.05 % FS | 0.0002 | 0.0017 | 0.0004 | met |
-| xover_settled (project row) | <= 0.3 % | 0.0004 | 0.0042 | 0.00004 | met |
+| linearity_1mhz (stretch) | <= 1 % FS | 17.4 | 18.0 | 15.0 | missed (stretch, gates nothing) |
+| offset_stretch (stretch, 8 samples) | -0.5..0.5 mV | -0.14..0.25 | -0.23..0.19 | -0.19..0.16 | met |
+| imbalance_reset (project row: xover, reset codes, no null) | <= 3 % | 1.58 | 0.63 | 2.83 | met |
+| vcd_min (project row: lowest C/D node at 200 mV, lin) | >= 0.2 V | 0.300 | 0.316 | 0.277 | met |
+| before_settled (project row: VOUT drift before the search) | <= 0.05 mV | 2.4e-07 | 1.3e-07 | 6.0e-08 | met |
+| lin_settled (project row) | <= 0.05 % FS | 0.0006 | 0.0012 | 0.0002 | met |
+| xover_settled (project row) | <= 0.3 % | 0.0007 | 0.0051 | 0.0001 | met |
 
-Other figures of the same run (no row): VOUT ripple 0.091 V pp at tt (main);
-the planted fault `zn_sink_extra_finger` (a ninth finger on the input
-conveyor's Z- sink) was caught by the imbalance row. Block figures
-(schematic, `signoff sim signoff/rectifier.toml BENCH --corner tt`): bias 5.8
-uA (blk_bias); Y-X offset 0.06 mV systematic, 0.59 mV sigma over 150 samples
-(blk_ccii_in, run while designing); output conveyor offset 1.0 mV sigma over
-30 samples (blk_core, run while designing); R2 51.4 kOhm, I_LSB 21.4 nA, DNL
-under 0.01 LSB nominal (blk_itov); comparator 3.3 uA, no wrong decision at
-+-1 mV (blk_comparator).
+Other figures of the same run (no row): nominal imbalance after the trim
+0.64 / 1.87 / 1.31 % and null codes 17 to 41 over the 24 samples (main);
+converged offset codes 22 to 42; BT swings 13.9 mV pp at 500 kHz, 20 mV
+(xover). The planted fault `zn_sink_extra_finger` (a ninth finger on the
+input conveyor's Z- sink) was caught by the project row imbalance_reset.
 
-Not run yet: noise (.noise estimate), the crossings of the specification's
-ranges (slow and cold against fast and hot at low supply, passives against
-transistors) for each block's bench, and anything on an extracted layout.
+Block figures (schematic, `signoff sim`, 30 fixed-seed samples at tt unless
+a line says otherwise) are in the block notes (doc/blocks.md, matching
+figures): half-wave gain difference at +-2 uA 3.3 % sigma (budget 1 %),
+input-side offset current 81.5 nA sigma, full-scale half-wave gains 2.00 /
+1.93 % sigma, their mean 1.14 %, output conveyor Z copy 1.17 %. The crossings
+of the specification's ranges (fast and hot at 1.62 V, fast with res/cap
+high, slow with res/cap low) are in doc/crossings.md; one block case there is
+still open (pending: crossing_core_fh_lowv).
+
+Not run yet: noise (a .noise estimate), anything on an extracted layout.
 
 ## Commands
 
@@ -88,6 +107,9 @@ transistors) for each block's bench, and anything on an extracted layout.
     make test     what CI runs (.ci/run calls it): build, the measurement
                   tests (tests/), the pending list, then
                   `signoff run signoff/rectifier.toml`, whole
+    make crossings  each block's shortest bench at the crossings of the
+                  specification's ranges (crossings/crossings.toml, outside
+                  CI; about 25 runs, one at a time)
 
 Tools the project needs: `signoff` (the sign-off command, installed on this
 machine), ngspice 45 with its d_cosim and Icarus Verilog 13 (ivlng), xschem,
@@ -97,37 +119,54 @@ that failed is on `signoff/pending`.
 
 ## CI time (R10)
 
-Measured in the CI run above (`.ci/run` on a clean clone, 8 cores, empty
-HOME): 22.4 min wall, about 152 core-minutes of ngspice. By bench (runs x
-corners and samples, core-minutes, longest run):
+Measured in the CI run above (`.ci/run` on a clean clone of 310b26f, 8 cores,
+empty HOME): 35.2 min wall (2111 s), about 188 core-minutes of ngspice, from
+the start and end times of each run's files. By bench (runs x corners and
+samples, core-minutes, longest run, when its runs started and ended in
+minutes from the first run):
 
-| bench | runs | core-min | longest run |
-|---|---|---|---|
-| main (whole IP, logic in d_cosim, 1.7 ms) | 3 + 24 samples | 67.5 | 3.4 min |
-| cmp (30 samples at tt) | 30 | 45.1 | 2.2 min |
-| xover (3 + 24 samples for imbalance_mismatch) | 27 | 25.0 | 1.2 min |
-| lin (50 kHz and 1 MHz, 3 corners) | 6 | 19.8 | 6.7 min |
-| loop_in, loop_out | 3 + 3 | 1.0 | 0.2 min |
-| faults (imbalance row, 3 corners) | 3 | about 3 | |
+| bench | runs | core-min | longest run | start .. end |
+|---|---|---|---|---|
+| main (whole IP, logic in d_cosim, 1.86 ms) | 3 + 24 samples | 121.6 | 5.1 min | 0.0 .. 18.0 |
+| lin (50 kHz and 1 MHz, 3 corners) | 6 | 45.2 | 14.5 min | 13.5 .. 32.7 |
+| cmp (30 samples at tt) | 30 | 13.0 | 0.7 min | 14.1 .. 17.7 |
+| xover | 3 | 4.5 | 1.6 min | 13.8 .. 15.5 |
+| loop_in, loop_out, loop_foot, startup | 12 | 4.1 | 0.4 min | 17.4 .. 18.4 |
+| faults (imbalance_reset, 3 corners) | 3 | about 5 | | 2.0 min after the rows |
 
-Build and the measurement tests take under a minute. No run is over 10 min;
-on a 2-core machine the same work is about 80 min.
+Build and the measurement tests take under a minute. The total is inside 200
+core-minutes, but the wall time is over the 30 min that the corners issue
+asked: the three 1 MHz linearity runs (a stretch row, 11.5 to 14.5 min each)
+start only once the main runs are done (the sign-off command schedules by row,
+and that row comes last), so they end the run alone. Listing lin first in the
+configuration did not change that. The same work on 8 cores took 31.3 min in
+the run before (f281230). Next step: fewer analog time steps in main (its
+1 MHz clock is an analog source whose edges set the step count; a digital
+clock would not), so that the 1 MHz runs start earlier.
 
 ## Files
 
 ```
 blocks/*.sch *.sym        leaf cells (xschem), netlisted by make into build/
-blocks/core.spice         bridge + ccii_out (the future drawn core)
-blocks/rectifier.spice    the analog top, six blocks wired
-benches/*.sp              ngspice decks: main lin xover cmp loop_in loop_out,
-                          and each block's shortest bench blk_*.sp
-scripts/measure.py        the figures of main, lin and xover; tests/test_measure.py
-rtl/trim_sar.sv           the trim search (synthesisable SystemVerilog)
+blocks/core.spice         bridge + ccii_out (the core to be drawn)
+blocks/rectifier.spice    the analog top, six blocks wired (two comparators)
+benches/*.sp              ngspice decks: main lin xover cmp ncmp startup
+                          loop_in loop_out loop_foot (loop_probe.sp, shared),
+                          each block's shortest bench blk_*.sp; sources.sp
+                          (bench current sources with output resistance and
+                          compliance), refs.sp, fixture.sp, logic_c0.sp
+scripts/measure.py        the figures of main, lin, xover and startup;
+                          tests/test_measure.py
+rtl/trim_sar.sv           the trim search, null phase then offset phase
+                          (synthesisable SystemVerilog)
 signoff/rectifier.toml    the sign-off configuration (kind models), with the
                           locked limits it includes and signoff/pending
+crossings/crossings.toml  the crossings of the specification's ranges, outside
+                          CI (make crossings); results in doc/crossings.md
 tests/faults/             planted faults (patches applied to a copy by signoff)
-docs/blocks.md            ports, levels, bias contract
-docs/review.md            the project's review table (R1-R11)
+doc/blocks.md             ports, levels, bias contract, trim timing, matching
+doc/review.md             the project's review table (R1-R19)
+doc/crossings.md          the crossing runs and what they gave
 doc/design_review.rst     cases of the second review of the plan
 notes/failures.md         design failures, causes and fixes
 ```

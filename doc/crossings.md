@@ -45,16 +45,43 @@ Every run finished (exit status 0). The figures against each block's budget
 | comparator | null instance: wrong decisions at 0.70 / 0.875 / 1.05 V | 0 | 0 | 0 | 0 |
 | comparator | cmp bench offset, instance 1 (mV) | | 0.16 | **0.93** | 0.07 |
 
-Two blocks miss at a crossing; both are listed in signoff/pending:
+Two blocks missed at a crossing on 2706d46:
 - **core, fh_lowv**: the Z copy loses 1.1% at VREC = 1.35 V (VDD 1.62 V, ff,
   70 C): the output conveyor's Z stack (MZ, MZC) has ~0.27 V and, hot and
   fast, its cascode leaves saturation. Loaded as at the top VREC only
   reaches 1.33 V (R2 low) and the error is 0.46%. The linearity row at that
-  crossing has not been run.
-- **comparator, ff_rchigh**: instance 1 has a systematic offset of 0.93 mV
+  crossing has not been run. Not mended: listed in signoff/pending
+  (crossing_core_fh_lowv). A third cut of ccii_out gave 0.52 / 0.34% there,
+  but it was taken out at the top (failure notes, core, third cut).
+- **comparator, ff_rchigh**: instance 1 had a systematic offset of 0.93 mV
   there (cmp bench) against 0.07 to 0.16 mV at the other crossings, and
-  blk_comparator's +-1 mV decisions (each step 0.5 us before the clock) come
-  out wrong 5 times of 6. In the IP the trim search gives VOUT 112 us before
-  each decision and the offset row refers the comparator's offset to the
-  input by 1/G (0.19 mV); the cause (the preamp's high-resistance load) has
-  not been traced.
+  blk_comparator's +-1 mV decisions came out wrong 5 times of 6. Cause: the
+  preamp's 500 kOhm loads put its outputs at ~0.6 V with res high, where the
+  lvt pair (VSG ~0.3 V at ff, 70 C) left saturation and the preamp's gain fell
+  to about 1. Mended on 41b70d3: loads 400 kOhm. The case is kept as two rows
+  of the crossings configuration (comparator_decisions_crossings: no wrong
+  decision; comparator_offset_crossings: cmp offset within +-0.5 mV).
+
+## Rerun of the blocks changed since 2706d46 (commit 310b26f)
+
+The comparator (400 kOhm loads) and the input conveyor (third cut: source
+resistors on the A copies) changed after the runs above; their benches were
+run again at the three crossings on the cells of 310b26f (`signoff sim
+crossings/crossings.toml blk_ccii_in blk_comparator cmp ncmp --corner
+fh_lowv,ff_rchigh,ss_rclow`, nominal, schematic, exit status 0, both rows
+met). The bias, core, foot and itov cells are as on 2706d46 and were not run
+again.
+
+| block | figure | budget | fh_lowv | ff_rchigh | ss_rclow |
+|---|---|---|---|---|---|
+| ccii_in | Y - X offset (mV) | | 0.059 | 0.069 | 0.056 |
+| ccii_in | d at rest (nA) / null step (nA) | / <= 10 | -6.8 / 8.56 | -7.1 / 8.64 | -6.7 / 8.68 |
+| ccii_in | half-wave gain difference at +-2 uA (%) | | 0.004 | 0.055 | -0.008 |
+| ccii_in | full-scale half-wave gains' mean, gavg_fs_pct (%) | | 0.25 | 0.17 | 0.11 |
+| ccii_in | Z devices' least Vds - Vdsat at full scale (mV) | > 0 | 16 | 34 | 42 |
+| ccii_in | ready from a 1 ms ramp (us) | <= 200 | 112 | 106 | 155 |
+| ccii_in | quiescent (uA) | <= 25 | 22.6 | 24.5 | 17.6 |
+| comparator | wrong decisions at +-1 mV (instance 1) / +-10 mV (null) | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| comparator | null instance: wrong decisions at 0.70 / 0.875 / 1.05 V | 0 | 0 | 0 | 0 |
+| comparator | cmp bench offset, instance 1 (mV; up to one 0.3 mV ramp step above the offset) | | 0.23 | 0.12 | 0.02 |
+| comparator | null instance offset (mV), input 22 / 23 / 21 fF | | 0.049 | 0.046 | 0.055 |
