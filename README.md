@@ -132,7 +132,7 @@ minutes from the first run):
 | cmp (30 samples at tt) | 30 | 13.0 | 0.7 min | 14.1 .. 17.7 |
 | xover | 3 | 4.5 | 1.6 min | 13.8 .. 15.5 |
 | loop_in, loop_out, loop_foot, startup | 12 | 4.1 | 0.4 min | 17.4 .. 18.4 |
-| faults (imbalance_reset, 3 corners) | 3 | about 5 | | 2.0 min after the rows |
+| faults (imbalance_reset, 3 corners) | 3 | 5.4 | 2.0 min | after the rows |
 
 Build and the measurement tests take under a minute. The total is inside 200
 core-minutes, but the wall time is over the 30 min that the corners issue

@@ -27,7 +27,7 @@ write-up (doc/design_review.rst).
 | R13 | Full-scale gain spreads over mismatch. | Locked row `function` over 8 samples at each corner; `blk_core` (Z copy) and `blk_ccii_in` (half-wave gains) over 30 samples. | Met: `function` 0.6159 to 0.6624 V over 24 samples (limit 0.6144..0.6656). Input conveyor's A copies degenerated (third cut): full-scale half-wave gains 2.00 / 1.93 % sigma, their mean 1.14 % (`blk_ccii_in`); Z copy gain 1.17 % (`blk_core`; a third cut met 0.44 % but raised the 500 kHz imbalance at ff_hot and was taken out, failure notes). |
 | R14 | Start-up: VOUT still settling in the untrimmed-offset window; a bias zero state; a .nodeset in the comparator. | Locked row `startup` (1 ms ramp, no .nodeset, uic); project row `before_settled`; `blk_bias` and `blk_comparator` supply ramps; no .nodeset or .ic in any cell. | `startup` 55 / 76 / 59 us at tt / ss_cold / ff_hot (limit 400): met. `before_settled` 2.4e-07 mV or less (limit 0.05): met. The comparator's latch starts by itself (`blk_comparator`, three corners and the three crossings). TRIM_EN waits 400 us in main, the startup row's bound. |
 | R15 | Z sinks in triode at the peaks; R2 tuned against a compressed copy. | `blk_ccii_in` hr_min_mv (Z devices' Vds - Vdsat at the full-scale levels); `vcd_min`; R2 re-derived. | hr_min_mv 30.9 mV or more over 30 samples at tt (input conveyor's third cut, saturated); R2 = 5.084 R1 from the formula; function_tt 0.6396 V. |
-| R16 | Bench honesty: failed meas repeated in a foreach; no gain margin; ideal IREF sink; SAR keeps 0..+1 LSB. | loop_probe.sp prints nothing on a failed measure and prints gm_db; IREF from a compliant 1 GOhm source (benches/sources.sp); README figures name their run. | Built. Gain margins 5.8 dB or more (loop_in, loop_out, loop_foot, three corners). Offsets after trim straddle zero (-0.23 to +0.25 mV over 24 samples) with the half-LSB centring. |
+| R16 | Bench honesty: failed meas repeated in a foreach; no gain margin; ideal IREF sink; SAR keeps 0..+1 LSB. | loop_probe.sp prints nothing on a failed measure and prints gm_db; IREF from a compliant 1 GOhm source (benches/sources.sp); README figures name their run. | Built. Gain margins 5.8 dB or more (loop_in, loop_out, loop_foot, three corners). Offsets after trim straddle zero (-0.23 to +0.25 mV over 24 samples) with the half-LSB centring. Open, found in the review of this change: the cmp bench still drives VREC from an ideal PWL current source (no output resistance, no compliance) standing in for the output conveyor's Z; it should get the Z output's resistance and compliance (benches/sources.sp) before the next CI. |
 | R17 | The null reads the bridge diodes' own mismatch as a fake d. | Null phase at IB/16 (replica leg switched by NULLPH in the bias cell); `blk_core` fake d over 30 samples. | Fake d 0.62 nA sigma at IB/16 (`blk_core`, 30 samples at tt); null signal 6.8 / 6.8 / 3.8 mV per nA. |
 | R18 | The foot NMOS passes through the bridge current's cusps. | Standing IS_F 5 uA into BT; xover prints bt_pp_mv; row `crossover`. | bt_pp_mv 13.9 mV at tt (xover); `crossover` 0.07 / 0.12 / 0.34 %: met. |
 | R19 | Half-wave gain match at the 2 uA peaks needs area off the fast nodes. | `blk_ccii_in` gdiff_pct over 30 samples; row `imbalance`. | Missed: 3.3 % sigma (budget 1 %) after five recorded attempts (ccii_in second and third cuts); analysis in the failure notes. Row `imbalance` pending; next step a balance trim from the output path. |
