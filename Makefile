@@ -9,7 +9,7 @@ BLOCKS := bias ccii_in bridge ccii_out itov comparator
 NETLISTS := $(BLOCKS:%=build/%.spice)
 CONFIG := signoff/rectifier.toml
 
-.PHONY: all build netlists logic main test unit signoff crossings
+.PHONY: all build netlists logic main test unit signoff crossings layout
 all: main
 
 build: netlists logic
@@ -60,3 +60,13 @@ crossings: build
 	  cp build/signoff/crossings.sim.$$b/spec/$$b/$$c/run.log build/crossings/$$b.$$c.log 2>/dev/null; \
 	  [ $$rc -eq 0 ] || fail=1; \
 	done; done; exit $$fail
+
+# The drawn core: layout/core.tcl draws bridge and ccii_out from the kit's
+# device generators into build/layout/ (GDS, never committed).
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/bridge.gds build/layout/ccii_out.gds
+build/layout/bridge.gds build/layout/ccii_out.gds &: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@for c in bridge ccii_out; do [ -s build/layout/$$c.gds ] || { echo "magic wrote no build/layout/$$c.gds (build/layout/magic.log)"; exit 1; }; done

@@ -142,35 +142,3 @@ C {lab_pin.sym} 2620 330 0 1 {name=l52 lab=NPH}
 C {lab_pin.sym} 2580 300 0 0 {name=l53 lab=NULLPH}
 C {lab_pin.sym} 2620 300 0 1 {name=l54 lab=VDD}
 T {MIP: inverter PMOS, twice the NMOS width} 2660 270 0 0 0.2 0.2 {}
-C {capa.sym} 5200 -450 0 0 {name=CW1 m=1 value=8f}
-C {lab_pin.sym} 5200 -480 0 0 {name=l55 lab=C}
-C {lab_pin.sym} 5200 -420 0 0 {name=l56 lab=VSS}
-T {CW1: n-well of Dc (about 4.5 x 4.5 um, ~5 fF to substrate) + 3 fF wire (bridge, Z+ and the sense switch)} 5240 -460 0 0 0.2 0.2 {}
-C {capa.sym} 5200 -300 0 0 {name=CW2 m=1 value=8f}
-C {lab_pin.sym} 5200 -330 0 0 {name=l57 lab=D}
-C {lab_pin.sym} 5200 -270 0 0 {name=l58 lab=VSS}
-T {CW2: n-well of Dd (~5 fF) + 3 fF wire} 5240 -310 0 0 0.2 0.2 {}
-C {capa.sym} 5200 -150 0 0 {name=CW3 m=1 value=14f}
-C {lab_pin.sym} 5200 -180 0 0 {name=l59 lab=T}
-C {lab_pin.sym} 5200 -120 0 0 {name=l60 lab=VSS}
-T {CW3: n-wells of Da and Db (2 x 5 fF) + 4 fF wire to the X stage} 5240 -160 0 0 0.2 0.2 {}
-C {capa.sym} 5200 0 0 0 {name=CW4 m=1 value=6f}
-C {lab_pin.sym} 5200 -30 0 0 {name=l61 lab=MID}
-C {lab_pin.sym} 5200 30 0 0 {name=l62 lab=VSS}
-T {CW4: n-well of Dr2 (~5 fF) + 1 fF wire} 5240 -10 0 0 0.2 0.2 {}
-C {capa.sym} 5200 150 0 0 {name=CW5 m=1 value=8f}
-C {lab_pin.sym} 5200 120 0 0 {name=l63 lab=REP}
-C {lab_pin.sym} 5200 180 0 0 {name=l64 lab=VSS}
-T {CW5: n-well of Dr1 (~5 fF) + 3 fF wire to ccii_out Y and FS} 5240 140 0 0 0.2 0.2 {}
-C {capa.sym} 5200 300 0 0 {name=CW6 m=1 value=6f}
-C {lab_pin.sym} 5200 270 0 0 {name=l65 lab=TR}
-C {lab_pin.sym} 5200 330 0 0 {name=l66 lab=VSS}
-T {CW6: n-well of DTR (~3 fF) + 3 fF wire to the foot amplifier} 5240 290 0 0 0.2 0.2 {}
-C {capa.sym} 5200 450 0 0 {name=CW7 m=1 value=5f}
-C {lab_pin.sym} 5200 420 0 0 {name=l67 lab=BT}
-C {lab_pin.sym} 5200 480 0 0 {name=l68 lab=VSS}
-T {CW7: wire from Dc, Dd, Dr2 to the foot sink} 5240 440 0 0 0.2 0.2 {}
-C {capa.sym} 5200 600 0 0 {name=CW8 m=1 value=2f}
-C {lab_pin.sym} 5200 570 0 0 {name=l69 lab=NPH}
-C {lab_pin.sym} 5200 630 0 0 {name=l70 lab=VSS}
-T {CW8: wire to the two PMOS switch gates} 5240 590 0 0 0.2 0.2 {}

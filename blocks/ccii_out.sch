@@ -252,35 +252,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 1200 0 0 {name=CF model=cap_mim_m3_1 W=20
 C {lab_pin.sym} 5200 1170 0 0 {name=l105 lab=NCF}
 C {lab_pin.sym} 5200 1230 0 0 {name=l106 lab=BT}
 T {CF: 20 x 20 um: Miller capacitor FG to BT, ~0.8 pF: foot crossing ~1.6 MHz, phase margin 57 deg or more at rest, at +-23 uA and in the null phase (blk_foot, three corners; 16 x 16 left 46 deg at ff_hot with the 16 um2 mirrors); above the crossing it makes MNF a diode to BT (1/gm)} 5240 1180 0 0 0.2 0.2 {}
-C {capa.sym} 5200 1350 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 5200 1320 0 0 {name=l107 lab=G}
-C {lab_pin.sym} 5200 1380 0 0 {name=l108 lab=VSS}
-T {CW1: wire G to MX, MZ, RZ (~60 um)} 5240 1340 0 0 0.2 0.2 {}
-C {capa.sym} 5200 1500 0 0 {name=CW2 m=1 value=3f}
-C {lab_pin.sym} 5200 1470 0 0 {name=l109 lab=NX}
-C {lab_pin.sym} 5200 1530 0 0 {name=l110 lab=VSS}
-T {CW2: wire MX-MXC} 5240 1490 0 0 0.2 0.2 {}
-C {capa.sym} 5200 1650 0 0 {name=CW3 m=1 value=3f}
-C {lab_pin.sym} 5200 1620 0 0 {name=l111 lab=NZ}
-C {lab_pin.sym} 5200 1680 0 0 {name=l112 lab=VSS}
-T {CW3: wire MZ-MZC} 5240 1640 0 0 0.2 0.2 {}
-C {capa.sym} 5200 1800 0 0 {name=CW4 m=1 value=2f}
-C {lab_pin.sym} 5200 1770 0 0 {name=l113 lab=N1}
-C {lab_pin.sym} 5200 1830 0 0 {name=l114 lab=VSS}
-T {CW4: wire M1-M3-M4} 5240 1790 0 0 0.2 0.2 {}
-C {capa.sym} 5200 1950 0 0 {name=CW5 m=1 value=2f}
-C {lab_pin.sym} 5200 1920 0 0 {name=l115 lab=TAIL}
-C {lab_pin.sym} 5200 1980 0 0 {name=l116 lab=VSS}
-T {CW5: wire M1-M2-MNT} 5240 1940 0 0 0.2 0.2 {}
-C {capa.sym} 5200 2100 0 0 {name=CW6 m=1 value=4f}
-C {lab_pin.sym} 5200 2070 0 0 {name=l117 lab=VC}
-C {lab_pin.sym} 5200 2130 0 0 {name=l118 lab=VSS}
-T {CW6: wire VC to MXC, MZC} 5240 2090 0 0 0.2 0.2 {}
-C {capa.sym} 5200 2250 0 0 {name=CW7 m=1 value=3f}
-C {lab_pin.sym} 5200 2220 0 0 {name=l119 lab=FG}
-C {lab_pin.sym} 5200 2280 0 0 {name=l120 lab=VSS}
-T {CW7: wire FG to MNF, RF} 5240 2240 0 0 0.2 0.2 {}
-C {capa.sym} 5200 2400 0 0 {name=CW8 m=1 value=1f}
-C {lab_pin.sym} 5200 2370 0 0 {name=l121 lab=FTAIL}
-C {lab_pin.sym} 5200 2430 0 0 {name=l122 lab=VSS}
-T {CW8: wire MF1-MF2-MFT} 5240 2390 0 0 0.2 0.2 {}
