@@ -86,7 +86,7 @@ proc co_size {it} {
         }
         res { return [list [expr {([dict get $it nx] - 1) / 2.0 * 1.48 + 1.065}] \
                           [expr {[dict get $it l] / 2.0 + 2.645}]] }
-        cap { return {10.93 11.5} }
+        cap { return {10.93 12.6} }
     }
 }
 # co_terms ITEM cx cy s: the item's terminals {x y net kind}; s = +1 when the
@@ -131,7 +131,7 @@ proc co_terms {it cx cy s} {
         }
         cap {
             lappend t [list [expr {$cx + 9.9}] [expr {$cy + $s * (10.2 - 0.3)}] [dict get $it bot] m3]
-            lappend t [list [expr {$cx - 6.0}] [expr {$cy + $s * (10.2 + 0.9)}] [dict get $it top] m4]
+            lappend t [list [expr {$cx - 6.0}] [expr {$cy + $s * (10.2 + 1.6)}] [dict get $it top] m4]
         }
     }
     return $t
@@ -152,6 +152,13 @@ proc co_draw {it cx cy s} {
             set yg [expr {$cy + $s * ($w / 2.0 + $e)}]
             set xg [expr {($nf - 1) / 2.0 * $p + $l / 2.0 - 0.08}]
             co_rect metal1 [expr {$cx - $xg}] [expr {$yg - 0.115}] [expr {$cx + $xg}] [expr {$yg + 0.115}]
+            # abutted units: their ring metal1 made one strip (the generator
+            # stops it 0.055 short of the box, which leaves 0.11 gaps)
+            if {[dict exists $it grp]} {
+                lassign [co_size $it] hw hh
+                set yr [expr {$cy + $s * $hh}]
+                co_rect metal1 [expr {$cx - $hw}] [expr {$yr - 0.115}] [expr {$cx + $hw}] [expr {$yr + 0.115}]
+            }
         }
         res {
             set nx [dict get $it nx]; set l [dict get $it l]
@@ -168,11 +175,11 @@ proc co_draw {it cx cy s} {
         }
         cap {
             co_gen $name sky130_fd_pr__cap_mim_m3_1 "w 20 l 20" $cx $cy
-            # the top plate out on a metal4 tab, down to metal3 beyond the
-            # bottom plate
+            # the top plate out on a metal4 tab, down to metal3 1.3 um beyond
+            # the bottom plate (capm.2b, capm.11)
             set x [expr {$cx - 6.0}]
             set y0 [expr {$cy + $s * 9.5}]
-            set y1 [expr {$cy + $s * (10.2 + 0.9)}]
+            set y1 [expr {$cy + $s * (10.2 + 1.6)}]
             co_rect metal4 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] [expr {$y1 + $s * 0.2}]
             co_rect metal3 [expr {$x - 0.3}] [expr {$y1 - 0.3}] [expr {$x + 0.3}] [expr {$y1 + 0.3}]
             co_rect via3 [expr {$x - 0.16}] [expr {$y1 - 0.16}] [expr {$x + 0.16}] [expr {$y1 + 0.16}]
@@ -293,7 +300,7 @@ proc draw_ccii_out {} {
     lappend top 0 [co_mos MF4 pfet_01v8_lvt 4 4 1 VDD FB FB VDD]
     lappend top 0 [co_mos MF6 pfet_01v8_lvt 4 4 1 VDD FM FB VDD]
     lappend top $wl [dict create kind cap name CC top NCC bot X]
-    lappend top 1.0 [dict create kind cap name CF top NCF bot BT]
+    lappend top 3.0 [dict create kind cap name CF top NCF bot BT]
 
     # bottom row (channel above): the cascode array, then the NMOS
     set bot {}
@@ -353,8 +360,11 @@ proc draw_ccii_out {} {
     }
     set hch [expr {$y - 0.32}]
     set gy 1.2
-    # top row: boxes from hch + gy up; bottom row: boxes from -gy down
-    # the drops: {xl xh yl yh net}
+    # top row: boxes from hch + gy up; bottom row: boxes from -gy down.
+    # The bottom row slides along the channel (steps of 25 nm, up to 6 um)
+    # until no drop of one row comes within 0.14 um of a drop of another net
+    # from the other row; the matched groups move as wholes, so their
+    # arrangement is untouched.
     set ttop {}
     foreach e $ptop {
         lassign $e it cx hh
@@ -376,6 +386,7 @@ proc draw_ccii_out {} {
     }
     lassign $best shift nclash clashes
     puts "ccii_out: channel [co_r $hch] um, [llength $nets] tracks, bottom row shifted [co_r $shift] um, $nclash drop clashes"
+    if {$nclash > 0} { puts "ccii_out: WARNING: drops of different nets clash (shorts)" }
     foreach c $clashes { puts "ccii_out: clash $c" }
     set pbot [co_pack $bot $shift]
     set tbot {}
@@ -454,6 +465,20 @@ proc draw_ccii_out {} {
             }
             co_rect via2 [expr {$x - 0.14}] [expr {$yt - 0.14}] [expr {$x + 0.14}] [expr {$yt + 0.14}]
             dict lappend xs $net $x
+        }
+    }
+
+    # same-net drops from the two rows that meet a track side by side: one
+    # piece of metal2 and via2 there, so that no notch or via gap remains
+    foreach a [co_drops $ttop -1 $ytr] {
+        lassign $a xl xh yl yh na
+        foreach b [co_drops $tbot 1 $ytr] {
+            lassign $b bl bh byl byh nb
+            if {$na ne $nb || abs($xl - $bl) < 0.004 || abs($xl - $bl) > 0.6} continue
+            set yt [dict get $ytr $na]
+            set x0 [expr {min($xl, $bl)}]; set x1 [expr {max($xh, $bh)}]
+            co_rect metal2 $x0 [expr {$yt - 0.19}] $x1 [expr {$yt + 0.19}]
+            co_rect via2 [expr {$x0 + 0.02}] [expr {$yt - 0.14}] [expr {$x1 - 0.02}] [expr {$yt + 0.14}]
         }
     }
 
