@@ -1,6 +1,10 @@
 # errand-bridge: build from source, then simulate.
-#   make        netlists and logic from source, then the main bench at tt
-#   make test   what CI runs: build, the measurement tests, signoff run (whole)
+#   make        netlists, logic and the drawn core from source, then the main
+#               bench at tt
+#   make layout the drawn core (layout/core.tcl, Magic) into build/layout/
+#   make layout-png  doc/layout_*.png from build/layout/ (KLayout's Python)
+#   make test   what CI runs: build, the measurement tests, signoff run of
+#               both configurations (the drawn core, then the rectifier)
 #   make crossings  each block's shortest bench at the crossings of the
 #               specification's ranges (outside CI; results in build/crossings/)
 SHELL := /bin/bash
@@ -9,10 +13,10 @@ BLOCKS := bias ccii_in bridge ccii_out itov comparator
 NETLISTS := $(BLOCKS:%=build/%.spice)
 CONFIG := signoff/rectifier.toml
 
-.PHONY: all build netlists logic main test unit signoff crossings layout
+.PHONY: all build netlists logic main test unit signoff crossings layout layout-png
 all: main
 
-build: netlists logic
+build: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -38,11 +42,13 @@ unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 signoff: build
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 test: build unit
 	@echo "== signoff/pending: rows and parts not met or not built yet"
 	@cat signoff/pending
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 # The crossings (crossings/crossings.toml, outside signoff/ so that CI does not
@@ -70,3 +76,8 @@ build/layout/bridge.gds build/layout/ccii_out.gds &: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@for c in bridge ccii_out; do [ -s build/layout/$$c.gds ] || { echo "magic wrote no build/layout/$$c.gds (build/layout/magic.log)"; exit 1; }; done
+
+# The layout plots (committed; generated here from the built GDS).
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py bridge ccii_out

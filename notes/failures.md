@@ -303,6 +303,42 @@ named.
   split of MX from the copy so that the copy's area stays off G), rechecked
   on xover at ff_hot first.
 
+## drawn core (layout/core.tcl)
+
+First cut of both cells (issue 7), from the layout helpers' reports; each was
+met and mended before the cell passed DRC (KLayout and Magic) and LVS.
+
+- **The generator's width is per finger.** `magic::gencell ... w 40 nf 4`
+  drew four fingers of 40 um. Fix: the script passes w = W/nf. Found while
+  exploring, before drawing.
+- **Mirrored wires painted as inverted boxes** (bridge). `rect` passed the
+  corners unsorted, so shapes drawn in a flipped device's frame reached Magic
+  with negative height. Fix: `rect` sorts the corners (before any check ran).
+- **C and D stubs cannot share one track each** (bridge). In a two-row
+  common-centroid array a device's column partner swaps sides, so C must lie
+  above D on one side and below it on the other; MID, REP and BT likewise.
+  Fix: two tracks each for C, D and MID, joined by metal1 jumpers; C and D
+  stay equal in length and layers, their jumpers 4 um apart (the one
+  asymmetry left).
+- **C and D saw different neighbours** (bridge, first extraction: C-T 4.45 fF
+  against D-T 3.57 fF, C-BT 2.96 against 3.27 fF). Fix: a second T track below
+  the C/D group and BT moved to the free slot: 4.86 / 5.10 fF to T, 2.54 /
+  2.44 fF to BT, C 16.37 and D 16.61 fF in all (signoff extract).
+- **Drops of different nets clashed** (ccii_out: every unit of a group dropped
+  its own guard ring to VDD; the best shift of the bottom row still left 13
+  clashes). Fix: a group's shared ring drops only from optional points at unit
+  edges, kept where nothing clashes; the row-offset search runs to 6 um in
+  25 nm steps (0 clashes at 4.55 um).
+- **First DRC of ccii_out failed in both decks**: capm.2b / capm.11 (the MIM
+  top-plate via pad 0.6 um from the bottom plate, the two MIMs 1.0 um apart;
+  1.2 and 1.34 um needed: pad moved 1.6 um out, MIMs 3 um apart); m1.2 (the
+  generator stops a ring's metal1 0.055 um short of its box, so abutted units
+  left 0.11 um gaps: one continuous metal1 strip over each group's ring);
+  m2.2 / via2.2 (drops of one net from both rows met a track 0.06 to 0.4 um
+  apart: one merged metal2 and via2 piece there).
+- **Tcl: `expr {min({*}...)}`** fails to parse ("missing operator"). Fix:
+  `tcl::mathfunc::min {*}...`.
+
 ## itov and comparator
 
 - **Comparator decided backwards** (all six decisions wrong at +-1 mV): the
