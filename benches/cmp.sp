@@ -36,11 +36,14 @@ rd5 d5s d5 1k
 * SHORT high, as during the search: the half-LSB centring unit is dumped
 rshort vdd short 1k
 
-* VREC current: 428.6 nA (code 20 at the DAC's nominal 21.43 nA) - 3.0 mV / R2
-* (59.1 nA at 50.8 kOhm) at the operating point, then a ramp of 0.3 mV/us / R2
-* = 5.9 nA/us, started one tau (14 us, 82.6 nA) ahead so that VOUT itself
-* ramps from t = 0.
-iin 0 vrec pwl(0 369.5n 1n 452.1n 80u 924.1n)
+* VREC current from a stand-in of the output conveyor's Z (sources.sp: ~1 GOhm
+* to VDD, out of saturation within 0.2 V of VDD): 428.6 nA (code 20 at the
+* DAC's nominal 21.43 nA) - 3.0 mV / R2 (59.1 nA at 50.8 kOhm) at the operating
+* point, then a ramp of 0.3 mV/us / R2 = 5.9 nA/us, started one tau (14 us,
+* 82.6 nA) ahead so that VOUT itself ramps from t = 0. The 1 GOhm adds ~1.5 nA
+* (0.08 mV at VOUT), which only moves the ramp's start.
+viin iin_a 0 pwl(0 369.5n 1n 452.1n 80u 924.1n)
+xiin vdd vrec iin_a zsource r=1g vmin=0.2
 
 vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 rclk clks clk 1k

@@ -20,8 +20,21 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 bvin vin_s 0 v = 0.6 + (time > 1460u && time < 1660u ? 0.02 * sin(6.283185307179586 * 500e3 * (time - 1460u)) : 0)
 + + (time >= 1660u ? 0.2 * sin(6.283185307179586 * 50e3 * (time - 1660u)) : 0)
 rvin vin_s vin 1k
-* clock, reset and enable from bench sources with 2 ns edges
-vclk clk_a 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+* CLK (1 MHz) is a sine about VDD/2 that the adc_bridge squares: no corner
+* points, so its edges cost no time-step cut-backs (a 2 ns-edge pulse cost
+* about 24 steps a period, two thirds of this bench's steps). The logic sees
+* each edge at the first time step past VDD/2, within the 100 ns max step: up
+* to 0.1 us of edge jitter, which changes no decision of the synchronous
+* logic (it has no timing model), only trim_us by up to 0.1 us. CLK runs
+* through the reset (0 to 30 us: RST_N is released at 20 us and the
+* asynchronous reset only acts on an edge of RST_N or CLK) and from 390 us to
+* 1311 us, through the whole search (879 periods from the TRIM_EN edge at
+* 410 us; a longer search would leave TRIM_DONE low and fail the trim_time
+* row). In between and after, the logic holds its outputs (reset, then idle),
+* and the analog top has no clock input of its own (CMPCLK and NCMPCLK are
+* logic outputs): the missing periods change no node of the top.
+bclk clk_a 0 v = (time < 30u || (time > 390u && time < 1311u)) ? {vdd} / 2 * (1 - cos(6.283185307179586 * 1e6 * time)) : 0
+* reset and enable from bench sources with 2 ns edges
 vrst rst_a 0 pwl(0 0 20u 0 20.002u {vdd})
 ven en_a 0 pwl(0 0 410u 0 410.002u {vdd})
 aadc [clk_a rst_a en_a cmpout ncmpout] [dclk drst den dcmp dncmp] adcb

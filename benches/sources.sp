@@ -14,3 +14,13 @@ rout n ref {r}
 bi vp n i = {i0} * (1 - exp(-max(v(vp, n), 0) / 25m))
 rout vp n {r}
 .ends bsource
+* The output conveyor's Z as a bench source (design review R16): a cascoded
+* PMOS copy, ~1 GOhm (MZC's gain over MZ's output resistance: MZ's drain moves
+* ~1 mV as VREC swings 0.3 to 1.35 V), that leaves saturation as its pin comes
+* within vmin of VDD (MZ and MZC at ~0.1 V VDsat each at 28 uA). The current
+* follows a waveform: ctl's voltage, read as amperes (a PWL source in the deck).
+*   xname vp n ctl zsource r=1g vmin=0.2
+.subckt zsource vp n ctl r=1g vmin=0.2
+bi vp n i = v(ctl) * (1 - exp(-max(v(vp, n) - {vmin}, 0) / 25m))
+rout vp n {r}
+.ends zsource
