@@ -14,7 +14,7 @@ sign-off corners and over mismatch, and each block at the crossings of the
 specification's ranges. Every binding transistor row is met at tt, ss_cold
 and ff_hot except `imbalance` over mismatch (7 of 24 samples over 3%), which
 stays on the pending list with its figure and five recorded attempts. CI
-takes 35 min on 8 cores, over the 30 min asked (see CI time). The
+takes 24 min on 8 cores and about 120 core-minutes (see CI time). The
 rows not met yet, and the parts not built yet (the drawn core, the
 real-number model, the logic bench and flow), are listed in
 `signoff/pending`, which CI prints.
@@ -52,22 +52,22 @@ comparator); the levels above are SPICE (`blocks/core.spice`,
 
 All figures are from the schematics (no layout is drawn yet), from the CI run
 (`.ci/run` on a clean clone, `signoff run signoff/rectifier.toml`) on commit
-310b26f (2026-12-24), verdict SIGNOFF OPEN. A range is the least and greatest
+b0573ef (2026-12-25), verdict SIGNOFF OPEN. A range is the least and greatest
 over 8 fixed-seed mismatch samples at that corner; loop rows give the worst of
 rest, full source and full sink current; other figures are nominal.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | function_tt: VOUT - VREF at 200 mV, 50 kHz, trimmed | 0.6272..0.6528 V | 0.6396 | | | met |
-| function (8 samples) | 0.6144..0.6656 V | 0.6181..0.6609 | 0.6159..0.6624 | 0.6168..0.6537 | met |
-| trim_time | <= 1000 us | 878.6 | 879.2 | 878.6 | met |
+| function (8 samples) | 0.6144..0.6656 V | 0.6180..0.6609 | 0.6159..0.6624 | 0.6168..0.6537 | met |
+| trim_time | <= 1000 us | 878.4 | 879.0 | 878.4 | met |
 | supply_current | <= 150 uA | 117.1 | | | met |
 | offset (after trim, 8 samples) | -1..1 mV | -0.14..0.25 | -0.23..0.19 | -0.19..0.16 | met |
 | offset_untrimmed (printed, 8 samples) | | -1.66..2.25 | -1.77..2.69 | -1.51..1.84 | printed |
 | trim_range (8 samples) | >= 1 LSB | 22..30 | 21..30 | 22..30 | met |
 | linearity, 50 kHz | <= 1 % FS | 0.27 | 0.33 | 0.23 | met |
 | crossover | <= 3 % | 0.07 | 0.12 | 0.34 | met |
-| imbalance (after the whole trim, 8 samples) | <= 3 % | 0.65..4.99 | 0.37..5.74 | 0.57..5.26 | missed: 7 of 24 over (pending) |
+| imbalance (after the whole trim, 8 samples) | <= 3 % | 0.60..4.93 | 0.40..5.80 | 0.53..5.28 | missed: 7 of 24 over (pending) |
 | comparator_offset (sigma, 30 samples at tt) | <= 1.5 mV | 0.64 | | | met |
 | stability_in (phase margin) | >= 45 deg | 54.2 | 55.6 | 49.7 | met |
 | stability_out (phase margin) | >= 45 deg | 62.9 | 69.6 | 55.9 | met |
@@ -83,9 +83,9 @@ rest, full source and full sink current; other figures are nominal.
 | xover_settled (project row) | <= 0.3 % | 0.0007 | 0.0051 | 0.0001 | met |
 
 Other figures of the same run (no row): nominal imbalance after the trim
-0.64 / 1.87 / 1.31 % and null codes 17 to 41 over the 24 samples (main);
-converged offset codes 22 to 42; BT swings 13.9 mV pp at 500 kHz, 20 mV
-(xover). The planted fault `zn_sink_extra_finger` (a ninth finger on the
+0.74 / 1.89 / 1.38 % and null codes 17 to 41 over the 24 samples (main);
+converged offset codes 22 to 42; BT swings 18.9 / 11.1 / 13.9 mV pp at
+500 kHz, 20 mV (xover, tt / ss_cold / ff_hot). The planted fault `zn_sink_extra_finger` (a ninth finger on the
 input conveyor's Z- sink) was caught by the project row imbalance_reset.
 
 Block figures (schematic, `signoff sim`, 30 fixed-seed samples at tt unless
@@ -119,30 +119,30 @@ that failed is on `signoff/pending`.
 
 ## CI time (R10)
 
-Measured in the CI run above (`.ci/run` on a clean clone of 310b26f, 8 cores,
-empty HOME): 35.2 min wall (2111 s), about 188 core-minutes of ngspice, from
+Measured in the CI run above (`.ci/run` on a clean clone of b0573ef, 8 cores,
+empty HOME; two layout helpers ran Magic and KLayout checks beside it for a
+few minutes): 23.8 min wall (1425 s), about 120 core-minutes of ngspice, from
 the start and end times of each run's files. By bench (runs x corners and
 samples, core-minutes, longest run, when its runs started and ended in
 minutes from the first run):
 
 | bench | runs | core-min | longest run | start .. end |
 |---|---|---|---|---|
-| main (whole IP, logic in d_cosim, 1.86 ms) | 3 + 24 samples | 121.6 | 5.1 min | 0.0 .. 18.0 |
-| lin (50 kHz and 1 MHz, 3 corners) | 6 | 45.2 | 14.5 min | 13.5 .. 32.7 |
-| cmp (30 samples at tt) | 30 | 13.0 | 0.7 min | 14.1 .. 17.7 |
-| xover | 3 | 4.5 | 1.6 min | 13.8 .. 15.5 |
-| loop_in, loop_out, loop_foot, startup | 12 | 4.1 | 0.4 min | 17.4 .. 18.4 |
-| faults (imbalance_reset, 3 corners) | 3 | 5.4 | 2.0 min | after the rows |
+| main (whole IP, logic in d_cosim, 1.86 ms) | 3 + 24 samples | 62.1 | 2.6 min | 0.0 .. 9.0 |
+| lin (50 kHz and 1 MHz, 3 corners) | 6 | 35.8 | 11.7 min | 7.0 .. 21.9 |
+| cmp (30 samples at tt) | 30 | 10.6 | 0.5 min | 7.6 .. 10.1 |
+| xover | 3 | 4.7 | 1.6 min | 7.3 .. 9.0 |
+| loop_in, loop_out, loop_foot, startup | 12 | 2.6 | 0.3 min | 9.8 .. 10.4 |
+| faults (imbalance_reset, 3 corners) | 3 | 4.4 | 1.5 min | after the rows |
 
-Build and the measurement tests take under a minute. The total is inside 200
-core-minutes, but the wall time is over the 30 min that the corners issue
-asked: the three 1 MHz linearity runs (a stretch row, 11.5 to 14.5 min each)
-start only once the main runs are done (the sign-off command schedules by row,
-and that row comes last), so they end the run alone. Listing lin first in the
-configuration did not change that. The same work on 8 cores took 31.3 min in
-the run before (f281230). Next step: fewer analog time steps in main (its
-1 MHz clock is an analog source whose edges set the step count; a digital
-clock would not), so that the 1 MHz runs start earlier.
+Build and the measurement tests take under a minute. Inside 30 min and 200
+core-minutes. main halved (122 to 62 core-minutes, same figures) once its
+1 MHz clock became a sine that the logic's input bridge squares, running only
+through the reset and the search: the 2 ns edges of a pulse clock cost about
+24 time steps a period, two thirds of main's steps. Still over the
+architecture's 10 min a run: the three 1 MHz linearity runs (a stretch row,
+11.0 to 11.7 min each), which start once the main runs are done (the sign-off
+command schedules by row, and that row comes last) and end the run alone.
 
 ## Files
 
