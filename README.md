@@ -120,7 +120,7 @@ that failed is on `signoff/pending`.
 ## CI time (R10)
 
 Measured in the CI run above (`.ci/run` on a clean clone of b0573ef, 8 cores,
-empty HOME; two layout helpers ran Magic and KLayout checks beside it for a
+empty HOME; Magic and KLayout layout checks ran beside it for a
 few minutes): 23.8 min wall (1425 s), about 120 core-minutes of ngspice, from
 the start and end times of each run's files. By bench (runs x corners and
 samples, core-minutes, longest run, when its runs started and ended in

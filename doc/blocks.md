@@ -47,7 +47,7 @@ the cells named; the architecture's budgets in brackets.
 | ccii_out second cut (lvt 100/1), blk_core | Z copy gain, copy_gain_pct | 1.17 % (-3.46 .. +2.04) | 0.5 % |
 | comparator (400 kOhm loads), cmp | offset_mv (the comparator_offset row) | 0.64 mV | 1.0 mV (row 1.5) |
 
-The ccii_in and ccii_out figures come from the helpers' runs on the cells
+The ccii_in and ccii_out figures come from block bench runs on the cells
 committed as 2d737be (ccii_in) and the second-cut ccii_out; the comparator's
 from the cmp run on 41b70d3. Three attempts each on the half-wave gains and on
 the Z copy are in the failure notes; the Z copy's third attempt met 0.44 %

@@ -305,7 +305,7 @@ named.
 
 ## drawn core (layout/core.tcl)
 
-First cut of both cells (issue 7), from the layout helpers' reports; each was
+First cut of both cells, from the notes kept while drawing them; each was
 met and mended before the cell passed DRC (KLayout and Magic) and LVS.
 
 - **The generator's width is per finger.** `magic::gencell ... w 40 nf 4`
