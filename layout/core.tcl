@@ -99,6 +99,25 @@ proc br_trk {net row} {
     }
 }
 
+# br_tap DIR c a b ?M1?: a straight substrate tap (p-tap on the substrate,
+# VSS), its centre line at y = c (DIR h) or x = c (DIR v) between a and b:
+# p+ diffusion 0.41 wide with a contact line (licon, 0.17, 0.12 inside the
+# tap) and local interconnect over it, and, unless M1 is 0, an mcon line
+# and a metal1 strap. The tap, li and metal1 run past a and b by half
+# their width, so that two taps meeting at a corner or a T join; the
+# contact lines stop 0.3 short of it.
+proc br_tap {dir c a b {m1 1}} {
+    set layers {psubdiff 0.205 0.205  locali 0.085 0.085  psubdiffcont 0.085 -0.3}
+    if {$m1} { lappend layers mcon 0.085 -0.3  metal1 0.115 0.115 }
+    foreach {layer h e} $layers {
+        if {$dir eq "h"} {
+            rect $layer [expr {$a-$e}] [expr {$c-$h}] [expr {$b+$e}] [expr {$c+$h}]
+        } else {
+            rect $layer [expr {$c-$h}] [expr {$a-$e}] [expr {$c+$h}] [expr {$b+$e}]
+        }
+    }
+}
+
 # --- the bridge cell ------------------------------------------------------------
 # Floor plan (um, origin at the centre of the diode array):
 #   x -30..-18  the sense switches and the NULLPH inverter, mirrored about y = 0
@@ -282,6 +301,34 @@ proc draw_bridge {} {
     foreach {net y} {VDD 0.6 NULLPH 0 VSS -0.6} {
         br_v1 $V($net) $y ; br_h metal2 $y $xl $V($net) 0.3
         pin $net metal2 $xl [expr {$y-0.15}] [expr {$xl+0.3}] [expr {$y+0.15}]
+    }
+
+    # ---- substrate taps: a p-tap ring on VSS round the array and CB ----------
+    # The diode wells (x +-17.355, y +-2.18..+-7.02) had no substrate tap of
+    # their own; the switch rings were over 20 um away. One ring, symmetric
+    # about y = 0 (and over the array about x = 0): sides at x = -17.8 and
+    # +17.8 (0.24 um of tap-to-well space), strips along y = +-8.27 (1.05
+    # um above the wells, as far out as the cell's edge allows) and a side
+    # at x = 39.4 round CB, clear of its plates. The bar at x = +17.8 parts
+    # array and capacitor; every well edge has tap within 6 um, and the
+    # substrate under CB's bottom plate is tied down too. Only metal2 and
+    # metal3/4 cross the ring. Its left side runs beside the C and D port
+    # lines (x = -18.4): there it is tap and local interconnect only, no
+    # metal1 strap, which halves what the ring adds to C and D (0.20 fF
+    # each instead of 0.41); C and D cross it once each (Chi, Dlo at
+    # y = +-0.9) and are mirror images throughout.
+    set xa -17.8 ; set xb 17.8 ; set xc 39.4 ; set yt 8.27
+    br_tap h  $yt $xa $xc
+    br_tap h -$yt $xa $xc
+    foreach x [list $xb $xc] { br_tap v $x -$yt $yt }
+    br_tap v $xa -$yt $yt 0
+    # tied to VSS: the switches' VSS lines (y = +-6.1) run on to x = -19,
+    # then metal1 under the C / D port line (x = -18.4) to the ring
+    foreach s {1 -1} {
+        set y [expr {$s*$G(VSS)}]
+        br_h metal2 $y $xr(VSS) -19.0 0.3 ; br_v1 -19.0 $y
+        br_h metal1 $y -19.0 [expr {$xa+0.15}] 0.23
+        br_sq mcon $xa $y 0.085
     }
 }
 
