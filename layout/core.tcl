@@ -402,13 +402,15 @@ proc co_terms {it cx cy s} {
             set w [dict get $it w]; set l [dict get $it l]; set nf [dict get $it nf]
             set p [expr {$l + 0.29}]
             set yv [expr {$cy + $s * ($w / 2.0 - 0.13)}]
-            for {set i 0} {$i <= $nf} {incr i} {
+            for {set i 0} {$i <= $nf && ![dict exists $it dummy]} {incr i} {
                 set net [dict get $it [expr {$i % 2 ? "D" : "S"}]]
                 lappend t [list [expr {$cx + ($i - $nf / 2.0) * $p}] $yv $net sd]
             }
             set e [expr {[string match n* [dict get $it type]] ? 0.275 : 0.32}]
             set yg [expr {$cy + $s * ($w / 2.0 + $e + 0.015)}]
-            lappend t [list [expr {$cx - ($nf - 1) / 2.0 * $p}] $yg [dict get $it G] gate]
+            if {![dict exists $it dummy]} {
+                lappend t [list [expr {$cx - ($nf - 1) / 2.0 * $p}] $yg [dict get $it G] gate]
+            }
             if {[dict get $it ring] ne ""} {
                 set k [expr {[dict exists $it grp] ? "ringopt" : "ring"}]
                 foreach sx [dict get $it sides] {
@@ -461,6 +463,14 @@ proc co_draw {it cx cy s} {
                 lassign [co_size $it] hw hh
                 set yr [expr {$cy + $s * $hh}]
                 co_rect metal1 [expr {$cx - $hw}] [expr {$yr - 0.115}] [expr {$cx + $hw}] [expr {$yr + 0.115}]
+            }
+            # a dummy: one metal1 plate over its channel-side end joins its
+            # source and drain strips, its gate contacts and the ring (the
+            # well's or substrate's supply), so that it stays off
+            if {[dict exists $it dummy]} {
+                set xd [expr {$nf * $p / 2.0 + 0.115}]
+                co_rect metal1 [expr {$cx - $xd}] [expr {$cy + $s * ($w / 2.0 - 0.3)}] \
+                               [expr {$cx + $xd}] [expr {$cy + $s * $hh}]
             }
         }
         res {
@@ -521,6 +531,19 @@ proc co_units {pattern a b} {
         lappend out $it
     }
     return $out
+}
+
+# co_ends UNITS DUMMY: a matched group with one dummy unit abutted at each
+# end, in the group's shared ring; the dummies become the group's ends
+# (their ring drops to the track), the former end units inner ones. A
+# dummy's terminals are tied to that ring in the unit itself (co_draw), so
+# that it adds no drop to the channel.
+proc co_ends {units dummy} {
+    dict set dummy grp 1
+    dict set dummy dummy 1
+    set l $dummy; dict set l name "[dict get $dummy name]_1"; dict set l sides -1
+    set r $dummy; dict set r name "[dict get $dummy name]_2"; dict set r sides 1
+    return [list $l {*}[lmap u $units {dict set u sides ""}] $r]
 }
 
 # co_drops TERMS s TRACKS: the metal2 drops {xl xh yl yh net} of a row
@@ -589,8 +612,15 @@ proc draw_ccii_out {} {
     # top row (channel below): PMOS, then the capacitors
     set top {}
     set g 0.5
+    # One dummy unit at each end of every matched group (the same device,
+    # all terminals and the body on its well or substrate supply: off, and
+    # dropped by LVS as shorted), so that the end units see the same
+    # neighbours as the inner ones. M1/M2 and M3/M4 get one-finger dummies
+    # of their finger's W/L: the neighbour that matters, at less area.
+    set xz [co_ends $xz [co_mos MXZD pfet_01v8_lvt 10 1 1 VDD VDD VDD VDD]]
     foreach u $xz { lappend top $g $u; set g 0 }
     set g $dv
+    set lo [co_ends $lo [co_mos M34D pfet_01v8_lvt 6 3 1 VDD VDD VDD VDD]]
     foreach u $lo { lappend top $g $u; set g 0 }
     # bias diodes, plain, beside the loads and the X stage they bias
     lappend top $dv [co_mos MBC pfet_01v8 1 6 1 VDD VC VC VDD]
@@ -608,11 +638,13 @@ proc draw_ccii_out {} {
     # bottom row (channel above): the cascode array, then the NMOS
     set bot {}
     set g 0.5
+    set xzc [co_ends $xzc [co_mos MXZCD pfet_01v8 12 1.5 1 VDD VDD VDD VDD]]
     foreach u $xzc { lappend bot $g $u; set g 0 }
     lappend bot $wl [co_mos MN1 nfet_01v8 4 2 1 VSS VC NB VSS]
     lappend bot $dv [co_mos MN0 nfet_01v8 4 2 1 VSS NB NB VSS]
     lappend bot $dv [co_mos MNT nfet_01v8 4 2 2 VSS TAIL NB VSS]
     set g $dv
+    set in [co_ends $in [co_mos M12D nfet_01v8 10 2 1 VSS VSS VSS VSS]]
     foreach u $in { lappend bot $g $u; set g 0 }
     lappend bot $dv [co_mos MFT nfet_01v8 4 2 2 VSS FTAIL NB VSS]
     set g $dv
@@ -665,28 +697,41 @@ proc draw_ccii_out {} {
     set gy 1.2
     # top row: boxes from hch + gy up; bottom row: boxes from -gy down.
     # The bottom row slides along the channel (steps of 25 nm, up to 6 um)
-    # until no drop of one row comes within 0.14 um of a drop of another net
-    # from the other row; the matched groups move as wholes, so their
-    # arrangement is untouched.
+    # until no drop of its cascode array comes within 0.14 um of a drop of
+    # another net from the top row; then the rest of the bottom row (after
+    # the well gap) slides on its own in the same way, until no drop of
+    # either row clashes. The matched groups move as wholes, so their
+    # arrangement is untouched. (Two steps: with the dummies, no single
+    # shift under 18 um clears both parts at once.)
     set ttop {}
     foreach e $ptop {
         lassign $e it cx hh
         foreach t [co_terms $it $cx [expr {$hch + $gy + $hh}] -1] { lappend ttop $t }
     }
     set dtop [co_drops $ttop -1 $ytr]
-    set best {}
-    for {set k 0} {$k <= 240} {incr k} {
-        set sh [expr {$k * 0.025}]
-        set tb {}
-        foreach e [co_pack $bot $sh] {
-            lassign $e it cx hh
-            foreach t [co_terms $it $cx [expr {-$gy - $hh}] 1] { lappend tb $t }
+    set ig [expr {2 * [llength $xzc]}]
+    foreach step {1 2} {
+        set best {}
+        for {set k 0} {$k <= 240} {incr k} {
+            if {$step == 1} {
+                set sh [expr {$k * 0.025}]
+            } else {
+                lset bot $ig [expr {$wl + $k * 0.025}]
+            }
+            set tb {}
+            foreach e [lrange [co_pack $bot $sh] 0 [expr {$step == 1 ? $ig / 2 - 1 : "end"}]] {
+                lassign $e it cx hh
+                foreach t [co_terms $it $cx [expr {-$gy - $hh}] 1] { lappend tb $t }
+            }
+            set db [co_drops $tb 1 $ytr]
+            lassign [co_clash $dtop $db] n cl
+            if {$best eq "" || $n < [lindex $best 1]} { set best [list $sh $n $cl $k] }
+            if {$n == 0} break
         }
-        set db [co_drops $tb 1 $ytr]
-        lassign [co_clash $dtop $db] n cl
-        if {$best eq "" || $n < [lindex $best 1]} { set best [list $sh $n $cl] }
-        if {$n == 0} break
+        set sh [lindex $best 0]
+        if {$step == 2} { lset bot $ig [expr {$wl + [lindex $best 3] * 0.025}] }
     }
+    puts "ccii_out: well gap after the cascode array [co_r [lindex $bot $ig]] um"
     lassign $best shift nclash clashes
     puts "ccii_out: channel [co_r $hch] um, [llength $nets] tracks, bottom row shifted [co_r $shift] um, $nclash drop clashes"
     if {$nclash > 0} { puts "ccii_out: WARNING: drops of different nets clash (shorts)" }
