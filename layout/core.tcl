@@ -99,6 +99,25 @@ proc br_trk {net row} {
     }
 }
 
+# br_tap DIR c a b ?M1?: a straight substrate tap (p-tap on the substrate,
+# VSS), its centre line at y = c (DIR h) or x = c (DIR v) between a and b:
+# p+ diffusion 0.41 wide with a contact line (licon, 0.17, 0.12 inside the
+# tap) and local interconnect over it, and, unless M1 is 0, an mcon line
+# and a metal1 strap. The tap, li and metal1 run past a and b by half
+# their width, so that two taps meeting at a corner or a T join; the
+# contact lines stop 0.3 short of it.
+proc br_tap {dir c a b {m1 1}} {
+    set layers {psubdiff 0.205 0.205  locali 0.085 0.085  psubdiffcont 0.085 -0.3}
+    if {$m1} { lappend layers mcon 0.085 -0.3  metal1 0.115 0.115 }
+    foreach {layer h e} $layers {
+        if {$dir eq "h"} {
+            rect $layer [expr {$a-$e}] [expr {$c-$h}] [expr {$b+$e}] [expr {$c+$h}]
+        } else {
+            rect $layer [expr {$c-$h}] [expr {$a-$e}] [expr {$c+$h}] [expr {$b+$e}]
+        }
+    }
+}
+
 # --- the bridge cell ------------------------------------------------------------
 # Floor plan (um, origin at the centre of the diode array):
 #   x -30..-18  the sense switches and the NULLPH inverter, mirrored about y = 0
@@ -283,6 +302,34 @@ proc draw_bridge {} {
         br_v1 $V($net) $y ; br_h metal2 $y $xl $V($net) 0.3
         pin $net metal2 $xl [expr {$y-0.15}] [expr {$xl+0.3}] [expr {$y+0.15}]
     }
+
+    # ---- substrate taps: a p-tap ring on VSS round the array and CB ----------
+    # The diode wells (x +-17.355, y +-2.18..+-7.02) had no substrate tap of
+    # their own; the switch rings were over 20 um away. One ring, symmetric
+    # about y = 0 (and over the array about x = 0): sides at x = -17.8 and
+    # +17.8 (0.24 um of tap-to-well space), strips along y = +-8.27 (1.05
+    # um above the wells, as far out as the cell's edge allows) and a side
+    # at x = 39.4 round CB, clear of its plates. The bar at x = +17.8 parts
+    # array and capacitor; every well edge has tap within 6 um, and the
+    # substrate under CB's bottom plate is tied down too. Only metal2 and
+    # metal3/4 cross the ring. Its left side runs beside the C and D port
+    # lines (x = -18.4): there it is tap and local interconnect only, no
+    # metal1 strap, which halves what the ring adds to C and D (0.20 fF
+    # each instead of 0.41); C and D cross it once each (Chi, Dlo at
+    # y = +-0.9) and are mirror images throughout.
+    set xa -17.8 ; set xb 17.8 ; set xc 39.4 ; set yt 8.27
+    br_tap h  $yt $xa $xc
+    br_tap h -$yt $xa $xc
+    foreach x [list $xb $xc] { br_tap v $x -$yt $yt }
+    br_tap v $xa -$yt $yt 0
+    # tied to VSS: the switches' VSS lines (y = +-6.1) run on to x = -19,
+    # then metal1 under the C / D port line (x = -18.4) to the ring
+    foreach s {1 -1} {
+        set y [expr {$s*$G(VSS)}]
+        br_h metal2 $y $xr(VSS) -19.0 0.3 ; br_v1 -19.0 $y
+        br_h metal1 $y -19.0 [expr {$xa+0.15}] 0.23
+        br_sq mcon $xa $y 0.085
+    }
 }
 
 # --- the output conveyor: helpers -----------------------------------------------
@@ -355,13 +402,15 @@ proc co_terms {it cx cy s} {
             set w [dict get $it w]; set l [dict get $it l]; set nf [dict get $it nf]
             set p [expr {$l + 0.29}]
             set yv [expr {$cy + $s * ($w / 2.0 - 0.13)}]
-            for {set i 0} {$i <= $nf} {incr i} {
+            for {set i 0} {$i <= $nf && ![dict exists $it dummy]} {incr i} {
                 set net [dict get $it [expr {$i % 2 ? "D" : "S"}]]
                 lappend t [list [expr {$cx + ($i - $nf / 2.0) * $p}] $yv $net sd]
             }
             set e [expr {[string match n* [dict get $it type]] ? 0.275 : 0.32}]
             set yg [expr {$cy + $s * ($w / 2.0 + $e + 0.015)}]
-            lappend t [list [expr {$cx - ($nf - 1) / 2.0 * $p}] $yg [dict get $it G] gate]
+            if {![dict exists $it dummy]} {
+                lappend t [list [expr {$cx - ($nf - 1) / 2.0 * $p}] $yg [dict get $it G] gate]
+            }
             if {[dict get $it ring] ne ""} {
                 set k [expr {[dict exists $it grp] ? "ringopt" : "ring"}]
                 foreach sx [dict get $it sides] {
@@ -414,6 +463,14 @@ proc co_draw {it cx cy s} {
                 lassign [co_size $it] hw hh
                 set yr [expr {$cy + $s * $hh}]
                 co_rect metal1 [expr {$cx - $hw}] [expr {$yr - 0.115}] [expr {$cx + $hw}] [expr {$yr + 0.115}]
+            }
+            # a dummy: one metal1 plate over its channel-side end joins its
+            # source and drain strips, its gate contacts and the ring (the
+            # well's or substrate's supply), so that it stays off
+            if {[dict exists $it dummy]} {
+                set xd [expr {$nf * $p / 2.0 + 0.115}]
+                co_rect metal1 [expr {$cx - $xd}] [expr {$cy + $s * ($w / 2.0 - 0.3)}] \
+                               [expr {$cx + $xd}] [expr {$cy + $s * $hh}]
             }
         }
         res {
@@ -474,6 +531,19 @@ proc co_units {pattern a b} {
         lappend out $it
     }
     return $out
+}
+
+# co_ends UNITS DUMMY: a matched group with one dummy unit abutted at each
+# end, in the group's shared ring; the dummies become the group's ends
+# (their ring drops to the track), the former end units inner ones. A
+# dummy's terminals are tied to that ring in the unit itself (co_draw), so
+# that it adds no drop to the channel.
+proc co_ends {units dummy} {
+    dict set dummy grp 1
+    dict set dummy dummy 1
+    set l $dummy; dict set l name "[dict get $dummy name]_1"; dict set l sides -1
+    set r $dummy; dict set r name "[dict get $dummy name]_2"; dict set r sides 1
+    return [list $l {*}[lmap u $units {dict set u sides ""}] $r]
 }
 
 # co_drops TERMS s TRACKS: the metal2 drops {xl xh yl yh net} of a row
@@ -542,8 +612,15 @@ proc draw_ccii_out {} {
     # top row (channel below): PMOS, then the capacitors
     set top {}
     set g 0.5
+    # One dummy unit at each end of every matched group (the same device,
+    # all terminals and the body on its well or substrate supply: off, and
+    # dropped by LVS as shorted), so that the end units see the same
+    # neighbours as the inner ones. M1/M2 and M3/M4 get one-finger dummies
+    # of their finger's W/L: the neighbour that matters, at less area.
+    set xz [co_ends $xz [co_mos MXZD pfet_01v8_lvt 10 1 1 VDD VDD VDD VDD]]
     foreach u $xz { lappend top $g $u; set g 0 }
     set g $dv
+    set lo [co_ends $lo [co_mos M34D pfet_01v8_lvt 6 3 1 VDD VDD VDD VDD]]
     foreach u $lo { lappend top $g $u; set g 0 }
     # bias diodes, plain, beside the loads and the X stage they bias
     lappend top $dv [co_mos MBC pfet_01v8 1 6 1 VDD VC VC VDD]
@@ -561,11 +638,13 @@ proc draw_ccii_out {} {
     # bottom row (channel above): the cascode array, then the NMOS
     set bot {}
     set g 0.5
+    set xzc [co_ends $xzc [co_mos MXZCD pfet_01v8 12 1.5 1 VDD VDD VDD VDD]]
     foreach u $xzc { lappend bot $g $u; set g 0 }
     lappend bot $wl [co_mos MN1 nfet_01v8 4 2 1 VSS VC NB VSS]
     lappend bot $dv [co_mos MN0 nfet_01v8 4 2 1 VSS NB NB VSS]
     lappend bot $dv [co_mos MNT nfet_01v8 4 2 2 VSS TAIL NB VSS]
     set g $dv
+    set in [co_ends $in [co_mos M12D nfet_01v8 10 2 1 VSS VSS VSS VSS]]
     foreach u $in { lappend bot $g $u; set g 0 }
     lappend bot $dv [co_mos MFT nfet_01v8 4 2 2 VSS FTAIL NB VSS]
     set g $dv
@@ -618,28 +697,41 @@ proc draw_ccii_out {} {
     set gy 1.2
     # top row: boxes from hch + gy up; bottom row: boxes from -gy down.
     # The bottom row slides along the channel (steps of 25 nm, up to 6 um)
-    # until no drop of one row comes within 0.14 um of a drop of another net
-    # from the other row; the matched groups move as wholes, so their
-    # arrangement is untouched.
+    # until no drop of its cascode array comes within 0.14 um of a drop of
+    # another net from the top row; then the rest of the bottom row (after
+    # the well gap) slides on its own in the same way, until no drop of
+    # either row clashes. The matched groups move as wholes, so their
+    # arrangement is untouched. (Two steps: with the dummies, no single
+    # shift under 18 um clears both parts at once.)
     set ttop {}
     foreach e $ptop {
         lassign $e it cx hh
         foreach t [co_terms $it $cx [expr {$hch + $gy + $hh}] -1] { lappend ttop $t }
     }
     set dtop [co_drops $ttop -1 $ytr]
-    set best {}
-    for {set k 0} {$k <= 240} {incr k} {
-        set sh [expr {$k * 0.025}]
-        set tb {}
-        foreach e [co_pack $bot $sh] {
-            lassign $e it cx hh
-            foreach t [co_terms $it $cx [expr {-$gy - $hh}] 1] { lappend tb $t }
+    set ig [expr {2 * [llength $xzc]}]
+    foreach step {1 2} {
+        set best {}
+        for {set k 0} {$k <= 240} {incr k} {
+            if {$step == 1} {
+                set sh [expr {$k * 0.025}]
+            } else {
+                lset bot $ig [expr {$wl + $k * 0.025}]
+            }
+            set tb {}
+            foreach e [lrange [co_pack $bot $sh] 0 [expr {$step == 1 ? $ig / 2 - 1 : "end"}]] {
+                lassign $e it cx hh
+                foreach t [co_terms $it $cx [expr {-$gy - $hh}] 1] { lappend tb $t }
+            }
+            set db [co_drops $tb 1 $ytr]
+            lassign [co_clash $dtop $db] n cl
+            if {$best eq "" || $n < [lindex $best 1]} { set best [list $sh $n $cl $k] }
+            if {$n == 0} break
         }
-        set db [co_drops $tb 1 $ytr]
-        lassign [co_clash $dtop $db] n cl
-        if {$best eq "" || $n < [lindex $best 1]} { set best [list $sh $n $cl] }
-        if {$n == 0} break
+        set sh [lindex $best 0]
+        if {$step == 2} { lset bot $ig [expr {$wl + [lindex $best 3] * 0.025}] }
     }
+    puts "ccii_out: well gap after the cascode array [co_r [lindex $bot $ig]] um"
     lassign $best shift nclash clashes
     puts "ccii_out: channel [co_r $hch] um, [llength $nets] tracks, bottom row shifted [co_r $shift] um, $nclash drop clashes"
     if {$nclash > 0} { puts "ccii_out: WARNING: drops of different nets clash (shorts)" }
