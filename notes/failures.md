@@ -339,6 +339,17 @@ met and mended before the cell passed DRC (KLayout and Magic) and LVS.
 - **Tcl: `expr {min({*}...)}`** fails to parse ("missing operator"). Fix:
   `tcl::mathfunc::min {*}...`.
 
+- **The VSS tap ring's tie failed DRC** (bridge, m1.5: the metal1 piece ended
+  flush with its mcon). Fix: metal1 0.15 um past the contact.
+- **The first tap ring cost C and D 0.41 fF each** (its metal1 strap beside
+  the C/D port lines). Fix: tap and li only on that side: +0.20 fF each,
+  equal for C and D (16.58 / 16.81 fF in all, signoff extract).
+- **The first dummies shorted nets and failed LVS** (ccii_out: tied to the
+  channel's VDD line like active units, they left no clean row shift within
+  6 um; one at 18.35 um made the cell 15122 um2). Fix: each dummy tied to its
+  group's own ring, adding no channel wire; the cascode array placed first
+  and the NMOS part slid on its own: 14160 um2.
+
 ## itov and comparator
 
 - **Comparator decided backwards** (all six decisions wrong at +-1 mV): the
