@@ -104,16 +104,21 @@ Not run yet: noise (a .noise estimate), anything on an extracted layout.
     make          netlists every schematic (xschem) and compiles the trim logic
                   (Icarus, for ngspice's d_cosim), then runs the main bench at
                   tt and prints its figures
+    make layout   draws the core (layout/core.tcl, Magic) into build/layout/
+                  (part of make's build)
+    make layout-png  doc/layout_bridge.png, doc/layout_ccii_out.png from it
     make test     what CI runs (.ci/run calls it): build, the measurement
-                  tests (tests/), the pending list, then
-                  `signoff run signoff/rectifier.toml`, whole
+                  tests (tests/), the pending list, then `signoff run` on
+                  signoff/core.toml (DRC, LVS, extraction, the core's row) and
+                  on signoff/rectifier.toml, each whole
     make crossings  each block's shortest bench at the crossings of the
                   specification's ranges (crossings/crossings.toml, outside
                   CI; about 25 runs, one at a time)
 
 Tools the project needs: `signoff` (the sign-off command, installed on this
 machine), ngspice 45 with its d_cosim and Icarus Verilog 13 (ivlng), xschem,
-python3, and the sky130A kit under `PDK_ROOT`. `signoff run` ends with one
+python3, Magic, Netgen and KLayout (the drawn core's checks), and the sky130A
+kit under `PDK_ROOT`. `signoff run` ends with one
 verdict line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed is on `signoff/pending`.
 
@@ -148,9 +153,12 @@ command schedules by row, and that row comes last) and end the run alone.
 
 ```
 blocks/*.sch *.sym        leaf cells (xschem), netlisted by make into build/
-blocks/core.spice         bridge + ccii_out (the core to be drawn)
+blocks/core.spice         bridge + ccii_out (the drawn core)
+layout/core.tcl           the drawn core: bridge and ccii_out from the kit's
+                          device generators, explicit placement and wires
+                          (Magic Tcl); scripts/layout_png.py draws its PNGs
 blocks/rectifier.spice    the analog top, six blocks wired (two comparators)
-benches/*.sp              ngspice decks: main lin xover cmp ncmp startup
+benches/*.sp              ngspice decks: main lin xover cmp ncmp startup noise
                           loop_in loop_out loop_foot (loop_probe.sp, shared),
                           each block's shortest bench blk_*.sp; sources.sp
                           (bench current sources with output resistance and
@@ -161,6 +169,8 @@ rtl/trim_sar.sv           the trim search, null phase then offset phase
                           (synthesisable SystemVerilog)
 signoff/rectifier.toml    the sign-off configuration (kind models), with the
                           locked limits it includes and signoff/pending
+signoff/core.toml         the drawn core (kind analog): DRC, LVS, extraction,
+                          its row core_copy (benches/core_dc.sp), layout fault
 crossings/crossings.toml  the crossings of the specification's ranges, outside
                           CI (make crossings); results in doc/crossings.md
 tests/faults/             planted faults (patches applied to a copy by signoff)
