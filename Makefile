@@ -81,3 +81,9 @@ build/layout/bridge.gds build/layout/ccii_out.gds &: layout/core.tcl
 PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py bridge ccii_out
+
+# --- logic: the trim search's self-checking bench (Icarus, around the model) ---
+# Prints failures and reset_unknown; the whole log is build/logic/logic.log.
+.PHONY: logic-bench
+logic-bench:
+	python3 scripts/logic_bench.py
