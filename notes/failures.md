@@ -402,6 +402,16 @@ met and mended before the cell passed DRC (KLayout and Magic) and LVS.
   0.64 mV over 30 samples at tt (0.60 mV with the 500 kOhm loads, same bench).
   The crossings configuration keeps the case as two rows.
 
+## trim logic bench (tb/)
+
+- **Icarus 13 stopped on the table of cases** ("sorry: Unpacked structs not
+  supported"). Fix: each case is a `run_case(...)` call with plain arguments.
+- **Three false failures on the first run** ("outputs known before the
+  search", in the searches after a reset). Cause: in Icarus 13, `$isunknown`
+  of a concatenation of automatic variables returns 1 though every bit is
+  known (a short test showed it). Fix: a function `unknown(v)` that tests
+  `(^v) === 1'bx`, used throughout; then failures = 0, reset_unknown = 0.
+
 ## Resolved since the first cut
 
 - **The sink-side bridge node at full scale** (first cut: 0.14 V at tt,
