@@ -1,6 +1,33 @@
-// errand-bridge: real-number model of the rectifier (analog top around the
-// trim logic). Port list fixed; the body is a placeholder that holds every
-// output at its idle level until the equations are filled in.
+// errand-bridge: real-number model of the analog top (blocks/rectifier.spice),
+// the part that the trim logic (rtl/trim_sar.sv) talks to.
+//
+// Equations, in signal order (doc/blocks.md gives each level and current):
+//
+//   input conveyor   V(Y) = SHORT ? VCM : vin
+//                    I_X  = (V(Y) - VCM) / R1                  current out of X into R1
+//   its Z outputs    I    = g(I_X) I_X + D_OS - (NCODE - 32) I_NLSB
+//                    g    = G_POS(|I_X|) for I_X > 0, G_NEG(|I_X|) for I_X < 0: the
+//                           half-wave gains, linear in |I_X| between the small
+//                           (I_LO) and full-scale (I_HI) points, held outside them;
+//                           D_OS the input-side offset current; the null DAC
+//                           offset binary (32 = no current), each step up lowers I
+//   crossover        I_b follows I with the lag tau_x = r_d C_CD, where
+//                    r_d = 2 n V_T / I_T is the bridge's resistance at C and D
+//                    (2 n V_T / IB at rest): the bridge's rounding near zero
+//   bridge law       I_T  = sqrt(I_b^2 + IB^2),  IB -> IB_NULL while NULLPH = 1
+//   output conveyor  I_Z  = KZ (I_T + IS_X)                    Z copy of the X stage
+//   VREC node        I_REC = I_Z - IS_REC + I_OFS - CODE I_LSB - (SHORT ? 0 : I_HALF)
+//                    (IS_REC cancels IS_X; I_OFS and the DAC centre the trim; the
+//                    half-LSB unit engages once SHORT falls)
+//   itov             V_th = VREF + R2 I_REC (Thevenin: source resistance R2)
+//                    VOUT - VREF = V_th - VREF through the pole
+//                    tau = (R2 + RF)(CF + C_LOAD);  VREC = V_th - R2 (V_th - VOUT) / (R2 + RF)
+//   comparators      CMPOUT  <= VOUT > VREF + VOS_CMP   at each rising CMPCLK
+//                    NCMPOUT <= V(C) > V(D), i.e. I_b > 0  at each rising NCMPCLK
+//
+// Parameters: typical figures (tt, schematic) as defaults; the model bench
+// (scripts/model_bench.py) measures them at each corner and passes them as
+// plusargs, +NAME=value, NAME as below.
 `timescale 1ns / 1ps
 
 module rectifier_model (
@@ -15,12 +42,111 @@ module rectifier_model (
     output logic       ncmpout,  // CS > DS (null comparator)
     output real        vrec, vout, vref);
 
+  // ---- parameters (SI units), typical defaults
+  real VCM     = 0.60;      // input common level
+  real VREF_V  = 0.30;      // output reference
+  real R1      = 10.006e3;  // ccii_in: R1 as seen from VIN (model_in)
+  real G_POS_LO = 1.0005;   // half-wave gains at I_LO and I_HI (model_in)
+  real G_NEG_LO = 1.0003;
+  real G_POS_HI = 1.0007;
+  real G_NEG_HI = 1.0020;
+  real I_LO    = 2.0e-6;    // |I_X| at 20 mV and 200 mV (model_in)
+  real I_HI    = 20.0e-6;
+  real D_OS    = -6.0e-9;   // input-side offset current (model_in)
+  real I_NLSB  = 8.7e-9;    // null DAC step (model_in)
+  real C_CD    = 30.0e-15;  // Z output capacitance at C or D (model_in)
+  real N_D     = 1.4;       // bridge diodes' slope factor (typical; only the crossover lag)
+  real TEMP_C  = 27.0;      // corner temperature (V_T)
+  real IB      = 143.2e-9;  // bridge rest current (model_core)
+  real IB_NULL = 9.2e-9;    // the same in the null phase (model_core)
+  real KZ      = 1.0008;    // Z copy gain (model_core)
+  real IS_X    = 5.007e-6;  // standing sink on T (model_core)
+  real IS_REC  = 5.000e-6;  // its match on VREC (model_core)
+  real I_OFS   = 0.5004e-6; // standing source into VREC (model_core)
+  real I_LSB   = 21.50e-9;  // output DAC step (model_out)
+  real I_HALF  = 11.20e-9;  // centring unit (model_out)
+  real R2      = 50.83e3;   // (model_out)
+  real RF      = 1.000e6;   // (model_out)
+  real CF      = 11.17e-12; // (model_out)
+  real C_LOAD  = 2.0e-12;   // VOUT's load at the top (benches/fixture.sp)
+  real VOS_CMP = 0.0;       // comparator offset (the cmp bench's figure; 0 nominal)
+  real DT      = 10.0e-9;   // model time step, s
+
   initial begin
+    void'($value$plusargs("VCM=%f", VCM));
+    void'($value$plusargs("VREF=%f", VREF_V));
+    void'($value$plusargs("R1=%f", R1));
+    void'($value$plusargs("G_POS_LO=%f", G_POS_LO));
+    void'($value$plusargs("G_NEG_LO=%f", G_NEG_LO));
+    void'($value$plusargs("G_POS_HI=%f", G_POS_HI));
+    void'($value$plusargs("G_NEG_HI=%f", G_NEG_HI));
+    void'($value$plusargs("I_LO=%f", I_LO));
+    void'($value$plusargs("I_HI=%f", I_HI));
+    void'($value$plusargs("D_OS=%f", D_OS));
+    void'($value$plusargs("I_NLSB=%f", I_NLSB));
+    void'($value$plusargs("C_CD=%f", C_CD));
+    void'($value$plusargs("N_D=%f", N_D));
+    void'($value$plusargs("TEMP_C=%f", TEMP_C));
+    void'($value$plusargs("IB=%f", IB));
+    void'($value$plusargs("IB_NULL=%f", IB_NULL));
+    void'($value$plusargs("KZ=%f", KZ));
+    void'($value$plusargs("IS_X=%f", IS_X));
+    void'($value$plusargs("IS_REC=%f", IS_REC));
+    void'($value$plusargs("I_OFS=%f", I_OFS));
+    void'($value$plusargs("I_LSB=%f", I_LSB));
+    void'($value$plusargs("I_HALF=%f", I_HALF));
+    void'($value$plusargs("R2=%f", R2));
+    void'($value$plusargs("RF=%f", RF));
+    void'($value$plusargs("CF=%f", CF));
+    void'($value$plusargs("C_LOAD=%f", C_LOAD));
+    void'($value$plusargs("VOS_CMP=%f", VOS_CMP));
+    void'($value$plusargs("DT=%f", DT));
+  end
+
+  // half-wave gain at |I_X| = a: linear between the two measured points
+  function automatic real gain(input real g_lo, input real g_hi, input real a);
+    if (a <= I_LO) return g_lo;
+    if (a >= I_HI) return g_hi;
+    return g_lo + (g_hi - g_lo) * (a - I_LO) / (I_HI - I_LO);
+  endfunction
+
+  real vy, ix, i_z_in, i_b, ib_now, i_t, i_rec, v_th, vc, tau, tau_x, v_t;
+
+  initial begin
+    i_b     = 0.0;
+    vc      = 0.0;
     cmpout  = 1'b0;
     ncmpout = 1'b0;
+    vref    = 0.30;
     vrec    = 0.30;
     vout    = 0.30;
-    vref    = 0.30;
   end
+
+  // one time step: the conveyors and bridge are static but for the crossover
+  // lag; the output filter is integrated exactly over DT
+  always begin
+    #(DT * 1.0e9);
+    vref   = VREF_V;
+    v_t    = 8.617333e-5 * (TEMP_C + 273.15);
+    vy     = short_i ? VCM : vin;
+    ix     = (vy - VCM) / R1;
+    i_z_in = ((ix >= 0.0) ? gain(G_POS_LO, G_POS_HI, ix) : gain(G_NEG_LO, G_NEG_HI, -ix)) * ix
+             + D_OS - ($itor(ncode) - 32.0) * I_NLSB;
+    ib_now = nullph ? IB_NULL : IB;
+    i_t    = $sqrt(i_b * i_b + ib_now * ib_now);
+    tau_x  = 2.0 * N_D * v_t / i_t * C_CD;
+    i_b    = i_b + (i_z_in - i_b) * (1.0 - $exp(-DT / tau_x));
+    i_t    = $sqrt(i_b * i_b + ib_now * ib_now);
+    i_rec  = KZ * (i_t + IS_X) - IS_REC + I_OFS - $itor(code) * I_LSB
+             - (short_i ? 0.0 : I_HALF);
+    v_th   = VREF_V + R2 * i_rec;
+    tau    = (R2 + RF) * (CF + C_LOAD);
+    vc     = vc + (v_th - VREF_V - vc) * (1.0 - $exp(-DT / tau));
+    vout   = VREF_V + vc;
+    vrec   = v_th - R2 * (v_th - vout) / (R2 + RF);
+  end
+
+  always @(posedge cmpclk)  cmpout  <= (vout > vref + VOS_CMP);
+  always @(posedge ncmpclk) ncmpout <= (i_b > 0.0);
 
 endmodule
