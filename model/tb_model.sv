@@ -20,19 +20,20 @@ module tb_model;
                        .cmpout(cmpout), .ncmpout(ncmpout), .vrec(vrec), .vout(vout),
                        .vref(vref));
 
-  integer fd, k, n, ic, inc, ish, cnt;
+  integer fd, k, n, ic, inc, ish, inp, cnt;
   string  segs;
   real    dur, amp, fcar, tavg, t0, t, dt, vcm, so, sr;
 
   initial begin
-    ic = 30; inc = 32; ish = 0; dt = 10.0e-9; vcm = 0.6;
+    ic = 30; inc = 32; ish = 0; inp = 0; dt = 10.0e-9; vcm = 0.6;
     void'($value$plusargs("CODE=%d", ic));
     void'($value$plusargs("NCODE=%d", inc));
     void'($value$plusargs("SHORT=%d", ish));
+    void'($value$plusargs("NULLPH=%d", inp));
     void'($value$plusargs("DT=%f", dt));
     void'($value$plusargs("VCM=%f", vcm));
     code = ic[5:0]; ncode = inc[5:0]; short_i = ish[0];
-    nullph = 1'b0; cmpclk = 1'b0; ncmpclk = 1'b0;
+    nullph = inp[0]; cmpclk = 1'b0; ncmpclk = 1'b0;
     vin = vcm;
     if (!$value$plusargs("SEGS=%s", segs)) $fatal(1, "no +SEGS=FILE");
     fd = $fopen(segs, "r");
@@ -61,7 +62,12 @@ module tb_model;
           cnt = cnt + 1;
         end
       end
-      $display("seg %0d amp %.6e fcar %.6e vout %.9e vrec %.9e", k, amp, fcar, so / cnt, sr / cnt);
+      cmpclk = 1'b1; ncmpclk = 1'b1;
+      #(dt * 0.5e9);
+      cmpclk = 1'b0; ncmpclk = 1'b0;
+      #(dt * 0.5e9);
+      $display("seg %0d amp %.6e fcar %.6e vout %.9e vrec %.9e cmp %0d ncmp %0d", k, amp, fcar,
+               so / cnt, sr / cnt, cmpout, ncmpout);
       k = k + 1;
     end
     if (k == 0) $fatal(1, "no segment in %s", segs);

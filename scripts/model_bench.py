@@ -104,16 +104,19 @@ def need(figures, names, what):
 
 
 def parse_tb(text, count):
-    """The model bench's segment means: [(amp, vout, vrec)], exactly count of them, then 'done'."""
+    """The model bench's segments: [(amp, fcar, vout, vrec, cmp, ncmp)], exactly count of them, then 'done'."""
     rows = []
     for line in text.splitlines():
         words = line.split()
         if words[:1] == ["seg"]:
-            if len(words) != 10 or words[2::2] != ["amp", "fcar", "vout", "vrec"]:
+            if len(words) != 14 or words[2::2] != ["amp", "fcar", "vout", "vrec", "cmp", "ncmp"]:
                 raise BenchError(f"model: garbled line {line!r}")
-            values = [float(words[i]) for i in (3, 7, 9)]
-            if not all(math.isfinite(v) for v in values):
-                raise BenchError(f"model: not finite in {line!r}")
+            try:
+                values = [float(words[i]) for i in (3, 5, 7, 9)] + [int(words[i]) for i in (11, 13)]
+            except ValueError:
+                raise BenchError(f"model: garbled line {line!r}") from None
+            if not all(math.isfinite(v) for v in values) or not set(values[4:]) <= {0, 1}:
+                raise BenchError(f"model: not finite or not a decision in {line!r}")
             rows.append(tuple(values))
     if len(rows) != count or "done" not in text.split():
         raise BenchError(f"model: {len(rows)} segments of {count}, or no 'done'")
@@ -147,17 +150,18 @@ def run_deck(name, folder, params=""):
     return need(parse_figures(text), EXPECT[name], name)
 
 
-def run_model(folder, plusargs, code, ncode, segments):
-    """Compile and run the model's carrier bench; [(amp, vout, vrec)] per segment."""
-    segfile = folder / "model_segments.txt"
+def run_model(folder, plusargs, code, ncode, segments, short=0, nullph=0, tag="model"):
+    """Compile and run the model's carrier bench; parse_tb's rows, one per segment."""
+    segfile = folder / f"{tag}_segments.txt"
     segfile.write_text("".join(f"{d:.9e} {a:.9e} {f:.9e} {w:.9e}\n" for d, a, f, w in segments))
     vvp = folder / "model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model" / "rectifier_model.sv"),
-                    str(ROOT / "model" / "tb_model.sv")], check=True)
+    if not vvp.exists():
+        subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model" / "rectifier_model.sv"),
+                        str(ROOT / "model" / "tb_model.sv")], check=True)
     args = [f"+{k}={v:.9e}" for k, v in plusargs.items()]
-    args += [f"+CODE={code}", f"+NCODE={ncode}", "+SHORT=0", f"+SEGS={segfile}"]
+    args += [f"+CODE={code}", f"+NCODE={ncode}", f"+SHORT={short}", f"+NULLPH={nullph}", f"+SEGS={segfile}"]
     proc = subprocess.run(["vvp", "-n", str(vvp), *args], cwd=folder, capture_output=True, text=True)
-    (folder / "model_tb.log").write_text(proc.stdout + proc.stderr)
+    (folder / f"{tag}_tb.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0:
         raise BenchError(f"model: vvp exit {proc.returncode}: {proc.stdout[-300:]}{proc.stderr[-300:]}")
     return parse_tb(proc.stdout, len(segments))
@@ -179,7 +183,7 @@ def main():
         raise BenchError(f"model_top: codes out of range: {code}, {ncode}")
     transistor = [top[name] for name in TRAN_MEANS]
     rows = run_model(folder, plusargs, code, ncode, SEGMENTS)
-    model = [vout for _, vout, _ in rows]
+    model = [row[2] for row in rows]
     print(f"code = {code}")
     print(f"ncode = {ncode}")
     for (amp_mv, t, m) in zip(("20mv", "200mv"), transistor, model):
