@@ -81,3 +81,21 @@ build/layout/bridge.gds build/layout/ccii_out.gds &: layout/core.tcl
 PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py bridge ccii_out
+
+# --- model: the real-number model (model part) ---------------------------------
+#   make model-test     the model bench's measurement tests, and the model and its
+#                       carrier bench compiled by Icarus
+#   make model-records  long records on the model alone (scripts/model_records.py):
+#                       both trim codes swept, linearity at 1 MHz, a 20 ms carrier
+#                       with amplitude steps; results in build/model_records/
+#                       (summary.txt), recorded by hand in doc/model.md
+.PHONY: model-test model-records
+model-test:
+	@mkdir -p build
+	iverilog -g2012 -Wall -o build/model_tb.vvp model/rectifier_model.sv model/tb_model.sv
+	python3 -m unittest tests.test_model_bench -v
+
+model-records: model-test
+	@mkdir -p build/model_records
+	python3 scripts/model_records.py build/model_records > build/model_records/summary.txt; rc=$$?; \
+	  cat build/model_records/summary.txt; exit $$rc

@@ -25,7 +25,8 @@
 //   comparators      CMPOUT  <= VOUT > VREF + VOS_CMP   at each rising CMPCLK
 //                    NCMPOUT <= V(C) > V(D), i.e. I_b > 0  at each rising NCMPCLK
 //
-// Parameters: typical figures (tt, schematic) as defaults; the model bench
+// Parameters: the defaults are the model bench's figures at tt (schematic, with
+// the drawn bridge and ccii_out's C-only extraction; commit 0b50116); the model bench
 // (scripts/model_bench.py) measures them at each corner and passes them as
 // plusargs, +NAME=value, NAME as below.
 `timescale 1ns / 1ps
@@ -45,29 +46,29 @@ module rectifier_model (
   // ---- parameters (SI units), typical defaults
   real VCM     = 0.60;      // input common level
   real VREF_V  = 0.30;      // output reference
-  real R1      = 10.006e3;  // ccii_in: R1 as seen from VIN (model_in)
-  real G_POS_LO = 1.0005;   // half-wave gains at I_LO and I_HI (model_in)
-  real G_NEG_LO = 1.0003;
-  real G_POS_HI = 1.0007;
-  real G_NEG_HI = 1.0020;
-  real I_LO    = 2.0e-6;    // |I_X| at 20 mV and 200 mV (model_in)
-  real I_HI    = 20.0e-6;
-  real D_OS    = -6.0e-9;   // input-side offset current (model_in)
-  real I_NLSB  = 8.7e-9;    // null DAC step (model_in)
-  real C_CD    = 30.0e-15;  // Z output capacitance at C or D (model_in)
+  real R1      = 10.0056e3;  // ccii_in: R1 as seen from VIN (model_in)
+  real G_POS_LO = 1.00047;   // half-wave gains at I_LO and I_HI (model_in)
+  real G_NEG_LO = 1.00034;
+  real G_POS_HI = 1.00072;
+  real G_NEG_HI = 1.00203;
+  real I_LO    = 1.99858e-6;    // |I_X| at 20 mV and 200 mV (model_in)
+  real I_HI    = 19.9889e-6;
+  real D_OS    = -5.97028e-9;   // input-side offset current (model_in)
+  real I_NLSB  = 8.69727e-9;    // null DAC step (model_in)
+  real C_CD    = 29.4342e-15;  // Z output capacitance at C or D (model_in)
   real N_D     = 1.4;       // bridge diodes' slope factor (typical; only the crossover lag)
   real TEMP_C  = 27.0;      // corner temperature (V_T)
-  real IB      = 143.2e-9;  // bridge rest current (model_core)
-  real IB_NULL = 9.2e-9;    // the same in the null phase (model_core)
-  real KZ      = 1.0008;    // Z copy gain (model_core)
-  real IS_X    = 5.007e-6;  // standing sink on T (model_core)
-  real IS_REC  = 5.000e-6;  // its match on VREC (model_core)
-  real I_OFS   = 0.5004e-6; // standing source into VREC (model_core)
-  real I_LSB   = 21.50e-9;  // output DAC step (model_out)
-  real I_HALF  = 11.20e-9;  // centring unit (model_out)
-  real R2      = 50.83e3;   // (model_out)
-  real RF      = 1.000e6;   // (model_out)
-  real CF      = 11.17e-12; // (model_out)
+  real IB      = 143.184e-9;  // bridge rest current (model_core)
+  real IB_NULL = 9.20188e-9;    // the same in the null phase (model_core)
+  real KZ      = 1.00078;    // Z copy gain (model_core)
+  real IS_X    = 5.00657e-6;  // standing sink on T (model_core)
+  real IS_REC  = 4.99974e-6;  // its match on VREC (model_core)
+  real I_OFS   = 0.500406e-6; // standing source into VREC (model_core)
+  real I_LSB   = 21.5043e-9;  // output DAC step (model_out)
+  real I_HALF  = 11.1973e-9;  // centring unit (model_out)
+  real R2      = 50.8274e3;   // (model_out)
+  real RF      = 1000.05e3;   // (model_out)
+  real CF      = 11.0607e-12; // (model_out)
   real C_LOAD  = 2.0e-12;   // VOUT's load at the top (benches/fixture.sp)
   real VOS_CMP = 0.0;       // comparator offset (the cmp bench's figure; 0 nominal)
   real DT      = 10.0e-9;   // model time step, s
