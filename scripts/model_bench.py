@@ -152,6 +152,7 @@ def run_deck(name, folder, params=""):
 
 def run_model(folder, plusargs, code, ncode, segments, short=0, nullph=0, tag="model"):
     """Compile and run the model's carrier bench; parse_tb's rows, one per segment."""
+    folder = Path(folder).resolve()
     segfile = folder / f"{tag}_segments.txt"
     segfile.write_text("".join(f"{d:.9e} {a:.9e} {f:.9e} {w:.9e}\n" for d, a, f, w in segments))
     vvp = folder / "model.vvp"

@@ -45,7 +45,7 @@ def lin_err_pct_fs(amps, means):
 
 
 def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/model_records")
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/model_records").resolve()
     out.mkdir(parents=True, exist_ok=True)
     (out / "model.vvp").unlink(missing_ok=True)
     params = {}
