@@ -1,0 +1,99 @@
+# errand-bridge: the real-number model
+
+`model/rectifier_model.sv` is a real-number SystemVerilog model of the analog
+top (`blocks/rectifier.spice`) as the trim logic sees it: VIN, SHORT, NULLPH,
+CODE, NCODE and the two comparator strobes in; CMPOUT, NCMPOUT, VREC, VOUT and
+VREF out. Its header lists the equations in signal order: the input conveyor
+(R1, half-wave gains, input-side offset, null DAC), the crossover lag from
+r_d = 2 n V_T / I_T, the bridge law I_T = sqrt(I^2 + IB^2), the Z copy, the
+VREC current sum (Is cancellation, I_OFS, the output DAC, the half-LSB centring
+unit once SHORT falls), R2 and the (R2 + Rf)(Cf + C_load) pole. Icarus 13,
+`iverilog -g2012`. `model/tb_model.sv` runs it on carrier segments at fixed
+codes.
+
+## The model row (`model`, err_pct <= 2 %)
+
+`scripts/model_bench.py`, the `model` command bench, at each corner:
+
+1. Block decks give the parameters (the script's PARAMS names deck and figure
+   of each): `benches/model_in.sp` (ccii_in alone: R1, gains at 20 and 200 mV,
+   offset, null step, Z capacitance), `benches/model_core.sp` (bias, bridge and
+   ccii_out: IB, IB in the null phase, Is on T and on VREC, I_OFS, I_DAC, copy
+   gain), `benches/model_out.sp` (itov alone at model_core's I_DAC: R2, Rf,
+   Cf, I_LSB as the end-point step, the centring unit).
+2. `benches/model_top.sp`: the transistor search. Each decision is an
+   operating point of the whole top with the comparators' inputs read
+   directly (the comparators taken as offset-free), in trim_sar's order (null
+   phase on NCODE, then CODE, SHORT = 1); then SHORT = 0 and 50 kHz at 20 mV
+   peak (200 us) and 200 mV peak (200 us), the means of VOUT - VREF over each
+   segment's last 40 us.
+3. The model at the same codes and carrier; err_pct is the larger relative
+   error of the two means.
+
+Run: `signoff sim signoff/rectifier.toml model --corner tt,ss_cold,ff_hot -j 3`
+on commit c501fa6 (the bridge and ccii_out as their C-only extraction, the
+other cells schematic), about 60 to 75 s a corner on one core:
+
+| corner | CODE | NCODE | transistor 20 mV | model 20 mV | error | transistor 200 mV | model 200 mV | error | err_pct |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 30 | 31 | 58.133 mV | 58.126 mV | 0.011 % | 639.46 mV | 640.76 mV | 0.203 % | 0.203 % |
+| ss_cold | 30 | 31 | 57.434 mV | 57.674 mV | 0.417 % | 638.38 mV | 640.14 mV | 0.275 % | 0.417 % |
+| ff_hot | 30 | 30 | 58.161 mV | 58.759 mV | 1.028 % | 635.92 mV | 641.97 mV | 0.952 % | 1.028 % |
+
+The 20 mV mean is 9 % under G (2/pi) A on both: the bridge's rest current IB
+comes off every half-wave's start (the model's bridge law), which R2 corrects
+only at full scale.
+
+The model's parameters from the same run (schematic and C-only extraction):
+
+| parameter (deck) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| R1, kOhm (model_in) | 10.006 | 11.123 | 8.832 |
+| gains +/- at 20 mV (model_in) | 1.00047 / 1.00034 | 1.00020 / 1.00028 | 1.00093 / 1.00040 |
+| gains +/- at 200 mV (model_in) | 1.00072 / 1.00203 | 1.00043 / 1.00129 | 1.00138 / 1.00370 |
+| D_OS, nA (model_in) | -5.97 | -5.06 | -9.08 |
+| I_NLSB, nA (model_in) | 8.697 | 8.684 | 8.642 |
+| IB, nA (model_core) | 143.18 | 143.04 | 143.43 |
+| IB null phase, nA (model_core) | 9.20 | 8.97 | 9.46 |
+| KZ (model_core) | 1.00078 | 1.00118 | 1.00066 |
+| IS_X / IS_REC, uA (model_core) | 5.0066 / 4.9997 | 5.0782 / 5.0712 | 4.9457 / 4.9388 |
+| I_OFS, uA (model_core) | 0.5004 | 0.5003 | 0.5005 |
+| I_LSB, nA (model_out) | 21.504 | 21.458 | 21.554 |
+| centring unit, nA (model_out) | 11.197 | 11.202 | 11.207 |
+| R2, kOhm (model_out) | 50.827 | 56.505 | 44.860 |
+| Rf, kOhm / Cf, pF (model_out) | 1000.1 / 11.06 | 1111.7 / 12.43 | 882.6 / 9.76 |
+| bridge law at +-2 uA, % (model_core, printed) | -0.17 | -0.17 | -1.11 |
+
+Where the model errs: at ff_hot the bridge top current at +-2 uA lies 1.1 %
+under sqrt(I^2 + IB^2) (model_core's law_pct), which the model does not take
+in; that, and the 200 mV gains measured with ZP and ZN held at 0.75 V, give
+most of ff_hot's 1.0 %.
+
+## The model fault
+
+`tests/faults/dac_bit4_half_units.patch`: bit 4 of the output trim DAC drawn
+with 8 unit sinks in place of 16. The model holds the DAC binary-weighted with
+the end-point I_LSB, so it is not fed the slip. Run by hand on a patched copy
+of commit 0b50116 (`make build/itov.spice`, then the same `signoff sim` at the
+three corners): CODE = 31 at every corner, err_pct 6.57 / 6.89 / 4.97 % at
+tt / ss_cold / ff_hot (missed, 2 % limit), from the 20 mV mean (transistor
+65.55 mV against the model's 61.25 mV at tt).
+
+## Records on the model (make model-records)
+
+Run on commit adfd11c, the model alone at its defaults (the tt figures above),
+CODE 30 and NCODE 31 where fixed; results in build/model_records/:
+
+| record | result |
+|---|---|
+| CODE 0..63 (SHORT = 1, input at VCM) | monotonic, -1.093 mV a code, +33.26 mV at 0 to -35.59 mV at 63; CMPOUT = 1 up to code 30 (the search's answer at tt) |
+| NCODE 0..63 (null phase) | NCMPOUT = 1 up to code 31, one change of decision over the sweep |
+| linearity at 50 kHz, 2..200 mV | 0.287 % FS (transistor lin at tt: 0.27 %) |
+| linearity at 1 MHz, 2..200 mV | 0.298 % FS; the transistor lin at 1 MHz gives 17.4 % at tt (README): **the model does not follow the top at 1 MHz** |
+| 20 ms of 50 kHz, ten 2 ms amplitude steps | rest -0.095 mV; 200 mV 640.765 mV both times (no memory); mean / (G (2/pi) A) 0.42 at 2 mV, 0.68 at 5 mV, 0.82 at 10 mV, 0.91 at 20 mV, 0.97 at 50 mV, 0.99 at 100 mV, 1.001 at 200 mV |
+
+The failure at 1 MHz: the model's crossover is one pole, r_d C_CD, of a few
+ns; the transistor top loses far more at 1 MHz (the bridge nodes C and D
+slewing through the crossover, and the conveyors' bandwidth), which the model
+leaves out. The model holds at 50 kHz, the carrier of its row; it is not a
+model of the 1 MHz behaviour.
