@@ -78,7 +78,7 @@ of commit 0b50116 (`make build/itov.spice`, then the same `signoff sim` at the
 three corners): CODE = 31 at every corner, err_pct 6.57 / 6.89 / 4.97 % at
 tt / ss_cold / ff_hot (missed, 2 % limit), from the 20 mV mean (transistor
 65.55 mV against the model's 61.25 mV at tt). `signoff run
-signoff/rectifier.toml --only faults` on commit d3b8010 gave the same figures
+signoff/rectifier.toml --only faults` on commit e0d5eb4 gave the same figures
 on its patched copy (model row failed at all three corners); that run was
 stopped during its clean run of every row, so it gave no verdict on the
 faults check.
