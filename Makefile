@@ -81,3 +81,13 @@ build/layout/bridge.gds build/layout/ccii_out.gds &: layout/core.tcl
 PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py bridge ccii_out
+
+# --- the trim logic's OpenROAD flow (flow/) ---------------------------------------
+# make flow: rtl/trim_sar.sv through the stock flow ($FLOW_HOME) on
+# sky130_fd_sc_hd into build/flow/ (emptied first; two cores, about 100 s), then
+# its figures (violations, slack at the slow and fast corners). The sign-off
+# bench `flow` makes its own run in its own folder.
+.PHONY: flow
+flow:
+	bash flow/run.sh build/flow
+	python3 scripts/flow_figures.py build/flow
