@@ -105,3 +105,13 @@ model-records: model-test
 	@mkdir -p build/model_records
 	python3 scripts/model_records.py build/model_records > build/model_records/summary.txt; rc=$$?; \
 	  cat build/model_records/summary.txt; exit $$rc
+
+# --- the trim logic's OpenROAD flow (flow/) ---------------------------------------
+# make flow: rtl/trim_sar.sv through the stock flow ($FLOW_HOME) on
+# sky130_fd_sc_hd into build/flow/ (emptied first; two cores, about 100 s), then
+# its figures (violations, slack at the slow and fast corners). The sign-off
+# bench `flow` makes its own run in its own folder.
+.PHONY: flow
+flow:
+	bash flow/run.sh build/flow
+	python3 scripts/flow_figures.py build/flow
