@@ -11,6 +11,9 @@
 *   zerr_pct_rload   worst |Iz - (sqrt(I^2 + IB^2) + Is)|, % of 23 uA: the
 *                    rectified output against the ideal bridge law
 *   vcd_min_v        lowest C/D node over the sweep (the Z sinks' headroom)
+*   copy_gain_pct    the Z copy's gain over the signal, (Iz(I) - Iz(0)) /
+*                    (Ix(I) - Ix(0)) - 1 at I = +-23 uA, the larger in size,
+*                    signed (mismatch makes it; the trim can't remove it)
 
 .include sources.sp
 .param irep=71.5n ramp=0
@@ -77,5 +80,14 @@ end
 echo "copy_pct_rload = $&cpymax"
 echo "zerr_pct_rload = $&zerrmax"
 echo "vcd_min_v = $&vcdmin"
+let nl = length(iz) - 1
+let nm = nl/2
+let gp = 100*((iz[nl] - iz[nm])/(ix[nl] - ix[nm]) - 1)
+let gn = 100*((iz[0] - iz[nm])/(ix[0] - ix[nm]) - 1)
+let cg = gp
+if abs(gn) > abs(gp)
+  let cg = gn
+end
+echo "copy_gain_pct = $&cg"
 .endc
 .end
