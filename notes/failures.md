@@ -350,6 +350,21 @@ met and mended before the cell passed DRC (KLayout and Magic) and LVS.
   group's own ring, adding no channel wire; the cascode array placed first
   and the NMOS part slid on its own: 14160 um2.
 
+- **The function row over mismatch, missed on the extracted core** (CI on
+  ecc1454: 0.6142 to 0.6704 V over 24 samples, limit 0.6144 to 0.6656 V; 6
+  outside, from 3 of the 8 draws; met on the schematics, 0.6159 to 0.6624 V
+  on b0573ef). The drawn core draws its mismatch unit by unit (each unit a
+  separate device), so the samples are other draws of the same spread; the
+  Z copy's gain spread on the extracted core is 1.40 % sigma (core_dc, 30
+  samples at tt) against 1.17 % on the schematic, the same within the
+  estimate's own spread. With ccii_in's half-wave mean at 1.14 % the output
+  gain spreads about 1.8 % sigma, and the row's +-4 % is about 2.2 sigma:
+  the schematic run met it by 1.5 mV. Not mended in this cut; the row is on
+  the pending list. Next attempt: MX/MZ at twice to four times the area
+  (lvt 140/1.4 or 200/2, W/L kept for the Z stack's headroom) with CC and RZ
+  redone for the X-stage pole, watching imbalance_reset at ff_hot, which the
+  third cut's slower X stage pushed over 3 %.
+
 ## itov and comparator
 
 - **Comparator decided backwards** (all six decisions wrong at +-1 mV): the
