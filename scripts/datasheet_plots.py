@@ -7,7 +7,10 @@ leaves under BUILD/signoff/rectifier/spec/ and writes small PNGs to doc/:
                  at tt, ss_cold and ff_hot
   trim.png       main at tt: the trim codes (NCODE, CODE) and VOUT - VREF
                  through the null and offset phases
-Usage: python scripts/datasheet_plots.py [BUILD]   (default: build)
+  crossover.png  xsweep (run by hand: signoff sim signoff/rectifier.toml
+                 xsweep --corner tt,ss_cold,ff_hot --out XSWEEP): the 20 mV
+                 mean against the 50 kHz mean, 100 kHz to 2 MHz
+Usage: python scripts/datasheet_plots.py [BUILD [XSWEEP]]   (default: build)
 Needs numpy and matplotlib (not used by CI).
 """
 import os
@@ -90,11 +93,33 @@ def trim(build, out):
     fig.savefig(out, dpi=90)
 
 
-def main(build):
+FREQS_K = [100, 200, 500, 1000, 2000]
+
+
+def crossover(xsweep, out):
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        figs = read_figures(os.path.join(xsweep, "spec", "xsweep", corner, "run.log"))
+        err = [figs[f"xerr_{f}k_pct"] for f in FREQS_K]
+        ax.semilogx([f * 1e3 for f in FREQS_K], err, "o-", label=corner)
+    ax.axhline(3.0, color="r", lw=0.8)
+    ax.axhline(-3.0, color="r", lw=0.8)
+    ax.set_xlabel("carrier frequency (Hz), 20 mV peak")
+    ax.set_ylabel("mean against 50 kHz (%)")
+    ax.grid(True, which="both")
+    ax.legend()
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+
+
+def main(build, xsweep=None):
     transfer(build, "doc/transfer.png")
     trim(build, "doc/trim.png")
     print("doc/transfer.png doc/trim.png from", spec_dir(build))
+    if xsweep:
+        crossover(xsweep, "doc/crossover.png")
+        print("doc/crossover.png from", xsweep)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build")
+    main(*(sys.argv[1:3] if len(sys.argv) > 1 else ["build"]))

@@ -37,6 +37,28 @@ def limit_text(row):
     return "(printed)"
 
 
+# What each bench simulates, in the datasheet's words. signoff's values.csv
+# says "schematic" for a run in which any cell is a schematic; the benches of
+# the analog top hold the drawn core (bridge, ccii_out) as its extraction.
+SIMULATED = {
+    "cmp": "schematic (itov, comparator)",
+    "logic": "logic (Icarus, around the model)",
+    "flow": "logic (OpenROAD, routed)",
+    "model": "extracted core + schematics, against the model",
+    "core_dc": "extracted core",
+}
+TOP = "extracted core + schematics"
+
+
+def simulated(row, netlists):
+    bench = row["figure"].split(".")[0]
+    if bench in SIMULATED:
+        return SIMULATED[bench]
+    if netlists == ["layout"]:
+        return "extracted"
+    return TOP
+
+
 def fmt(v):
     return f"{v:.4g}"
 
@@ -62,11 +84,12 @@ def table(build):
             vals = [float(r["value"]) for r in got]
             typ = [float(r["value"]) for r in got if r["where"].split()[0] == "tt" and "sample" not in r["where"]]
             netlists = sorted({r["netlist"] for r in got})
+            sim = simulated(row, netlists)
             where = f"{len(vals)}" if len(vals) > 1 else got[0]["where"]
             if any("sigma" in r["where"] for r in got):
                 where = got[0]["where"]
             out.append(f"| {label} | {limit_text(row)} | {row.get('unit', '')} | {fmt(min(vals))} | "
-                       f"{fmt(typ[0]) if typ else ''} | {fmt(max(vals))} | {where} | {', '.join(netlists)} |")
+                       f"{fmt(typ[0]) if typ else ''} | {fmt(max(vals))} | {where} | {sim} |")
     return "\n".join(out)
 
 

@@ -9,15 +9,18 @@ bridge: the bridge bias is set as a current (a replica of two diodes fed
 IB/2), passed from the output conveyor's Y to its X, and the bridge current is
 taken from its Z.
 
-Status: second cut of the whole circuit, schematics, simulated at the three
-sign-off corners and over mismatch, and each block at the crossings of the
-specification's ranges. Every binding transistor row is met at tt, ss_cold
-and ff_hot except `imbalance` over mismatch (7 of 24 samples over 3%), which
-stays on the pending list with its figure and five recorded attempts. CI
-takes 24 min on 8 cores and about 120 core-minutes (see CI time). The
-rows not met yet, and the parts not built yet (the drawn core, the
-real-number model, the logic bench and flow), are listed in
-`signoff/pending`, which CI prints.
+Status: the whole specification is built. The core (bridge and output
+conveyor) is drawn in Magic Tcl, DRC clean, LVS matched, and every
+whole-circuit row simulates its extraction; the other cells are schematics.
+A real-number model, a self-checking logic bench with its reset test, and the
+trim logic's OpenROAD flow are in CI. Met at tt, ss_cold and ff_hot: every
+binding row but two, which stay on the pending list with their figures and
+recorded attempts: `function` over mismatch (6 of 24 samples just outside
+on the extracted core, from the two conveyors' copy spread; met on the
+schematics) and `imbalance` over mismatch (9 of 24 over 3 %). CI takes
+29 min on 8 cores and about 150 core-minutes (see CI time). Release:
+`signoff run --release` says SIGNOFF RELVERDICT (see Release). The datasheet
+is doc/datasheet.md.
 
 ## Block diagram
 
@@ -50,54 +53,59 @@ comparator); the levels above are SPICE (`blocks/core.spice`,
 
 ## Table of results
 
-All figures are from the schematics (no layout is drawn yet), from the CI run
-(`.ci/run` on a clean clone, `signoff run signoff/rectifier.toml`) on commit
-b0573ef (2026-12-25), verdict SIGNOFF OPEN. A range is the least and greatest
-over 8 fixed-seed mismatch samples at that corner; loop rows give the worst of
-rest, full source and full sink current; other figures are nominal.
+From the CI run (`.ci/run` on a clean clone, `signoff run` on both
+configurations) on commit 6b2b83c (2026-12-25): signoff/core.toml SIGNOFF
+PASS, signoff/rectifier.toml SIGNOFF OPEN. Simulated: the drawn core
+(bridge, ccii_out) as its capacitance-only extraction, the other cells as
+schematics ("extracted core" below); cmp simulates the itov and comparator
+schematics; the logic and flow rows are logic runs. A range is the least and
+greatest over 8 fixed-seed mismatch samples at that corner; loop rows give
+the worst of rest, full source and full sink current; other figures are
+nominal.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | function_tt: VOUT - VREF at 200 mV, 50 kHz, trimmed | 0.6272..0.6528 V | 0.6396 | | | met |
-| function (8 samples) | 0.6144..0.6656 V | 0.6180..0.6609 | 0.6159..0.6624 | 0.6168..0.6537 | met |
+| function (8 samples) | 0.6144..0.6656 V | 0.6177..0.6683 | 0.6142..0.6704 | 0.6165..0.6614 | missed: 6 of 24 outside (pending) |
 | trim_time | <= 1000 us | 878.4 | 879.0 | 878.4 | met |
 | supply_current | <= 150 uA | 117.1 | | | met |
-| offset (after trim, 8 samples) | -1..1 mV | -0.14..0.25 | -0.23..0.19 | -0.19..0.16 | met |
-| offset_untrimmed (printed, 8 samples) | | -1.66..2.25 | -1.77..2.69 | -1.51..1.84 | printed |
-| trim_range (8 samples) | >= 1 LSB | 22..30 | 21..30 | 22..30 | met |
-| linearity, 50 kHz | <= 1 % FS | 0.27 | 0.33 | 0.23 | met |
-| crossover | <= 3 % | 0.07 | 0.12 | 0.34 | met |
-| imbalance (after the whole trim, 8 samples) | <= 3 % | 0.60..4.93 | 0.40..5.80 | 0.53..5.28 | missed: 7 of 24 over (pending) |
-| comparator_offset (sigma, 30 samples at tt) | <= 1.5 mV | 0.64 | | | met |
-| stability_in (phase margin) | >= 45 deg | 54.2 | 55.6 | 49.7 | met |
-| stability_out (phase margin) | >= 45 deg | 62.9 | 69.6 | 55.9 | met |
-| stability_foot (phase margin) | >= 45 deg | 61.6 | 65.8 | 57.0 | met |
-| startup (1 ms ramp to VOUT and IDD settled) | <= 400 us | 55 | 76 | 59 | met |
-| model, logic_bench, logic_reset, flow_* | | | | | not built yet (pending) |
-| linearity_1mhz (stretch) | <= 1 % FS | 17.4 | 18.0 | 15.0 | missed (stretch, gates nothing) |
-| offset_stretch (stretch, 8 samples) | -0.5..0.5 mV | -0.14..0.25 | -0.23..0.19 | -0.19..0.16 | met |
-| imbalance_reset (project row: xover, reset codes, no null) | <= 3 % | 1.58 | 0.63 | 2.83 | met |
-| vcd_min (project row: lowest C/D node at 200 mV, lin) | >= 0.2 V | 0.300 | 0.316 | 0.277 | met |
-| before_settled (project row: VOUT drift before the search) | <= 0.05 mV | 2.4e-07 | 1.3e-07 | 6.0e-08 | met |
-| lin_settled (project row) | <= 0.05 % FS | 0.0006 | 0.0012 | 0.0002 | met |
+| offset (after trim, 8 samples) | -1..1 mV | -0.20..0.26 | -0.11..0.17 | -0.10..0.18 | met |
+| offset_untrimmed (printed, 8 samples) | | -1.75..3.27 | -2.06..3.85 | -1.44..2.75 | printed |
+| trim_range (8 samples) | >= 1 LSB | 19..30 | 18..30 | 20..31 | met |
+| linearity, 50 kHz | <= 1 % FS | 0.27 | 0.33 | 0.24 | met |
+| crossover | <= 3 % | 0.04 | 0.16 | 0.32 | met |
+| imbalance (after the whole trim, 8 samples) | <= 3 % | 0.24..4.66 | 1.12..5.07 | 0.58..4.98 | missed: 9 of 24 over (pending) |
+| comparator_offset (sigma, 30 samples at tt, schematic) | <= 1.5 mV | 0.64 | | | met |
+| stability_in (phase margin) | >= 45 deg | 54.2 | 55.6 | 49.8 | met |
+| stability_out (phase margin) | >= 45 deg | 58.1 | 65.1 | 51.2 | met |
+| stability_foot (phase margin) | >= 45 deg | 59.0 | 63.3 | 54.6 | met |
+| startup (1 ms ramp to VOUT and IDD settled) | <= 400 us | 68 | 76 | 57 | met |
+| model (model against transistors, 20 and 200 mV) | <= 2 % | 0.20 | 0.42 | 1.03 | met |
+| logic_bench, logic_reset (Icarus, no corner) | 0 | 0, 0 | | | met |
+| flow_violations (routed, no corner) | 0 | 0 | | | met |
+| flow_slack_slow, flow_slack_fast (5 % derate) | >= 0 ns | 0.650, 0.158 | | | met |
+| linearity_1mhz (stretch) | <= 1 % FS | 17.4 | 17.9 | 15.0 | missed (stretch, gates nothing) |
+| offset_stretch (stretch, 8 samples) | -0.5..0.5 mV | -0.20..0.26 | -0.11..0.17 | -0.10..0.18 | met |
+| imbalance_reset (project row: xover, reset codes, no null) | <= 3 % | 1.49 | 0.73 | 2.76 | met |
+| vcd_min (project row: lowest C/D node at 200 mV, lin) | >= 0.2 V | 0.300 | 0.314 | 0.279 | met |
+| before_settled (project row: VOUT drift before the search) | <= 0.05 mV | 3.3e-08 | 1.3e-07 | 9.4e-09 | met |
+| lin_settled (project row) | <= 0.05 % FS | 0.0003 | 0.0013 | 0.0003 | met |
 | xover_settled (project row) | <= 0.3 % | 0.0007 | 0.0051 | 0.0001 | met |
+| core_copy (signoff/core.toml: the core alone, Z copy error, extracted) | <= 0.3 % | 0.094 | 0.220 | 0.084 | met |
+
+Drawn core (signoff/core.toml, same run): DRC clean in KLayout's and Magic's
+rules, LVS matched, bridge 1199 um2 (69.7 x 17.2 um), ccii_out 14160 um2
+(198.4 x 71.4 um); doc/layout_bridge.png, doc/layout_ccii_out.png. The four
+planted faults were caught: `layout_z_finger_on_x` by LVS of ccii_out,
+`zn_sink_extra_finger` by imbalance_reset, `dac_bit4_half_units` by the
+model row, `offset_keep_polarity` by the logic bench.
 
 Other figures of the same run (no row): nominal imbalance after the trim
-0.74 / 1.89 / 1.38 % and null codes 17 to 41 over the 24 samples (main);
-converged offset codes 22 to 42; BT swings 18.9 / 11.1 / 13.9 mV pp at
-500 kHz, 20 mV (xover, tt / ss_cold / ff_hot). The planted fault `zn_sink_extra_finger` (a ninth finger on the
-input conveyor's Z- sink) was caught by the project row imbalance_reset.
-
-Block figures (schematic, `signoff sim`, 30 fixed-seed samples at tt unless
-a line says otherwise) are in the block notes (doc/blocks.md, matching
-figures): half-wave gain difference at +-2 uA 3.3 % sigma (budget 1 %),
-input-side offset current 81.5 nA sigma, full-scale half-wave gains 2.00 /
-1.93 % sigma, their mean 1.14 %, output conveyor Z copy 1.17 %. The crossings
-of the specification's ranges (fast and hot at 1.62 V, fast with res/cap
-high, slow with res/cap low) are in doc/crossings.md; one block case there is
-still open (pending: crossing_core_fh_lowv).
-
-Not run yet: noise (a .noise estimate), anything on an extracted layout.
+0.76 / 1.85 / 1.39 %; the noise estimate (.noise, no row) and the error
+apportionment are in the datasheet. Block figures (schematic unless a line
+says extracted, `signoff sim`, 30 fixed-seed samples at tt) are in
+doc/blocks.md; the crossings of the specification's ranges (schematics) in
+doc/crossings.md, one case still open (pending: crossing_core_fh_lowv).
 
 ## Commands
 
@@ -111,43 +119,52 @@ Not run yet: noise (a .noise estimate), anything on an extracted layout.
                   tests (tests/), the pending list, then `signoff run` on
                   signoff/core.toml (DRC, LVS, extraction, the core's row) and
                   on signoff/rectifier.toml, each whole
+    make model-test, make model-records   the model's tests; its long records
+                  (both trim codes swept, 1 MHz, a 20 ms carrier; doc/model.md)
+    make logic-bench  the trim logic's self-checking bench (Icarus)
+    make flow     the trim logic through the stock OpenROAD flow (build/flow/)
     make crossings  each block's shortest bench at the crossings of the
                   specification's ranges (crossings/crossings.toml, outside
                   CI; about 25 runs, one at a time)
 
 Tools the project needs: `signoff` (the sign-off command, installed on this
 machine), ngspice 45 with its d_cosim and Icarus Verilog 13 (ivlng), xschem,
-python3, Magic, Netgen and KLayout (the drawn core's checks), and the sky130A
-kit under `PDK_ROOT`. `signoff run` ends with one
+python3, Magic, Netgen and KLayout (the drawn core's checks), Yosys (with
+read_slang) and OpenROAD with the stock flow under `FLOW_HOME` (the logic's
+flow), and the sky130A kit under `PDK_ROOT`. The datasheet's plots need
+numpy and matplotlib (not used by CI). `signoff run` ends with one
 verdict line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed is on `signoff/pending`.
 
 ## CI time (R10)
 
-Measured in the CI run above (`.ci/run` on a clean clone of b0573ef, 8 cores,
-empty HOME; Magic and KLayout layout checks ran beside it for a
-few minutes): 23.8 min wall (1425 s), about 120 core-minutes of ngspice, from
-the start and end times of each run's files. By bench (runs x corners and
-samples, core-minutes, longest run, when its runs started and ended in
-minutes from the first run):
+Measured in the CI run above (`.ci/run` on a clean clone of 6b2b83c, 8 cores,
+empty HOME; one design job used two cores beside it): 29.3 min wall (1759
+s). Build, layout, the unit tests and the core's configuration (DRC, LVS,
+extraction, its row at three corners, its fault) took the first 1.7 min;
+then the rectifier's rows, about 137 core-minutes, from the start and end
+times of each run's files; then its faults, 3.8 min (about 10
+core-minutes). By bench (runs x corners and samples, core-minutes, longest
+run, when its runs started and ended in minutes from the rows' first run):
 
 | bench | runs | core-min | longest run | start .. end |
 |---|---|---|---|---|
-| main (whole IP, logic in d_cosim, 1.86 ms) | 3 + 24 samples | 62.1 | 2.6 min | 0.0 .. 9.0 |
-| lin (50 kHz and 1 MHz, 3 corners) | 6 | 35.8 | 11.7 min | 7.0 .. 21.9 |
-| cmp (30 samples at tt) | 30 | 10.6 | 0.5 min | 7.6 .. 10.1 |
-| xover | 3 | 4.7 | 1.6 min | 7.3 .. 9.0 |
-| loop_in, loop_out, loop_foot, startup | 12 | 2.6 | 0.3 min | 9.8 .. 10.4 |
-| faults (imbalance_reset, 3 corners) | 3 | 4.4 | 1.5 min | after the rows |
+| main (whole IP, logic in d_cosim, 1.86 ms) | 3 + 24 samples | 72.2 | 3.6 min | 0.0 .. 10.7 |
+| lin (50 kHz and 1 MHz, 3 corners) | 6 | 37.0 | 11.6 min | 8.0 .. 23.8 |
+| cmp (30 samples at tt) | 30 | 12.3 | 0.6 min | 9.0 .. 11.9 |
+| xover | 3 | 6.4 | 2.3 min | 8.1 .. 10.9 |
+| loop_in, loop_out, loop_foot, startup | 12 | 3.9 | 0.4 min | 11.5 .. 12.4 |
+| model (command bench, 3 corners) | 3 | 3.1 | 1.1 min | 12.1 .. 13.2 |
+| flow (OpenROAD, one run) | 1 | 1.8 | 1.8 min | 12.2 .. 13.9 |
+| logic (Icarus, one run) | 1 | 0.4 | 0.4 min | 12.2 .. 12.6 |
 
-Build and the measurement tests take under a minute. Inside 30 min and 200
-core-minutes. main halved (122 to 62 core-minutes, same figures) once its
-1 MHz clock became a sine that the logic's input bridge squares, running only
-through the reset and the search: the 2 ns edges of a pulse clock cost about
-24 time steps a period, two thirds of main's steps. Still over the
+Inside 30 min and 200 core-minutes, by 0.7 min. Still over the
 architecture's 10 min a run: the three 1 MHz linearity runs (a stretch row,
-11.0 to 11.7 min each), which start once the main runs are done (the sign-off
-command schedules by row, and that row comes last) and end the run alone.
+11 to 12 min each), which start once the main runs are done (the sign-off
+command schedules by row, and that row comes last) and end the rows alone.
+main halved on b0573ef (122 to 62 core-minutes) once its 1 MHz clock became a
+sine that the logic's input bridge squares, running only through the reset
+and the search; the extracted core brought it back to 72.
 
 ## Files
 
@@ -177,6 +194,13 @@ tests/faults/             planted faults (patches applied to a copy by signoff)
 doc/blocks.md             ports, levels, bias contract, trim timing, matching
 doc/review.md             the project's review table (R1-R19)
 doc/crossings.md          the crossing runs and what they gave
+doc/datasheet.md          the datasheet (pins, use, every row, error budget,
+                          noise estimate, layout, plots; scripts/datasheet_*.py)
+doc/model.md              the real-number model, its row and its long records
+model/                    rectifier_model.sv (real-number model), tb_model.sv
+tb/                       the trim logic's self-checking bench around the model
+flow/                     the trim logic through the stock OpenROAD flow
+                          (run.sh, config.mk, trim_sar.sdc, sta.tcl)
 doc/design_review.rst     cases of the second review of the plan
 notes/failures.md         design failures, causes and fixes
 ```

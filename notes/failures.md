@@ -417,6 +417,51 @@ met and mended before the cell passed DRC (KLayout and Magic) and LVS.
   0.64 mV over 30 samples at tt (0.60 mV with the 500 kOhm loads, same bench).
   The crossings configuration keeps the case as two rows.
 
+## model (model/, scripts/model_bench.py)
+
+- **model_core, first cut:** core_dc's 40 MOhm stand-in between C and D was
+  copied in; the bridge law then read -0.65 % at +-2 uA, which was that
+  resistor's current, not the bridge. Fix: no resistor between C and D (the
+  Z stand-ins keep their compliance): -0.17 %.
+- **Block decks run by hand, outside signoff,** stopped in ccii_in with a
+  BSIM4 error (Vsat negative) and read IS_X 5.31 uA for 5.007 uA: without
+  signoff's start-up file (ngbehavior=hsa) the kit's models go wrong. Fix:
+  ngspice with SPICE_USERINIT_DIR, which signoff sets for command benches.
+- **model_out:** `alter ... dc = {vdd}` inside `.control` is not expanded, so
+  the DAC sweep read 0 nA. Fix: read the supply with v(vdd) after the first
+  operating point.
+- **model_in:** `let const.NAME` did not keep values across analyses. Fix:
+  `set NAME = "$&t"`.
+- **The model fault's first choice could not be caught:** bit 4's drain
+  relabelled as bit 3's (weights 16 and 8 swapped) leaves code 30 (both bits
+  on) unchanged, so the row cannot see it (worked out, not simulated). The
+  fault is bit 4 drawn with 8 units: 6.6 / 6.9 / 5.0 % at tt / ss_cold /
+  ff_hot against 0.2 / 0.4 / 1.0 %.
+- **The model at 1 MHz** (records): 0.30 % against the transistors' 17.4 %.
+  Its crossover is one lag of a few ns and leaves out the bridge nodes'
+  slewing and the conveyors' bandwidth. Not mended: the model is stated as
+  valid at its 50 kHz carrier (doc/model.md).
+- **The model at ff_hot** (row): 1.03 %, from the bridge-law shortfall
+  (-1.1 % at +-2 uA) and the 200 mV gains measured with Z held at 0.75 V.
+  Under 2 %; not improved yet.
+
+## trim logic flow (flow/)
+
+- **STA script, first run:** `sta::unconstrained_endpoints` is not in this
+  OpenSTA, so the run stopped after the flow had finished. Fix: the result of
+  `check_setup -verbose` (1 = clean; a probe SDC without output delays gave
+  18 unconstrained endpoints and 0).
+- **Parser tests:** the whole-run test copied its case folder with
+  `copytree`, which keeps file times, so the "report older than the run"
+  check fired. Fix: `shutil.copy`, so the reports are dated after the stamp.
+- **First flow bench run refused as stale** (flow/run.sh edited while it
+  ran): the intended behaviour. Rerun on unchanged sources: all three rows
+  met.
+- **CI's tool check:** `yosys -p 'help NAME'` exits 0 for an unknown
+  command, so it could not see a missing read_slang. Fix: grep the usage
+  line in the captured output (captured first, so that SIGPIPE under
+  pipefail gives no false failure).
+
 ## trim logic bench (tb/)
 
 - **Icarus 13 stopped on the table of cases** ("sorry: Unpacked structs not
