@@ -19,8 +19,8 @@ recorded attempts: `function` over mismatch (6 of 24 samples just outside
 on the extracted core, from the two conveyors' copy spread; met on the
 schematics) and `imbalance` over mismatch (9 of 24 over 3 %). CI takes
 29 min on 8 cores and about 150 core-minutes (see CI time). Release:
-`signoff run --release` says SIGNOFF RELVERDICT (see Release). The datasheet
-is doc/datasheet.md.
+`signoff run --release` passes the drawn core and fails the rectifier on
+those two rows (see Release). The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -106,6 +106,18 @@ apportionment are in the datasheet. Block figures (schematic unless a line
 says extracted, `signoff sim`, 30 fixed-seed samples at tt) are in
 doc/blocks.md; the crossings of the specification's ranges (schematics) in
 doc/crossings.md, one case still open (pending: crossing_core_fh_lowv).
+
+## Release
+
+`signoff run --release` on a clean clone of 6b2b83c (after its CI run):
+signoff/core.toml SIGNOFF PASS; signoff/rectifier.toml SIGNOFF FAIL (exit 1),
+on two rows only: `function` (0.6142 to 0.6704 V over 24 samples, limit
+0.6144 to 0.6656 V) and `imbalance` (0.24 to 5.07 %, limit 3 %), both over
+mismatch on the extracted core. Every other row, the four faults and every
+other check passed. What stops a release: those two rows. Neither is marked
+out of reach in the locked limits (only the lock's owner can mark a row so,
+with its three attempts' records); their figures, causes and attempts are in
+signoff/pending and notes/failures.md.
 
 ## Commands
 

@@ -143,7 +143,7 @@ the DAC step, 21.4 nA = 1.09 mV at VOUT, halved by the centring = +-0.11 mV.
 | source | block run | tt / ss_cold / ff_hot |
 |---|---|---|
 | bridge and output conveyor (node charge through r_d = 2 n V_T / IB, the foot held through the cusps) | blk_core, extracted core (b3340d5), 2 uA peak | 0.066 / 0.059 / 0.062 % |
-| input conveyor (the follower's gain at 500 kHz against 50 kHz) | blk_ccii_in, schematic | XIN |
+| input conveyor (the follower's gain at 500 kHz against 50 kHz) | blk_ccii_in, schematic (`signoff sim ... blk_ccii_in --corner tt,ss_cold,ff_hot`, circuit as 6b2b83c), its X follower's gain at 500 kHz against 50 kHz, 20 mV | 0.23 / 0.37 / 0.02 % |
 
 **Gain** (the function row over mismatch: 0.614 to 0.670 V on the
 extracted core, limit 0.6144 to 0.6656 V; nominal 0.6396 / 0.6385 /
@@ -198,7 +198,10 @@ places and routes trim_sar on sky130_fd_sc_hd: 2268 um2 of cells).
 
 Made by `scripts/datasheet_plots.py` from the CI run on 6b2b83c (transfer,
 trim search) and from `signoff sim signoff/rectifier.toml xsweep --corner
-tt,ss_cold,ff_hot` on the same commit (crossover), extracted core.
+tt,ss_cold,ff_hot` (the circuit as 6b2b83c, the bench added after it), for
+the crossover, extracted core. The 500 kHz points agree with the crossover
+row within 0.01 %. Above 1 MHz the input conveyor slews: -2.6 / -7.9 /
++0.4 % at 2 MHz.
 
 ![transfer curve and its deviation from the best-fit line, 50 kHz](transfer.png)
 
