@@ -108,7 +108,7 @@ C {lab_pin.sym} 20 930 0 1 {name=l38 lab=G}
 C {lab_pin.sym} -20 900 0 0 {name=l39 lab=N1}
 C {lab_pin.sym} 20 900 0 1 {name=l40 lab=VDD}
 T {M4: W/L = 24/3, nf = 4: mirror load output, matched to M3; leaves G room to rise to VDD - 0.27 V (MX at rest, ff_hot)} 60 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -450 0 0 {name=MX W=100 L=1 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -450 0 0 {name=MX W=140 L=1.4 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 2620 -480 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 2620 -420 0 1 {name=l42 lab=NX}
 C {lab_pin.sym} 2580 -450 0 0 {name=l43 lab=G}
 C {lab_pin.sym} 2620 -450 0 1 {name=l44 lab=VDD}
-T {MX: W/L = 100/1, nf = 10: X stage, 5.14 uA at rest (Is + IB) to 28 uA at full scale; W/L = 100 keeps VDsat ~0.1 V at 28 uA for the tight Z stack; lvt because a regular-Vt X stage put G under the error amplifier tail at ss_cold (T - REP 40 mV at full scale); not larger: its gate (with MZ) sets the X-stage pole. MX/MZ mismatch is a Z rest-current error (100 nA sigma) that the trim covers, and a copy gain error of 1.1% sigma (blk_core, 30 samples at tt) that it does not} 2660 -480 0 0 0.2 0.2 {}
+T {MX: W/L = 140/1.4, nf = 10 (14 um fingers): X stage, 5.14 uA at rest (Is + IB) to 28 uA at full scale; W/L = 100 keeps VDsat ~0.1 V at 28 uA for the tight Z stack; lvt because a regular-Vt X stage put G under the error amplifier tail at ss_cold (T - REP 40 mV at full scale); 196 um2, twice 100/1, for the MX/MZ threshold match: copy gain error 1.06% sigma (core_dc, extracted, 30 samples at tt; 1.40% with 100/1), which the trim does not cover (the rest-current error it does). Not larger: 200/2 loaded G so that imbalance_reset at ff_hot rose to 4.4 to 11% (extracted) with every CC/RZ that kept 45 deg} 2660 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -300 0 0 {name=MXC W=180 L=1.5 nf=15 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -126,7 +126,7 @@ C {lab_pin.sym} 2620 -270 0 1 {name=l46 lab=X}
 C {lab_pin.sym} 2580 -300 0 0 {name=l47 lab=VC}
 C {lab_pin.sym} 2620 -300 0 1 {name=l48 lab=VDD}
 T {MXC: W/L = 180/1.5, nf = 15 (12 um fingers): X-side cascode, the twin of MZC, so that MX and MZ drains sit at the same voltage; regular Vt for intrinsic gain; L = 1.5 um doubles the cascode gain of L = 1 (copy error 0.33% at VREC = 0.3 V, ss_cold, with 100/1) and W/L = 120 keeps its VDsat ~0.09 V at 28 uA; larger (200/2) loads NX and took the X loop gain margin to 2 dB} 2660 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -150 0 0 {name=MZ W=100 L=1 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -150 0 0 {name=MZ W=140 L=1.4 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 2620 -180 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 2620 -120 0 1 {name=l50 lab=NZ}
 C {lab_pin.sym} 2580 -150 0 0 {name=l51 lab=G}
 C {lab_pin.sym} 2620 -150 0 1 {name=l52 lab=VDD}
-T {MZ: W/L = 100/1, nf = 10: Z copy of MX (a separate instance, same size and orientation); drives VREC} 2660 -180 0 0 0.2 0.2 {}
+T {MZ: W/L = 140/1.4, nf = 10: Z copy of MX (a separate instance, same size and orientation); drives VREC} 2660 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MZC W=180 L=1.5 nf=15 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -144,15 +144,15 @@ C {lab_pin.sym} 2620 30 0 1 {name=l54 lab=Z}
 C {lab_pin.sym} 2580 0 0 0 {name=l55 lab=VC}
 C {lab_pin.sym} 2620 0 0 1 {name=l56 lab=VDD}
 T {MZC: W/L = 180/1.5, nf = 15: Z cascode, the twin of MXC: MZ drain moves ~1 mV as VREC swings 0.3..1.35 V; Z keeps saturation to VREF + 1.05 V at 1.62 V, 28 uA (copy error 0.28% at ss_cold, blk_core)} 2660 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2600 150 0 0 {name=RZ W=1 L=90 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2600 150 0 0 {name=RZ W=1 L=108 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 120 0 0 {name=l57 lab=NCC}
 C {lab_pin.sym} 2600 180 0 0 {name=l58 lab=G}
 C {lab_pin.sym} 2580 150 0 0 {name=l59 lab=VSS}
-T {RZ: W/L = 1/90 um: nulling resistor, ~29 kOhm (90 squares), above 1/gm(MX) at rest (~11 kOhm at 5.14 uA): the Miller zero sits in the left half-plane at every current; not larger, because gm(M1) x RZ flattens the loop gain above the zero and sets the gain margin} 2640 130 0 0 0.2 0.2 {}
+T {RZ: W/L = 1/108 um: nulling resistor, ~35 kOhm (108 squares), above 1/gm(MX) at rest (~11 kOhm at 5.14 uA): the Miller zero sits in the left half-plane at every current; 108 rather than 90 squares pulls that zero down against the larger MX/MZ gate (loop_out at ff_hot, extracted: 47.4 deg, 45.0 with 90); not larger, because gm(M1) x RZ flattens the loop gain above the zero and sets the gain margin (7.4 dB at ss_cold)} 2640 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 300 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 270 0 0 {name=l60 lab=NCC}
 C {lab_pin.sym} 2600 330 0 0 {name=l61 lab=X}
-T {CC: 20 x 20 um: Miller capacitor G to X, ~0.8 pF: crossing ~2.2 MHz; phase margin 63 / 70 / 56 deg at rest at tt / ss_cold / ff_hot and more at +-23 uA (blk_foot), gain margin 7 dB or more; 17 x 17 with the CB bootstrap on REP left 40 deg at ff_hot} 2640 280 0 0 0.2 0.2 {}
+T {CC: 20 x 20 um: Miller capacitor G to X, ~0.8 pF: crossing ~2.0 MHz; phase margin 55.6 / 63.8 / 47.4 deg at rest at tt / ss_cold / ff_hot and more at +-0.2 V in (loop_out, extracted, with MX/MZ 140/1.4), gain margin 7.4 dB or more; 17 x 17 with the CB bootstrap on REP left 40 deg at ff_hot; with MX/MZ at 200/2, larger (22 to 30 um) slowed the loop and imbalance_reset at ff_hot rose with it} 2640 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5200 -450 0 0 {name=MFT W=8 L=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

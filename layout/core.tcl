@@ -389,7 +389,8 @@ proc co_size {it} {
         }
         res { return [list [expr {([dict get $it nx] - 1) / 2.0 * 1.48 + 1.065}] \
                           [expr {[dict get $it l] / 2.0 + 2.645}]] }
-        cap { return {10.93 12.6} }
+        cap { set h [expr {[dict get $it w] / 2.0}]
+              return [list [expr {$h + 0.93}] [expr {$h + 2.6}]] }
     }
 }
 # co_terms ITEM cx cy s: the item's terminals {x y net kind}; s = +1 when the
@@ -435,8 +436,9 @@ proc co_terms {it cx cy s} {
             }
         }
         cap {
-            lappend t [list [expr {$cx + 9.9}] [expr {$cy + $s * (10.2 - 0.3)}] [dict get $it bot] m3]
-            lappend t [list [expr {$cx - 6.0}] [expr {$cy + $s * (10.2 + 1.6)}] [dict get $it top] m4]
+            set h [expr {[dict get $it w] / 2.0}]
+            lappend t [list [expr {$cx + $h - 0.1}] [expr {$cy + $s * ($h + 0.2 - 0.3)}] [dict get $it bot] m3]
+            lappend t [list [expr {$cx - 6.0}] [expr {$cy + $s * ($h + 0.2 + 1.6)}] [dict get $it top] m4]
         }
     }
     return $t
@@ -487,12 +489,13 @@ proc co_draw {it cx cy s} {
             }
         }
         cap {
-            co_gen $name sky130_fd_pr__cap_mim_m3_1 "w 20 l 20" $cx $cy
+            set cw [dict get $it w]; set h [expr {$cw / 2.0}]
+            co_gen $name sky130_fd_pr__cap_mim_m3_1 "w $cw l $cw" $cx $cy
             # the top plate out on a metal4 tab, down to metal3 1.3 um beyond
             # the bottom plate (capm.2b, capm.11)
             set x [expr {$cx - 6.0}]
-            set y0 [expr {$cy + $s * 9.5}]
-            set y1 [expr {$cy + $s * (10.2 + 1.6)}]
+            set y0 [expr {$cy + $s * ($h - 0.5)}]
+            set y1 [expr {$cy + $s * ($h + 0.2 + 1.6)}]
             co_rect metal4 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] [expr {$y1 + $s * 0.2}]
             co_rect metal3 [expr {$x - 0.3}] [expr {$y1 - 0.3}] [expr {$x + 0.3}] [expr {$y1 + 0.3}]
             co_rect via3 [expr {$x - 0.16}] [expr {$y1 - 0.16}] [expr {$x + 0.16}] [expr {$y1 + 0.16}]
@@ -584,13 +587,13 @@ proc draw_ccii_out {} {
     # guard rings shared; 0.8 between devices; 2.5 where the well changes.
     set dv 0.8
     set wl 2.5
-    # The X stage and its Z copy (MX, MZ: W 100 = 10 fingers of 10 each):
-    # twenty one-finger units ABBA ABBA ABBA ABBA ABBA, A = MX, B = MZ: the
-    # two centroids coincide, so linear gradients of Vt and mobility cancel
-    # in the copy gain Z/X, the block's main budget (1.17 % sigma).
+    # The X stage and its Z copy (MX, MZ: W/L 140/1.4 = 10 fingers of
+    # 14/1.4 each): twenty one-finger units ABBA ABBA ABBA ABBA ABBA, A = MX,
+    # B = MZ: the two centroids coincide, so linear gradients of Vt and
+    # mobility cancel in the copy gain Z/X, the block's main budget.
     # Every unit has the same orientation (source left, drain right).
-    set mx [co_mos MX pfet_01v8_lvt 10 1 1 VDD NX G VDD]
-    set mz [co_mos MZ pfet_01v8_lvt 10 1 1 VDD NZ G VDD]
+    set mx [co_mos MX pfet_01v8_lvt 14 1.4 1 VDD NX G VDD]
+    set mz [co_mos MZ pfet_01v8_lvt 14 1.4 1 VDD NZ G VDD]
     set xz [co_units [string repeat ABBA 5] $mx $mz]
     # Their cascodes (15 fingers of 12 each): thirty one-finger units,
     # ABBA x 7 then AB; an odd count has no exact common centroid in a row,
@@ -617,7 +620,7 @@ proc draw_ccii_out {} {
     # dropped by LVS as shorted), so that the end units see the same
     # neighbours as the inner ones. M1/M2 and M3/M4 get one-finger dummies
     # of their finger's W/L: the neighbour that matters, at less area.
-    set xz [co_ends $xz [co_mos MXZD pfet_01v8_lvt 10 1 1 VDD VDD VDD VDD]]
+    set xz [co_ends $xz [co_mos MXZD pfet_01v8_lvt 14 1.4 1 VDD VDD VDD VDD]]
     foreach u $xz { lappend top $g $u; set g 0 }
     set g $dv
     set lo [co_ends $lo [co_mos M34D pfet_01v8_lvt 6 3 1 VDD VDD VDD VDD]]
@@ -632,8 +635,8 @@ proc draw_ccii_out {} {
     lappend top 0 [co_mos MF3 pfet_01v8_lvt 4 4 1 VDD FA FA VDD]
     lappend top 0 [co_mos MF4 pfet_01v8_lvt 4 4 1 VDD FB FB VDD]
     lappend top 0 [co_mos MF6 pfet_01v8_lvt 4 4 1 VDD FM FB VDD]
-    lappend top $wl [dict create kind cap name CC top NCC bot X]
-    lappend top 3.0 [dict create kind cap name CF top NCF bot BT]
+    lappend top $wl [dict create kind cap name CC w 20 top NCC bot X]
+    lappend top 3.0 [dict create kind cap name CF w 20 top NCF bot BT]
 
     # bottom row (channel above): the cascode array, then the NMOS
     set bot {}
@@ -653,10 +656,10 @@ proc draw_ccii_out {} {
     lappend bot $dv [co_mos MF7 nfet_01v8 4 4 1 VSS FM FM VSS]
     lappend bot 0 [co_mos MF8 nfet_01v8 4 4 1 VSS FG FM VSS]
     lappend bot $dv [co_mos MNF nfet_01v8 10 1 4 VSS BT FG VSS]
-    # RZ 90 um as four strips of 22.5 in series, RF 30 as two of 15: both
+    # RZ 108 um as six strips of 18 in series, RF 30 as two of 15: both
     # ends of each resistor face the channel
     lappend bot $dv [dict create kind res name RF nx 2 l 15 A NCF B FG]
-    lappend bot $dv [dict create kind res name RZ nx 4 l 22.5 A G B NCC]
+    lappend bot $dv [dict create kind res name RZ nx 6 l 18.0 A G B NCC]
 
     # ports: on the left edge (towards the bridge cell) or the right
     set left {VDD VSS X XS Y BT TR FS}
@@ -699,9 +702,9 @@ proc draw_ccii_out {} {
     # The bottom row slides along the channel (steps of 25 nm, up to 6 um)
     # until no drop of its cascode array comes within 0.14 um of a drop of
     # another net from the top row; then the rest of the bottom row (after
-    # the well gap) slides on its own in the same way, until no drop of
-    # either row clashes. The matched groups move as wholes, so their
-    # arrangement is untouched. (Two steps: with the dummies, no single
+    # the well gap) slides on its own in the same way (up to 12 um), until
+    # no drop of either row clashes. The matched groups move as wholes, so
+    # their arrangement is untouched. (Two steps: with the dummies, no single
     # shift under 18 um clears both parts at once.)
     set ttop {}
     foreach e $ptop {
@@ -712,7 +715,7 @@ proc draw_ccii_out {} {
     set ig [expr {2 * [llength $xzc]}]
     foreach step {1 2} {
         set best {}
-        for {set k 0} {$k <= 240} {incr k} {
+        for {set k 0} {$k <= ($step == 1 ? 240 : 480)} {incr k} {
             if {$step == 1} {
                 set sh [expr {$k * 0.025}]
             } else {
