@@ -365,6 +365,25 @@ met and mended before the cell passed DRC (KLayout and Magic) and LVS.
   redone for the X-stage pole, watching imbalance_reset at ff_hot, which the
   third cut's slower X stage pushed over 3 %.
 
+- **ccii_out, fourth cut, attempt 1: MX/MZ 200/2** (lvt, 400 um2 each, 20
+  units of 20/2 ABBA x5 with dummies). With CC/RZ unchanged the X loop fell
+  to 33.5 deg at ff_hot (extracted; tt 41.1): four times the gate area on G
+  puts the RZ C_G pole and the X-stage pole near the 2 MHz crossing. Every
+  compensation that gave back 45 deg pushed imbalance_reset at ff_hot to 4.4
+  to 5.5 % (extracted: RZ/CC 150 sq/22 um 48.0 deg 4.44 %, 120/24 52.4 deg
+  5.49 %), and RZ 190 squares left 4 dB of gain margin at ss_cold (schematic).
+  On the schematic more damping raised imbalance_reset; on the extracted core
+  the underdamped loop gave 11 %. Not kept.
+- **ccii_out, fourth cut, attempt 2 (kept): MX/MZ 140/1.4** (196 um2 each, W/L
+  100 kept for the Z stack), RZ 90 to 108 squares, CC 20 x 20 um. Z copy gain
+  1.06 % sigma (core_dc, extracted, 30 samples at tt; 1.40 % before; the
+  0.8 % aimed at is not reached); loop_out 55.6 / 63.8 / 47.4 deg (44.99 at
+  ff_hot with RZ 90); imbalance_reset 1.53 / 0.53 / 2.64 %; the function row
+  met over 24 samples, 0.6180 to 0.6545 V (main at three corners, extracted);
+  ccii_out 13311 um2. Costs: 3.8 deg of phase margin at ff_hot and about
+  0.9 dB of gain margin at ss_cold. The imbalance row stays open (the input
+  conveyor's cause), worst sample 6.2 %.
+
 ## itov and comparator
 
 - **Comparator decided backwards** (all six decisions wrong at +-1 mV): the
