@@ -45,6 +45,7 @@ the cells named; the architecture's budgets in brackets.
 | ccii_in, blk_ccii_in | their mean, gavg_fs_pct (the function row's share) | 1.14 % (-2.49 .. +2.97) | |
 | ccii_in, blk_ccii_in | Y - X offset, vos_mv | 0.54 mV | 0.5 mV |
 | ccii_out second cut (lvt 100/1), blk_core | Z copy gain, copy_gain_pct | 1.17 % (-3.46 .. +2.04) | 0.5 % |
+| ccii_out fourth cut (lvt 140/1.4), drawn and extracted, core_dc | Z copy gain, copy_gain_pct | 1.06 % (-1.67 .. +2.55); 1.40 % with 100/1 drawn | 0.5 % |
 | comparator (400 kOhm loads), cmp | offset_mv (the comparator_offset row) | 0.64 mV | 1.0 mV (row 1.5) |
 
 The ccii_in and ccii_out figures come from block bench runs on the cells

@@ -152,12 +152,12 @@ extracted core, limit 0.6144 to 0.6656 V; nominal 0.6396 / 0.6385 /
 | source | block run | size |
 |---|---|---|
 | input conveyor: the mean of the two half-wave gains at full scale | blk_ccii_in, schematic, 30 samples | 1.14 % σ |
-| output conveyor: the Z copy's gain over the signal (MX/MZ) | core_dc, extracted core, 30 samples (ecc1454) | 1.40 % σ |
+| output conveyor: the Z copy's gain over the signal (MX/MZ, 140/1.4) | core_dc, extracted core, 30 samples (the fourth cut, c33c564) | 1.06 % σ (1.40 % with MX/MZ at 100/1) |
 | output conveyor: the Z copy's worst error at full scale, nominal | core_dc, extracted core (CI on 6b2b83c, row core_copy) | 0.09 / 0.22 / 0.08 % |
 | bridge: the bridge law against sqrt(I^2 + IB^2) + Is, nominal | core_dc, extracted core | 0.12 / 0.27 / 0.71 % of 23 uA |
 | resistors: R2/R1, one width of res_high_po | model_in, model_out (R1 10.01 / 11.12 / 8.83 kOhm; R2 follows) | ratio held; the nominal gain moves -0.6 % at ff_hot |
 
-The two conveyors' copies set the spread: together about 1.8 % σ, against
+The two conveyors' copies set the spread: together about 1.55 % σ, against
 the +-4 % of the row (the budget gives each 0.5 % σ).
 
 ## Noise (an estimate)
@@ -189,7 +189,7 @@ places and routes trim_sar on sky130_fd_sc_hd: 2268 um2 of cells).
 | cell | size | area | matching |
 |---|---|---|---|
 | bridge | 69.7 x 17.2 um | 1199 um2 | the four bridge diodes and the replica's two, each in its own n-well on its source, as W = 3 um units in one two-row common-centroid array (Da/Db, Dc/Dd, Dr1/Dr2 share its centre), DTR in it, dummies at the ends; C and D mirror images; a VSS tap ring |
-| ccii_out | 198.4 x 71.4 um | 14160 um2 | MX/MZ as 20 units ABBA x5 and MXC/MZC as 30 units, common centroid, dummies at the ends; M1/M2, M3/M4 and the foot pair MF1/MF2 ABBA |
+| ccii_out | 199.1 x 66.9 um | 13311 um2 | MX/MZ as 20 units (14/1.4) ABBA x5 and MXC/MZC as 30 units, common centroid, dummies at the ends; M1/M2, M3/M4 and the foot pair MF1/MF2 ABBA |
 
 ![bridge](layout_bridge.png)
 ![ccii_out](layout_ccii_out.png)
