@@ -13,14 +13,12 @@ Status: the whole specification is built. The core (bridge and output
 conveyor) is drawn in Magic Tcl, DRC clean, LVS matched, and every
 whole-circuit row simulates its extraction; the other cells are schematics.
 A real-number model, a self-checking logic bench with its reset test, and the
-trim logic's OpenROAD flow are in CI. Met at tt, ss_cold and ff_hot: every
-binding row but two, which stay on the pending list with their figures and
-recorded attempts: `function` over mismatch (6 of 24 samples just outside
-on the extracted core, from the two conveyors' copy spread; met on the
-schematics) and `imbalance` over mismatch (9 of 24 over 3 %). CI takes
-29 min on 8 cores and about 150 core-minutes (see CI time). Release:
-`signoff run --release` passes the drawn core and fails the rectifier on
-those two rows (see Release). The datasheet is doc/datasheet.md.
+trim logic's OpenROAD flow are in CI. Every binding row is met at tt, ss_cold
+and ff_hot but one, `imbalance` over mismatch (8 of 24 samples over 3 %),
+which stays on the pending list with its figure and recorded attempts. CI
+takes 28 min on 8 cores and about 130 core-minutes (see CI time). Release:
+see Release (the last `signoff run --release` ran on an earlier commit). The
+datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -54,54 +52,55 @@ comparator); the levels above are SPICE (`blocks/core.spice`,
 ## Table of results
 
 From the CI run (`.ci/run` on a clean clone, `signoff run` on both
-configurations) on commit 6b2b83c (2026-12-25): signoff/core.toml SIGNOFF
-PASS, signoff/rectifier.toml SIGNOFF OPEN. Simulated: the drawn core
-(bridge, ccii_out) as its capacitance-only extraction, the other cells as
-schematics ("extracted core" below); cmp simulates the itov and comparator
-schematics; the logic and flow rows are logic runs. A range is the least and
-greatest over 8 fixed-seed mismatch samples at that corner; loop rows give
-the worst of rest, full source and full sink current; other figures are
-nominal.
+configurations) on commit c33c564 (2026-12-25): signoff/core.toml SIGNOFF
+PASS; signoff/rectifier.toml failed only because the pending list still held
+the function row, met in that run (4ac06b0 takes it off; same circuit).
+Simulated: the drawn core (bridge, ccii_out) as its capacitance-only
+extraction, the other cells as schematics ("extracted core" below); cmp
+simulates the itov and comparator schematics; the logic and flow rows are
+logic runs. A range is the least and greatest over 8 fixed-seed mismatch
+samples at that corner; loop rows give the worst of rest, full source and
+full sink current; other figures are nominal.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | function_tt: VOUT - VREF at 200 mV, 50 kHz, trimmed | 0.6272..0.6528 V | 0.6396 | | | met |
-| function (8 samples) | 0.6144..0.6656 V | 0.6177..0.6683 | 0.6142..0.6704 | 0.6165..0.6614 | missed: 6 of 24 outside (pending) |
+| function (8 samples) | 0.6144..0.6656 V | 0.6209..0.6545 | 0.6179..0.6542 | 0.6197..0.6493 | met |
 | trim_time | <= 1000 us | 878.4 | 879.0 | 878.4 | met |
 | supply_current | <= 150 uA | 117.1 | | | met |
-| offset (after trim, 8 samples) | -1..1 mV | -0.20..0.26 | -0.11..0.17 | -0.10..0.18 | met |
-| offset_untrimmed (printed, 8 samples) | | -1.75..3.27 | -2.06..3.85 | -1.44..2.75 | printed |
-| trim_range (8 samples) | >= 1 LSB | 19..30 | 18..30 | 20..31 | met |
+| offset (after trim, 8 samples) | -1..1 mV | -0.25..0.14 | -0.19..0.19 | -0.32..0.10 | met |
+| offset_untrimmed (printed, 8 samples) | | -1.18..1.56 | -1.17..1.85 | -1.15..1.27 | printed |
+| trim_range (8 samples) | >= 1 LSB | 24..31 | 25..30 | 24..31 | met |
 | linearity, 50 kHz | <= 1 % FS | 0.27 | 0.33 | 0.24 | met |
-| crossover | <= 3 % | 0.04 | 0.16 | 0.32 | met |
-| imbalance (after the whole trim, 8 samples) | <= 3 % | 0.24..4.66 | 1.12..5.07 | 0.58..4.98 | missed: 9 of 24 over (pending) |
+| crossover | <= 3 % | 0.07 | 0.14 | 0.36 | met |
+| imbalance (after the whole trim, 8 samples) | <= 3 % | 0.37..4.73 | 0.22..6.20 | 0.39..4.61 | missed: 8 of 24 over (pending) |
 | comparator_offset (sigma, 30 samples at tt, schematic) | <= 1.5 mV | 0.64 | | | met |
-| stability_in (phase margin) | >= 45 deg | 54.2 | 55.6 | 49.8 | met |
-| stability_out (phase margin) | >= 45 deg | 58.1 | 65.1 | 51.2 | met |
-| stability_foot (phase margin) | >= 45 deg | 59.0 | 63.3 | 54.6 | met |
+| stability_in (phase margin) | >= 45 deg | 54.2 | 55.6 | 49.3 | met |
+| stability_out (phase margin) | >= 45 deg | 55.6 | 63.8 | 47.4 | met |
+| stability_foot (phase margin) | >= 45 deg | 59.4 | 63.7 | 54.8 | met |
 | startup (1 ms ramp to VOUT and IDD settled) | <= 400 us | 68 | 76 | 57 | met |
-| model (model against transistors, 20 and 200 mV) | <= 2 % | 0.20 | 0.42 | 1.03 | met |
+| model (model against transistors, 20 and 200 mV) | <= 2 % | 0.18 | 0.39 | 1.02 | met |
 | logic_bench, logic_reset (Icarus, no corner) | 0 | 0, 0 | | | met |
 | flow_violations (routed, no corner) | 0 | 0 | | | met |
 | flow_slack_slow, flow_slack_fast (5 % derate) | >= 0 ns | 0.650, 0.158 | | | met |
 | linearity_1mhz (stretch) | <= 1 % FS | 17.4 | 17.9 | 15.0 | missed (stretch, gates nothing) |
-| offset_stretch (stretch, 8 samples) | -0.5..0.5 mV | -0.20..0.26 | -0.11..0.17 | -0.10..0.18 | met |
-| imbalance_reset (project row: xover, reset codes, no null) | <= 3 % | 1.49 | 0.73 | 2.76 | met |
+| offset_stretch (stretch, 8 samples) | -0.5..0.5 mV | -0.25..0.14 | -0.19..0.19 | -0.32..0.10 | met |
+| imbalance_reset (project row: xover, reset codes, no null) | <= 3 % | 1.53 | 0.53 | 2.64 | met |
 | vcd_min (project row: lowest C/D node at 200 mV, lin) | >= 0.2 V | 0.300 | 0.314 | 0.279 | met |
-| before_settled (project row: VOUT drift before the search) | <= 0.05 mV | 3.3e-08 | 1.3e-07 | 9.4e-09 | met |
-| lin_settled (project row) | <= 0.05 % FS | 0.0003 | 0.0013 | 0.0003 | met |
+| before_settled (project row: VOUT drift before the search) | <= 0.05 mV | 2.9e-08 | 1.4e-07 | 7.3e-09 | met |
+| lin_settled (project row) | <= 0.05 % FS | 0.0006 | 0.0012 | 0.0002 | met |
 | xover_settled (project row) | <= 0.3 % | 0.0007 | 0.0051 | 0.0001 | met |
-| core_copy (signoff/core.toml: the core alone, Z copy error, extracted) | <= 0.3 % | 0.094 | 0.220 | 0.084 | met |
+| core_copy (signoff/core.toml: the core alone, Z copy error, extracted) | <= 0.3 % | 0.083 | 0.195 | 0.075 | met |
 
 Drawn core (signoff/core.toml, same run): DRC clean in KLayout's and Magic's
-rules, LVS matched, bridge 1199 um2 (69.7 x 17.2 um), ccii_out 14160 um2
-(198.4 x 71.4 um); doc/layout_bridge.png, doc/layout_ccii_out.png. The four
+rules, LVS matched, bridge 1199 um2 (69.7 x 17.2 um), ccii_out 13311 um2
+(199.1 x 66.9 um); doc/layout_bridge.png, doc/layout_ccii_out.png. The four
 planted faults were caught: `layout_z_finger_on_x` by LVS of ccii_out,
 `zn_sink_extra_finger` by imbalance_reset, `dac_bit4_half_units` by the
 model row, `offset_keep_polarity` by the logic bench.
 
 Other figures of the same run (no row): nominal imbalance after the trim
-0.76 / 1.85 / 1.39 %; the noise estimate (.noise, no row) and the error
+0.48 / 2.05 / 1.16 %; the noise estimate (.noise, no row) and the error
 apportionment are in the datasheet. Block figures (schematic unless a line
 says extracted, `signoff sim`, 30 fixed-seed samples at tt) are in
 doc/blocks.md; the crossings of the specification's ranges (schematics) in
@@ -109,15 +108,17 @@ doc/crossings.md, one case still open (pending: crossing_core_fh_lowv).
 
 ## Release
 
-`signoff run --release` on a clean clone of 6b2b83c (after its CI run):
-signoff/core.toml SIGNOFF PASS; signoff/rectifier.toml SIGNOFF FAIL (exit 1),
-on two rows only: `function` (0.6142 to 0.6704 V over 24 samples, limit
-0.6144 to 0.6656 V) and `imbalance` (0.24 to 5.07 %, limit 3 %), both over
-mismatch on the extracted core. Every other row, the four faults and every
-other check passed. What stops a release: those two rows. Neither is marked
-out of reach in the locked limits (only the lock's owner can mark a row so,
-with its three attempts' records); their figures, causes and attempts are in
-signoff/pending and notes/failures.md.
+`signoff run --release` ran on a clean clone of 6b2b83c (after its CI run),
+before ccii_out's fourth cut: signoff/core.toml SIGNOFF PASS;
+signoff/rectifier.toml SIGNOFF FAIL (exit 1) on two rows only, `function`
+(0.6142 to 0.6704 V over 24 samples then) and `imbalance` (0.24 to 5.07 %),
+both over mismatch on the extracted core; every other row, the four faults
+and every other check passed. The fourth cut (c33c564) meets `function`
+(0.6180 to 0.6545 V in CI); `--release` was not run again on it. What stops a
+release now: `imbalance` over mismatch (0.22 to 6.20 %, limit 3 %), which is
+not marked out of reach in the locked limits (only the lock's owner can mark
+a row so, with its three attempts' records); its figures, cause and
+attempts are in signoff/pending and notes/failures.md.
 
 ## Commands
 
@@ -150,33 +151,33 @@ that failed is on `signoff/pending`.
 
 ## CI time (R10)
 
-Measured in the CI run above (`.ci/run` on a clean clone of 6b2b83c, 8 cores,
-empty HOME; one design job used two cores beside it): 29.3 min wall (1759
-s). Build, layout, the unit tests and the core's configuration (DRC, LVS,
-extraction, its row at three corners, its fault) took the first 1.7 min;
-then the rectifier's rows, about 137 core-minutes, from the start and end
-times of each run's files; then its faults, 3.8 min (about 10
-core-minutes). By bench (runs x corners and samples, core-minutes, longest
-run, when its runs started and ended in minutes from the rows' first run):
+Measured in the CI run on c33c564 (`.ci/run` on a clean clone, 8 cores, empty
+HOME, nothing else running): 27.7 min wall (1663 s). Build, layout, the unit
+tests and the core's configuration (DRC, LVS, extraction, its row at three
+corners, its fault) took the first 1.7 min; then the rectifier's rows, about
+119 core-minutes, from the start and end times of each run's files; then its
+faults, 3.9 min (about 10 core-minutes). By bench (runs x corners and
+samples, core-minutes, longest run, when its runs started and ended in
+minutes from the rows' first run):
 
 | bench | runs | core-min | longest run | start .. end |
 |---|---|---|---|---|
-| main (whole IP, logic in d_cosim, 1.86 ms) | 3 + 24 samples | 72.2 | 3.6 min | 0.0 .. 10.7 |
-| lin (50 kHz and 1 MHz, 3 corners) | 6 | 37.0 | 11.6 min | 8.0 .. 23.8 |
-| cmp (30 samples at tt) | 30 | 12.3 | 0.6 min | 9.0 .. 11.9 |
-| xover | 3 | 6.4 | 2.3 min | 8.1 .. 10.9 |
-| loop_in, loop_out, loop_foot, startup | 12 | 3.9 | 0.4 min | 11.5 .. 12.4 |
-| model (command bench, 3 corners) | 3 | 3.1 | 1.1 min | 12.1 .. 13.2 |
-| flow (OpenROAD, one run) | 1 | 1.8 | 1.8 min | 12.2 .. 13.9 |
-| logic (Icarus, one run) | 1 | 0.4 | 0.4 min | 12.2 .. 12.6 |
+| main (whole IP, logic in d_cosim, 1.86 ms) | 3 + 24 samples | 58.4 | 2.8 min | 0.0 .. 8.5 |
+| lin (50 kHz and 1 MHz, 3 corners) | 6 | 37.9 | 12.3 min | 6.6 .. 22.1 |
+| cmp (30 samples at tt) | 30 | 9.8 | 0.5 min | 7.2 .. 9.5 |
+| xover | 3 | 4.8 | 1.6 min | 6.7 .. 8.8 |
+| loop_in, loop_out, loop_foot, startup | 12 | 3.0 | 0.3 min | 9.2 .. 10.0 |
+| model (command bench, 3 corners) | 3 | 2.7 | 1.0 min | 9.7 .. 10.7 |
+| flow (OpenROAD, one run) | 1 | 1.6 | 1.6 min | 9.8 .. 11.3 |
+| logic (Icarus, one run) | 1 | 0.3 | 0.3 min | 9.7 .. 10.0 |
 
-Inside 30 min and 200 core-minutes, by 0.7 min. Still over the
+Inside 30 min and 200 core-minutes (about 130 in all). Still over the
 architecture's 10 min a run: the three 1 MHz linearity runs (a stretch row,
 11 to 12 min each), which start once the main runs are done (the sign-off
 command schedules by row, and that row comes last) and end the rows alone.
 main halved on b0573ef (122 to 62 core-minutes) once its 1 MHz clock became a
 sine that the logic's input bridge squares, running only through the reset
-and the search; the extracted core brought it back to 72.
+and the search.
 
 ## Files
 

@@ -5,7 +5,7 @@ the plan), R11 found while building the first cut, R12 to R16 (round 2, the
 first cut) and R17 to R19 (round 2b, the revised plan), each with the run or
 test that covers it and its current result. All figures are schematic
 (ngspice 45, sky130A), from the CI run `signoff run signoff/rectifier.toml`
-on commit 310b26f (R16: on b0573ef; R10: on 6b2b83c) unless a row names a block bench run with `signoff sim`
+on commit 310b26f (R16: on b0573ef; R10: on c33c564) unless a row names a block bench run with `signoff sim`
 (fixed seeds; the same figures come back on every run of the same netlists).
 The cases of the second review of the plan are in the second review's
 write-up (doc/design_review.rst).
@@ -21,7 +21,7 @@ write-up (doc/design_review.rst).
 | R7 | Crossover and imbalance could pass on sign alone. | scripts/measure.py: absolute values, imbalance over max(p+, p-); tests both orders. | Tests pass (30), main's imbalance included; each half-wave's peak refined by a parabola through its largest sample (tested). |
 | R8 | trim_us could not fail. | TRIM_EN to the later of TRIM_DONE and VOUT within LSB/2; tested with a late-settling VOUT. | `trim_time` 878.6 to 882.3 us over the 24 samples and the nominal runs: met. |
 | R9 | SAR trials from C0 miss targets in 32-48. | rtl/trim_sar.sv clears each code, then one trial bit at a time, in both phases. | Built; codes 22 to 42 and null codes 17 to 41 reached in the main runs. The committed logic bench comes with the model (pending: logic_bench). |
-| R10 | CI time did not add up. | README's CI table from the CI run's log. | See the README (CI time): the CI run on 6b2b83c (drawn core extracted, model, logic and flow benches added) took 29.3 min wall on 8 cores, about 150 core-minutes (23.8 min and 120 on b0573ef; 35.2 and 188 before main's clock change); the 1 MHz linearity runs (stretch) take 11 to 12 min, over the 10 min a run that the architecture asks. |
+| R10 | CI time did not add up. | README's CI table from the CI run's log. | See the README (CI time): the CI run on c33c564 (drawn core extracted, model, logic and flow benches) took 27.7 min wall on 8 cores, about 130 core-minutes (23.8 min and 120 on b0573ef; 35.2 and 188 before main's clock change); the 1 MHz linearity runs (stretch) take 11 to 12 min, over the 10 min a run that the architecture asks. |
 | R11 | Sink-side bridge node at full scale below the Z outputs' range; no fixed foot fits both ss_cold and ff_hot. | Fixed top TR = VREF + V_D(I_TR), foot driver; rows `function`, `linearity` at ff_hot; `vcd_min`; new locked row `stability_foot`. | Built. T 1.033 / 1.151 / 0.898 V, BT 0.437 / 0.270 / 0.637 V (`blk_core`). Nominal function 0.6362 V and linearity 0.23 % at ff_hot: met. `stability_foot` 61.6 / 65.8 / 57.0 deg: met. |
 | R12 | Input-side offset current d unbalances the half-waves. | Null DAC into ccii_in's X, sense switches, null comparator, null phase in trim_sar; locked row `imbalance` (main, after the whole trim, 8 samples at each corner); `blk_ccii_in` d_na over 30 samples. | The null works (null codes 17 to 41 over 24 samples; nominal imbalance after the trim 0.64 / 1.87 / 1.31 %). d sigma 81.5 nA over 30 samples (budget 70), null span +-278 nA. Row `imbalance` missed (R19): pending. |
 | R13 | Full-scale gain spreads over mismatch. | Locked row `function` over 8 samples at each corner; `blk_core` (Z copy) and `blk_ccii_in` (half-wave gains) over 30 samples. | Met: `function` 0.6159 to 0.6624 V over 24 samples (limit 0.6144..0.6656). Input conveyor's A copies degenerated (third cut): full-scale half-wave gains 2.00 / 1.93 % sigma, their mean 1.14 % (`blk_ccii_in`); Z copy gain 1.17 % (`blk_core`; a third cut met 0.44 % but raised the 500 kHz imbalance at ff_hot and was taken out, failure notes). |
