@@ -54,7 +54,10 @@ comparator); the levels above are SPICE (`blocks/core.spice`,
 From the CI run (`.ci/run` on a clean clone, `signoff run` on both
 configurations) on commit c33c564 (2026-12-25): signoff/core.toml SIGNOFF
 PASS; signoff/rectifier.toml failed only because the pending list still held
-the function row, met in that run (4ac06b0 takes it off; same circuit).
+the function row, met in that run. 4ac06b0 takes it off (same circuit): its
+CI run (clean clone, empty HOME) ends SIGNOFF PASS for the core and SIGNOFF
+OPEN for the rectifier, exit 0, with the same figures; only `imbalance`
+fails, and it is on the pending list.
 Simulated: the drawn core (bridge, ccii_out) as its capacitance-only
 extraction, the other cells as schematics ("extracted core" below); cmp
 simulates the itov and comparator schematics; the logic and flow rows are
