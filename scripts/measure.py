@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
-"""errand-bridge: the figures of the lin, xover and main benches.
+"""errand-bridge: the figures of the lin, xover, halves, main and startup benches.
 
 Each bench's deck writes its waveforms with ngspice's `wrdata` (one time
 column, a header of vector names) into its run folder; this script reads that
 file and prints the figures as `name = number`, the form the sign-off command
-judges. Anything missing, garbled or too short to measure is an error: the
-script prints the reason and exits non-zero, and prints no figure.
+judges. The xover and halves decks first write their three operating points
+(a DC sweep of VIN's level: its own header, `v-sweep` first), then append the
+transient under its own header. Anything missing, garbled or too short to
+measure is an error: the script prints the reason and exits non-zero, and
+prints no figure.
 
     python3 scripts/measure.py lin   FILE     linearity: err_pct_fs
-    python3 scripts/measure.py xover FILE     crossover: err_pct, imbalance_pct
+    python3 scripts/measure.py xover FILE     crossover: err_pct, imbalance_pct, imb_dc_pct, dyn_abs_pct
+    python3 scripts/measure.py halves FILE    half-wave balance: imb_dc_pct, imb_500k_pct, dyn_pct, ...
     python3 scripts/measure.py main  FILE     main: trim_us, code_margin_lsb, imbalance_pct, ...
     python3 scripts/measure.py startup FILE   startup: ready_us
 
@@ -17,6 +21,7 @@ the decks; they are written once below and the decks follow them.
 """
 
 import math
+import os
 import sys
 
 # --- the benches' schedules (seconds) ---------------------------------------
@@ -30,6 +35,14 @@ WINDOW = 40e-6  # 2 periods at 50 kHz, 20 at 500 kHz, 40 at 1 MHz
 
 # xover: segments of zero input, 20 mV at 50 kHz, 20 mV at 500 kHz.
 XOVER_SEGMENTS = ("zero", "f50k", "f500k")
+
+# xover and halves: three operating points, VIN at VCM - DC_STEP, VCM and VCM + DC_STEP.
+DC_STEP = 20e-3
+# halves: a 200 us transient from the VCM point, 20 mV peak at 500 kHz from t = 0;
+# the half-wave peaks over its last 40 us (20 periods).
+HALVES_RECORD = 200e-6
+HALVES_WINDOW = (160e-6, 200e-6)
+HALVES_C0 = 30                 # the output DAC's reset code, which the deck sets
 
 # main: the trim bench's fixed schedule.
 MAIN_TRIM_EN = 410e-6             # TRIM_EN rises, 400 us after VDD reached 90% (the startup row's bound)
@@ -53,20 +66,23 @@ class MeasureError(Exception):
 
 # --- reading -------------------------------------------------------------------
 
-def read_wrdata(path):
-    """{vector name: [floats]} from a wrdata file written with wr_singlescale and wr_vecnames."""
+def _rows(path):
+    """(line number, words) of each non-blank line of a file."""
     try:
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
+            return [(number, line.split()) for number, line in enumerate(handle, start=1) if line.strip()]
     except OSError as error:
         raise MeasureError(f"can't read {path}: {error.strerror}") from None
-    if len(lines) < 3:
-        raise MeasureError(f"{path} holds {len(lines)} lines, too few to measure")
-    names = [name.lower() for name in lines[0]]
-    if names[0] != "time" or len(set(names)) != len(names):
-        raise MeasureError(f"{path}: the header {' '.join(lines[0])!r} is not 'time' and distinct vector names")
+
+
+def _table(path, rows, scale):
+    """{vector name: [floats]} of one wrdata table: a header of distinct names, `scale` first, then rows."""
+    (_, header), body = rows[0], rows[1:]
+    names = [name.lower() for name in header]
+    if names[0] != scale or len(set(names)) != len(names):
+        raise MeasureError(f"{path}: the header {' '.join(header)!r} is not {scale!r} and distinct vector names")
     columns = {name: [] for name in names}
-    for number, words in enumerate(lines[1:], start=2):
+    for number, words in body:
         if len(words) != len(names):
             raise MeasureError(f"{path}, line {number}: {len(words)} values under {len(names)} names")
         try:
@@ -77,10 +93,41 @@ def read_wrdata(path):
             raise MeasureError(f"{path}, line {number}: a value is not finite")
         for name, value in zip(names, values):
             columns[name].append(value)
+    return columns
+
+
+def _transient(path, rows):
+    if len(rows) < 3:
+        raise MeasureError(f"{path} holds {len(rows)} lines of a transient, too few to measure")
+    columns = _table(path, rows, "time")
     time = columns["time"]
     if any(b < a for a, b in zip(time, time[1:])):
         raise MeasureError(f"{path}: time runs backwards")
     return columns
+
+
+def read_wrdata(path):
+    """{vector name: [floats]} from a wrdata file written with wr_singlescale and wr_vecnames."""
+    return _transient(path, _rows(path))
+
+
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
+def read_op_and_tran(path):
+    """(operating points, transient) from a file holding two wrdata tables, each under its own
+    header: the DC sweep's (`v-sweep` first), then the transient's (`time` first)."""
+    rows = _rows(path)
+    starts = [k for k, (_, words) in enumerate(rows) if not _is_number(words[0])]
+    if len(starts) != 2 or starts[0] != 0:
+        raise MeasureError(f"{path}: {len(starts)} table headers, not the operating points' and the transient's")
+    op = _table(path, rows[:starts[1]], "v-sweep")
+    return op, _transient(path, rows[starts[1]:])
 
 
 def need(columns, *names):
@@ -188,12 +235,41 @@ def half_wave_peaks(t, vin, vrec, start, stop, zero):
     return sum(peaks[1]) / len(peaks[1]), sum(peaks[-1]) / len(peaks[-1])
 
 
-def imbalance_pct(p_pos, p_neg):
-    """|p+ - p-| / max(p+, p-) in % (R7: absolute, over the larger peak)."""
+def signed_imbalance_pct(p_pos, p_neg):
+    """(p+ - p-) / max(p+, p-) in %: positive when the half with the input above VCM is the larger."""
     larger = max(p_pos, p_neg)
     if larger <= 0:
         raise MeasureError(f"no half-wave peak rises above the zero-input level ({p_pos:g}, {p_neg:g} V)")
-    return 100 * abs(p_pos - p_neg) / larger
+    return 100 * (p_pos - p_neg) / larger
+
+
+def imbalance_pct(p_pos, p_neg):
+    """|p+ - p-| / max(p+, p-) in % (R7: absolute, over the larger peak)."""
+    return abs(signed_imbalance_pct(p_pos, p_neg))
+
+
+def dc_halves(op):
+    """VREC - VREF at the VCM operating point, and each half's DC level above it:
+    (zero, p+ at VCM + DC_STEP, p- at VCM - DC_STEP)."""
+    sweep, vin, vrec, vref = need(op, "v-sweep", "vin", "vrec", "vref")
+    if len(sweep) != 3:
+        raise MeasureError(f"{len(sweep)} operating points, not 3 (VCM - 20 mV, VCM, VCM + 20 mV)")
+    for k in (1, 2):
+        if abs(sweep[k] - sweep[k - 1] - DC_STEP) > 1e-6:
+            raise MeasureError(f"the operating points' levels {sweep} are not {DC_STEP:g} V apart, rising")
+        if abs(vin[k] - vin[k - 1] - DC_STEP) > 0.01 * DC_STEP:
+            raise MeasureError(f"VIN at the operating points {vin} does not step by {DC_STEP:g} V")
+    low, zero, high = (a - b for a, b in zip(vrec, vref))
+    p_pos, p_neg = high - zero, low - zero
+    if p_pos <= 0 or p_neg <= 0:
+        raise MeasureError(f"a DC half does not rise above the VCM level (p+ {p_pos:g}, p- {p_neg:g} V)")
+    return zero, p_pos, p_neg
+
+
+def balance(dc_pos, dc_neg, p_pos, p_neg):
+    """The signed imbalances at DC and at the carrier, and the part that the carrier's frequency makes."""
+    imb_dc, imb_ac = signed_imbalance_pct(dc_pos, dc_neg), signed_imbalance_pct(p_pos, p_neg)
+    return imb_dc, imb_ac, imb_ac - imb_dc
 
 
 def settled_time(t, y, final, tolerance, after):
@@ -257,7 +333,7 @@ def lin(columns):
     return figures
 
 
-def xover(columns):
+def xover(op, columns):
     t, vin, vrec, vout, vref = need(columns, "time", "vin", "vrec", "vout", "vref")
     if t[-1] < SEGMENT * len(XOVER_SEGMENTS) * (1 - 1e-6):
         raise MeasureError(f"the record ends at {t[-1]:g} s, before the last segment")
@@ -265,9 +341,42 @@ def xover(columns):
     windows = [(k * SEGMENT + SETTLE, k * SEGMENT + SETTLE + WINDOW) for k in range(len(XOVER_SEGMENTS))]
     zero, m50, m500 = (window_mean(t, diff, *w) for w in windows)
     p_pos, p_neg = half_wave_peaks(t, vin, diff, *windows[2], zero)
+    _, dc_pos, dc_neg = dc_halves(op)
+    imb_dc, imb_ac, dyn = balance(dc_pos, dc_neg, p_pos, p_neg)
     return {"zero_v": zero, "m50_v": m50 - zero, "m500_v": m500 - zero, "p_pos_v": p_pos, "p_neg_v": p_neg,
             "err_pct": crossover_pct(zero, m50, m500), "imbalance_pct": imbalance_pct(p_pos, p_neg),
-            "settle_pct": 100 * settle_residue(t, vrec, vout, windows[1:]) / (m50 - zero)}
+            "settle_pct": 100 * settle_residue(t, vrec, vout, windows[1:]) / (m50 - zero),
+            "dc_pos_v": dc_pos, "dc_neg_v": dc_neg, "imb_dc_pct": imb_dc, "imb_500k_pct": imb_ac,
+            "dyn_abs_pct": abs(dyn)}
+
+
+def halves(op, columns, expect_ncode=None):
+    """The half-waves at DC and at 500 kHz, one draw: signed imbalances, their difference, and how far
+    each half's 500 kHz peak lies from its DC level. expect_ncode, when given, must be the null code
+    that the pins carry at the VCM operating point."""
+    t, vin, vrec, vref = need(columns, "time", "vin", "vrec", "vref")
+    if t[-1] < HALVES_RECORD * (1 - 1e-6):
+        raise MeasureError(f"the record ends at {t[-1]:g} s, before {HALVES_RECORD:g} s")
+    zero, dc_pos, dc_neg = dc_halves(op)
+    vdd, *bits = need(op, "vdd", "d5", "d4", "d3", "d2", "d1", "d0", "n5", "n4", "n3", "n2", "n1", "n0")
+    code = code_of([bit[1] for bit in bits[:6]], vdd[1])
+    ncode = code_of([bit[1] for bit in bits[6:]], vdd[1])
+    if code != HALVES_C0:
+        raise MeasureError(f"the output DAC's pins carry {code}, not the reset code {HALVES_C0}")
+    if expect_ncode is not None:
+        try:
+            expected = float(expect_ncode)
+        except ValueError:
+            raise MeasureError(f"the null code parameter {expect_ncode!r} is not a number") from None
+        if expected != ncode:
+            raise MeasureError(f"the null code's pins carry {ncode}, not the parameter's {expect_ncode}")
+    diff = [a - b for a, b in zip(vrec, vref)]
+    p_pos, p_neg = half_wave_peaks(t, vin, diff, *HALVES_WINDOW, zero)
+    imb_dc, imb_ac, dyn = balance(dc_pos, dc_neg, p_pos, p_neg)
+    return {"code": code, "ncode": ncode, "dc_zero_v": zero, "dc_pos_v": dc_pos, "dc_neg_v": dc_neg,
+            "p_pos_v": p_pos, "p_neg_v": p_neg, "imb_dc_pct": imb_dc, "imb_500k_pct": imb_ac,
+            "dyn_pct": dyn, "dyn_abs_pct": abs(dyn),
+            "gpos_dyn_pct": 100 * (p_pos / dc_pos - 1), "gneg_dyn_pct": 100 * (p_neg / dc_neg - 1)}
 
 
 def half_drift(t, y, start, stop):
@@ -339,7 +448,9 @@ def startup(columns):
     }
 
 
-BENCHES = {"lin": lin, "xover": xover, "main": main, "startup": startup}
+BENCHES = {"lin": lin, "xover": xover, "halves": halves, "main": main, "startup": startup}
+# the benches whose file holds the operating points' table before the transient's
+WITH_OP = ("xover", "halves")
 
 
 def run(argv):
@@ -347,7 +458,13 @@ def run(argv):
         print(f"usage: {argv[0]} {{{'|'.join(BENCHES)}}} FILE", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[1]](read_wrdata(argv[2]))
+        if argv[1] == "halves":
+            # signoff passes a row's `at` parameter to the post script as SIGNOFF_NCODE
+            figures = halves(*read_op_and_tran(argv[2]), os.environ.get("SIGNOFF_NCODE"))
+        elif argv[1] in WITH_OP:
+            figures = BENCHES[argv[1]](*read_op_and_tran(argv[2]))
+        else:
+            figures = BENCHES[argv[1]](read_wrdata(argv[2]))
     except MeasureError as error:
         print(f"Error: {argv[1]}: {error}")
         return 1

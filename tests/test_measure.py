@@ -34,8 +34,29 @@ def write(columns, text=None):
     return handle.name
 
 
-def cli(*args):
-    done = subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True)
+def table(columns):
+    return " ".join(columns) + "\n" + "".join(" ".join(f"{v:.12e}" for v in row) + "\n" for row in zip(*columns.values()))
+
+
+def write_op_and_tran(op, tran):
+    """A file as the xover and halves decks write it: the operating points' table, then the transient's."""
+    return write(None, table(op) + table(tran))
+
+
+def op_record(zero, dc_pos, dc_neg, ncode=32, code=30, vdd=1.8):
+    """Three operating points: VIN at 0.58, 0.60 and 0.62 V; VREC - VREF at zero + dc_neg, zero and
+    zero + dc_pos; the code pins' levels (most significant first) of `code` and `ncode`."""
+    record = {"v-sweep": [0.58, 0.60, 0.62], "vin": [0.58, 0.60, 0.62],
+              "vrec": [0.3 + zero + dc_neg, 0.3 + zero, 0.3 + zero + dc_pos], "vref": [0.3] * 3, "vdd": [vdd] * 3}
+    for name, value in (("d", code), ("n", ncode)):
+        for k in range(5, -1, -1):
+            record[f"{name}{k}"] = [vdd * ((value >> k) & 1)] * 3
+    return record
+
+
+def cli(*args, env=None):
+    done = subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True,
+                          env=None if env is None else dict(os.environ, **env))
     return done.returncode, done.stdout
 
 
@@ -220,13 +241,16 @@ class Benches(unittest.TestCase):
             vrec.append(0.31 + g * half * 5.0 * amp * abs(s))
         return {"time": t, "vin": vin, "vrec": vrec, "vout": list(vrec), "vref": [0.3] * len(t)}
 
+    def xover_figures(self, record, op=None):
+        return m.xover(*m.read_op_and_tran(write_op_and_tran(op or op_record(0.01, 0.1, 0.1), record)))
+
     def test_xover_known(self):
-        figures = m.xover(m.read_wrdata(write(self.xover_record(0.95))))
+        figures = self.xover_figures(self.xover_record(0.95))
         self.assertAlmostEqual(figures["zero_v"], 0.01, places=5)
         self.assertAlmostEqual(figures["err_pct"], 5.0, delta=0.05)
         self.assertLess(figures["imbalance_pct"], 0.1)
-        low = m.xover(m.read_wrdata(write(self.xover_record(1.0, pos_gain=1.0, neg_gain=0.96))))
-        high = m.xover(m.read_wrdata(write(self.xover_record(1.0, pos_gain=0.96, neg_gain=1.0))))
+        low = self.xover_figures(self.xover_record(1.0, pos_gain=1.0, neg_gain=0.96))
+        high = self.xover_figures(self.xover_record(1.0, pos_gain=0.96, neg_gain=1.0))
         self.assertAlmostEqual(low["imbalance_pct"], 4.0, delta=0.05)
         self.assertAlmostEqual(high["imbalance_pct"], 4.0, delta=0.05)
         self.assertGreater(low["p_pos_v"], low["p_neg_v"])
@@ -234,7 +258,25 @@ class Benches(unittest.TestCase):
         self.assertLess(figures["settle_pct"], 1e-6)
         unsettled = self.xover_record(1.0)
         unsettled["vout"] = [v + (1e-3 if 360e-6 <= a <= 400e-6 else 0.0) for a, v in zip(unsettled["time"], unsettled["vrec"])]
-        self.assertAlmostEqual(m.xover(m.read_wrdata(write(unsettled)))["settle_pct"], 100 * 1e-3 / (5.0 * 0.02 * 2 / math.pi), delta=0.05)
+        self.assertAlmostEqual(self.xover_figures(unsettled)["settle_pct"], 100 * 1e-3 / (5.0 * 0.02 * 2 / math.pi), delta=0.05)
+
+    def test_xover_dc_and_dynamic_both_orders(self):
+        # 500 kHz peaks 0.1 and 0.096 V (+4.0 %); DC levels 0.099 and 0.1 V (-1.0 %): the carrier's
+        # own part is +5.0 %, and the same size with both halves swapped
+        for sign, pos, neg, dc_pos, dc_neg in ((1, 1.0, 0.96, 0.099, 0.1), (-1, 0.96, 1.0, 0.1, 0.099)):
+            figures = self.xover_figures(self.xover_record(1.0, pos_gain=pos, neg_gain=neg),
+                                         op_record(0.01, dc_pos, dc_neg))
+            self.assertAlmostEqual(figures["imb_dc_pct"], sign * -1.0, delta=1e-6)
+            self.assertAlmostEqual(figures["imb_500k_pct"], sign * 4.0, delta=0.01)
+            self.assertAlmostEqual(figures["dyn_abs_pct"], 5.0, delta=0.01)
+            self.assertAlmostEqual(figures["dc_pos_v"], dc_pos, delta=1e-9)
+            self.assertAlmostEqual(figures["imbalance_pct"], 4.0, delta=0.05)
+
+    def test_xover_without_operating_points_fails(self):
+        path = write(self.xover_record(1.0))
+        code, out = cli("xover", path)
+        self.assertEqual(code, 1)
+        self.assertNotIn("err_pct", out)
 
     def main_record(self, vout_of, done_at, code_bits, idd=90e-6, ncode_bits=(1, 0, 0, 0, 0, 0),
                     pos_gain=1.0, neg_gain=1.0):
@@ -343,6 +385,99 @@ class Benches(unittest.TestCase):
         self.assertGreater(expect, 793e-6)
         self.assertAlmostEqual(figures["trim_us"], 1e6 * expect, delta=0.3)
         self.assertEqual(figures["code_margin_lsb"], 31)
+
+
+def halves_tran(p_pos, p_neg, zero=0.004, end=m.HALVES_RECORD):
+    """The halves transient: 20 mV peak at 500 kHz from t = 0 on VCM; VREC - VREF rests `zero` above
+    VREF and peaks p_pos over the half periods with VIN above VCM, p_neg below."""
+    t = grid(end, 10e-9)
+    vin, vrec = [], []
+    for a in t:
+        s = math.sin(2 * math.pi * 500e3 * a)
+        vin.append(0.6 + 0.02 * s)
+        vrec.append(0.3 + zero + (p_pos if s > 0 else p_neg) * abs(s))
+    return {"time": t, "vin": vin, "vrec": vrec, "vref": [0.3] * len(t)}
+
+
+class Halves(unittest.TestCase):
+    def figures(self, op, tran, ncode=None):
+        return m.halves(*m.read_op_and_tran(write_op_and_tran(op, tran)), ncode)
+
+    def test_known_both_orders(self):
+        # DC halves 0.100 and 0.098 V: +2.0 %; at 500 kHz 0.097 and 0.099 V: -2.0202 %; the carrier's
+        # own part -4.0202 %; the positive half falls 3 % at 500 kHz, the negative one rises 1.0204 %.
+        # Swapping both halves flips every signed figure and swaps the two halves' own figures.
+        known = {"imb_dc_pct": 2.0, "imb_500k_pct": -100 * 0.002 / 0.099, "dyn_pct": -2.0 - 100 * 0.002 / 0.099}
+        first = self.figures(op_record(0.004, 0.100, 0.098), halves_tran(0.097, 0.099))
+        swapped = self.figures(op_record(0.004, 0.098, 0.100), halves_tran(0.099, 0.097))
+        for name, value in known.items():
+            self.assertAlmostEqual(first[name], value, delta=0.002, msg=name)
+            self.assertAlmostEqual(swapped[name], -value, delta=0.002, msg=name)
+        self.assertAlmostEqual(first["dyn_abs_pct"], 4.0202, delta=0.002)
+        self.assertAlmostEqual(swapped["dyn_abs_pct"], 4.0202, delta=0.002)
+        self.assertAlmostEqual(first["gpos_dyn_pct"], -3.0, delta=0.002)
+        self.assertAlmostEqual(first["gneg_dyn_pct"], 100 * (0.099 / 0.098 - 1), delta=0.002)
+        self.assertAlmostEqual(swapped["gpos_dyn_pct"], 100 * (0.099 / 0.098 - 1), delta=0.002)
+        self.assertAlmostEqual(swapped["gneg_dyn_pct"], -3.0, delta=0.002)
+        self.assertAlmostEqual(first["dc_zero_v"], 0.004, delta=1e-9)
+        self.assertAlmostEqual(first["dc_pos_v"], 0.100, delta=1e-9)
+        self.assertAlmostEqual(first["dc_neg_v"], 0.098, delta=1e-9)
+        self.assertAlmostEqual(first["p_pos_v"], 0.097, delta=2e-6)
+        self.assertAlmostEqual(first["p_neg_v"], 0.099, delta=2e-6)
+        self.assertEqual((first["code"], first["ncode"]), (30, 32))
+
+    def test_peaks_above_the_dc_zero(self):
+        # the peaks are taken above the VCM operating point's level: a rest 4 mV higher in the
+        # transient than at DC reads as 4 mV on both peaks
+        figures = self.figures(op_record(0.004, 0.1, 0.1), halves_tran(0.096, 0.096, zero=0.008))
+        self.assertAlmostEqual(figures["p_pos_v"], 0.1, delta=2e-6)
+        self.assertAlmostEqual(figures["imb_500k_pct"], 0.0, delta=0.002)
+
+    def test_null_code_read_and_checked(self):
+        op = op_record(0.004, 0.1, 0.1, ncode=29)
+        self.assertEqual(self.figures(op, halves_tran(0.1, 0.1), ncode="29.0")["ncode"], 29)
+        with self.assertRaises(m.MeasureError):
+            self.figures(op, halves_tran(0.1, 0.1), ncode="30")
+        with self.assertRaises(m.MeasureError):
+            self.figures(op_record(0.004, 0.1, 0.1, code=31), halves_tran(0.1, 0.1))
+        path = write_op_and_tran(op, halves_tran(0.1, 0.1))
+        code, out = cli("halves", path, env={"SIGNOFF_NCODE": "33"})
+        self.assertEqual(code, 1)
+        self.assertNotIn("dyn_pct", out)
+        code, out = cli("halves", path, env={"SIGNOFF_NCODE": "29"})
+        self.assertEqual(code, 0)
+        self.assertIn("ncode = 29", out)
+
+    def assert_fails(self, text):
+        code, out = cli("halves", write(None, text))
+        self.assertEqual(code, 1, out)
+        self.assertTrue(out.startswith("Error"))
+        self.assertNotIn("dyn_pct", out)
+
+    def test_missing_operating_point_line_fails(self):
+        op = {name: values[:2] for name, values in op_record(0.004, 0.1, 0.098).items()}
+        self.assert_fails(table(op) + table(halves_tran(0.1, 0.1)))
+        # no operating points at all
+        self.assert_fails(table(halves_tran(0.1, 0.1)))
+
+    def test_garbled_operating_point_line_fails(self):
+        good = table(op_record(0.004, 0.1, 0.098)).split("\n")
+        tran = table(halves_tran(0.1, 0.1))
+        words = good[2].split()
+        for bad in (" ".join(words[:2] + ["3.04e-0x"] + words[3:]),    # VREC not a number
+                    " ".join(words[:-1]),                              # a value short
+                    "oops " + good[2],                                 # a stray word: a third header
+                    good[2].replace("6.000", "6.100", 1)):             # the sweep is not 20 mV steps
+            lines = list(good)
+            lines[2] = bad
+            self.assert_fails("\n".join(lines) + tran)
+
+    def test_dc_half_below_the_rest_fails(self):
+        with self.assertRaises(m.MeasureError):
+            self.figures(op_record(0.004, 0.1, -0.001), halves_tran(0.1, 0.1))
+
+    def test_short_record_fails(self):
+        self.assert_fails(table(op_record(0.004, 0.1, 0.098)) + table(halves_tran(0.1, 0.1, end=150e-6)))
 
 
 def startup_record(t_vout_tau=20e-6, idd_step_at=1.1e-3, end=2.5e-3):
