@@ -7,13 +7,15 @@
 #               both configurations (the drawn core, then the rectifier)
 #   make crossings  each block's shortest bench at the crossings of the
 #               specification's ranges (outside CI; results in build/crossings/)
+#   make halves the half-waves' apportioning record (outside CI; results in
+#               build/halves/, summary.txt)
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := bias ccii_in bridge ccii_out itov comparator
 NETLISTS := $(BLOCKS:%=build/%.spice)
 CONFIG := signoff/rectifier.toml
 
-.PHONY: all build netlists logic main test unit signoff crossings layout layout-png
+.PHONY: all build netlists logic main test unit signoff crossings halves layout layout-png
 all: main
 
 build: netlists logic layout
@@ -66,6 +68,19 @@ crossings: build
 	  cp build/signoff/crossings.sim.$$b/spec/$$b/$$c/run.log build/crossings/$$b.$$c.log 2>/dev/null; \
 	  [ $$rc -eq 0 ] || fail=1; \
 	done; done; exit $$fail
+
+# The half-waves' apportioning record (records/halves.toml, outside signoff/ so
+# that CI does not run it): the halves bench on its two stretch rows, NCODE 32
+# over 8 mismatch samples and NCODE 28 to 34 nominal, at tt, ss_cold and
+# ff_hot, 3 runs at a time (45 runs, about 1 min each). Every run's folder is
+# kept under build/halves/sim/spec/halves/; scripts/halves_summary.py writes
+# build/halves/summary.txt. The target fails if signoff sim or a run failed.
+halves: build
+	@mkdir -p build/halves
+	@signoff sim records/halves.toml halves -j 3 --out build/halves/sim > build/halves/sim.txt 2>&1; rc=$$?; \
+	  cat build/halves/sim.txt; echo "signoff sim: exit status $$rc"; \
+	  python3 scripts/halves_summary.py records/halves.toml build/halves/sim/spec/halves > build/halves/summary.txt; src=$$?; \
+	  cat build/halves/summary.txt; [ $$rc -eq 0 ] && [ $$src -eq 0 ]
 
 # The drawn core: layout/core.tcl draws bridge and ccii_out from the kit's
 # device generators into build/layout/ (GDS, never committed).

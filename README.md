@@ -142,6 +142,11 @@ attempts are in signoff/pending and notes/failures.md.
     make crossings  each block's shortest bench at the crossings of the
                   specification's ranges (crossings/crossings.toml, outside
                   CI; about 25 runs, one at a time)
+    make halves   the half-waves' apportioning record (records/halves.toml,
+                  outside CI): the halves bench at NCODE 32 over 8 mismatch
+                  samples and nominal over NCODE 28 to 34, at tt, ss_cold and
+                  ff_hot (45 runs, 3 at a time); every run's folder and
+                  build/halves/summary.txt (scripts/halves_summary.py)
 
 Tools the project needs: `signoff` (the sign-off command, installed on this
 machine), ngspice 45 with its d_cosim and Icarus Verilog 13 (ivlng), xschem,
@@ -191,12 +196,12 @@ layout/core.tcl           the drawn core: bridge and ccii_out from the kit's
                           device generators, explicit placement and wires
                           (Magic Tcl); scripts/layout_png.py draws its PNGs
 blocks/rectifier.spice    the analog top, six blocks wired (two comparators)
-benches/*.sp              ngspice decks: main lin xover cmp ncmp startup noise
-                          loop_in loop_out loop_foot (loop_probe.sp, shared),
-                          each block's shortest bench blk_*.sp; sources.sp
+benches/*.sp              ngspice decks: main lin xover halves cmp ncmp startup
+                          noise loop_in loop_out loop_foot (loop_probe.sp,
+                          shared), each block's shortest bench blk_*.sp; sources.sp
                           (bench current sources with output resistance and
                           compliance), refs.sp, fixture.sp, logic_c0.sp
-scripts/measure.py        the figures of main, lin, xover and startup;
+scripts/measure.py        the figures of main, lin, xover, halves and startup;
                           tests/test_measure.py
 rtl/trim_sar.sv           the trim search, null phase then offset phase
                           (synthesisable SystemVerilog)
@@ -206,6 +211,9 @@ signoff/core.toml         the drawn core (kind analog): DRC, LVS, extraction,
                           its row core_copy (benches/core_dc.sp), layout fault
 crossings/crossings.toml  the crossings of the specification's ranges, outside
                           CI (make crossings); results in doc/crossings.md
+records/halves.toml       the half-waves' apportioning record, outside CI
+                          (make halves; scripts/halves_summary.py); results in
+                          doc/blocks.md
 tests/faults/             planted faults (patches applied to a copy by signoff)
 doc/blocks.md             ports, levels, bias contract, trim timing, matching
 doc/review.md             the project's review table (R1-R19)
