@@ -130,3 +130,97 @@ VREF). SHORT then falls (the half-LSB centring unit engages) and TRIM_DONE
 rises: 879 periods from TRIM_EN at 1 MHz. A TRIM_EN edge during a search is
 ignored. Reset: CODE = C0 = 30, NCODE = 32, SHORT = NULLPH = 0. The main bench
 raises TRIM_EN 400 us after VDD reaches 90%, the startup row's bound.
+
+## Half-wave balance: the apportioning
+
+The imbalance row's figure (20 mV peak, 500 kHz: |p+ - p-| / max(p+, p-) of
+VREC's half-wave peaks) split into the part the two halves already have at
+DC and the part that only the carrier's frequency makes. The halves bench
+(benches/halves.sp) runs the analog top at the reset output code C0 = 30 and
+a null code NCODE given as a parameter, with no trim search: three operating
+points (VIN at VCM - 20 mV, VCM and VCM + 20 mV through the 1 kOhm source),
+then, in the same run and so the same mismatch draw, 200 us of 20 mV peak at
+500 kHz. With p+ and p- the halves of VREC - VREF above the VCM operating
+point (the DC levels, or the 500 kHz peaks over the last 20 periods):
+
+- imb_dc, imb_500k: 100 (p+ - p-) / max(p+, p-), signed, positive when the
+  half with VIN above VCM is the larger;
+- dyn = imb_500k - imb_dc: the part that only the carrier's frequency makes;
+- gpos_dyn, gneg_dyn: each half's 500 kHz peak over its DC level, less one
+  (which half moves).
+
+All figures in %, of the analog top with the drawn core (bridge, ccii_out)
+as its capacitance-only extraction and the other cells as schematics (each
+run's cells.spice; signoff's table labels these rows "on the schematic").
+The runs:
+
+- halves: `make halves`, that is `signoff sim records/halves.toml halves -j 3
+  --out build/halves/sim`, on the tree of commit 02dc174; rows
+  halves_mismatch (NCODE 32, 8 fixed-seed mismatch samples, seeds 1 to 8, at
+  each corner: 24 runs) and halves_ncode (nominal, NCODE 28 to 34 at each
+  corner: 21 runs); build/halves/summary.txt (scripts/halves_summary.py).
+- main: `signoff sim signoff/rectifier.toml main --corner tt,ss_cold,ff_hot
+  --samples 0 -j 3 --out build/signoff/main0`, same tree: the NCODE that the
+  null search chooses, nominal, and the imbalance after the whole trim.
+- xover at tt (`signoff sim signoff/rectifier.toml xover --corner tt`), on
+  7910b02 and on 9ef4677, which adds the same DC triple before the
+  transient: err_pct 0.0715495 %, imbalance_pct 1.52508 %, bt_pp_mv 17.0151
+  in both; 9ef4677 also prints imb_dc_pct -0.605 % and dyn_abs_pct 0.920 %
+  (the halves run at NCODE 32, tt: -0.605 % and 0.920 %).
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| imb_dc, NCODE 32, nominal | -0.605 | -0.614 | -0.777 | halves_ncode |
+| imb_500k, NCODE 32, nominal | -1.525 | +0.529 | -2.643 | halves_ncode |
+| dyn, NCODE 32, nominal | -0.920 | +1.143 | -1.866 | halves_ncode |
+| gpos_dyn / gneg_dyn, NCODE 32, nominal | -0.55 / +0.38 | +1.73 / +0.57 | -1.95 / -0.07 | halves_ncode |
+| dyn over NCODE 28 .. 34, nominal | -1.023 .. -0.843 | +0.866 .. +1.249 | -1.969 .. -1.789 | halves_ncode |
+| dyn, 8 samples at NCODE 32: mean, sigma (n - 1) | -1.053, 1.079 | +0.829, 1.019 | -1.997, 1.001 | halves_mismatch |
+| dyn, 8 samples: least .. greatest | -2.230 .. +1.296 | -0.483 .. +2.809 | -3.198 .. -0.140 | halves_mismatch |
+| gpos_dyn, 8 samples: mean (least .. greatest) | -0.62 (-1.52 .. +0.84) | +1.47 (-0.15 .. +2.55) | -1.87 (-2.37 .. -0.99) | halves_mismatch |
+| gneg_dyn, 8 samples: mean (least .. greatest) | +0.44 (-0.69 .. +1.04) | +0.56 (-0.72 .. +1.20) | +0.18 (-0.82 .. +0.96) | halves_mismatch |
+| NCODE of the least \|imb_500k\| (the 500 kHz optimum), nominal | 30 (+0.243) | 33 (-0.414) | 29 (-0.401) | halves_ncode |
+| NCODE of the least \|imb_dc\| (a DC null's choice), nominal | 31 (+0.289) | 31 (+0.549) | 31 (-0.097) | halves_ncode |
+| NCODE the null search chooses, nominal | 31 | 31 | 30 | main |
+| imb_500k at that NCODE, nominal | -0.663 | +1.619 | -1.182 | halves_ncode |
+| signed imbalance after the whole trim, nominal | -0.482 | +2.054 | -1.162 | main |
+
+The last row is main's p_pos and p_neg (its 500 kHz segment after the
+search, SHORT fallen and the half-LSB centring unit engaged, peaks above the
+trimmed offset window's level); it lies 0.18 / 0.44 / 0.02 % from the halves
+bench's figure at the same codes, a difference not examined here.
+
+Against NCODE (nominal, halves_ncode), imb_dc / imb_500k:
+
+| NCODE | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 28 | +3.06 / +2.03 | +3.56 / +4.43 | +2.39 / +0.42 |
+| 29 | +2.14 / +1.14 | +2.58 / +3.51 | +1.55 / -0.40 |
+| 30 | +1.22 / +0.24 | +1.55 / +2.55 | +0.75 / -1.18 |
+| 31 | +0.29 / -0.66 | +0.55 / +1.62 | -0.10 / -1.99 |
+| 32 | -0.60 / -1.53 | -0.61 / +0.53 | -0.78 / -2.64 |
+| 33 | -1.53 / -2.41 | -1.61 / -0.41 | -1.62 / -3.44 |
+| 34 | -2.45 / -3.29 | -2.64 / -1.39 | -2.41 / -4.20 |
+
+Each sample at NCODE 32 (halves_mismatch; no null, so the DC halves carry
+the whole input-side offset current), imb_dc / imb_500k / dyn:
+
+| sample | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 | -15.95 / -14.66 / +1.30 | -14.73 / -11.92 / +2.81 | -16.75 / -16.89 / -0.14 |
+| 2 | +4.58 / +3.95 / -0.62 | +4.11 / +5.27 / +1.16 | +4.81 / +3.01 / -1.80 |
+| 3 | +2.24 / +0.79 / -1.45 | +4.53 / +4.22 / -0.31 | +0.85 / -0.48 / -1.33 |
+| 4 | +3.40 / +1.68 / -1.72 | +2.34 / +3.17 / +0.84 | +3.82 / +0.62 / -3.20 |
+| 5 | +4.40 / +2.17 / -2.23 | +3.43 / +2.94 / -0.48 | +4.60 / +1.93 / -2.67 |
+| 6 | +5.29 / +3.69 / -1.61 | +4.08 / +4.61 / +0.53 | +5.88 / +3.76 / -2.12 |
+| 7 | +6.73 / +5.40 / -1.32 | +5.78 / +6.69 / +0.91 | +6.83 / +3.80 / -3.03 |
+| 8 | -2.98 / -3.75 / -0.77 | -2.59 / -1.41 / +1.17 | -3.48 / -5.16 / -1.68 |
+
+What the runs show: one NCODE step moves imb_dc by 0.92 / 1.03 / 0.80 % and
+imb_500k by 0.89 / 0.97 / 0.77 % (tt / ss_cold / ff_hot, the mean step over
+28 to 34), and dyn by 0.03 / 0.06 / 0.03 %; the nominal dyn changes sign with
+the corner (-0.92 / +1.14 / -1.87 %), and the positive half carries most of
+it (gpos_dyn -0.55 / +1.73 / -1.95 %, gneg_dyn +0.38 / +0.57 / -0.07 %); over
+mismatch dyn spreads with a sigma of 1.0 to 1.1 % at each corner. A null at
+the DC balance (31 at every corner; the null search chose 31 / 31 / 30)
+leaves imb_500k at about dyn; the 500 kHz optimum is 30 / 33 / 29.
