@@ -7,6 +7,12 @@
 *   then a 200 us transient from the VCM point, 20 mV peak at 500 kHz from
 *   t = 0, a zero crossing; VREC's half-wave peaks over the last 40 us
 *   (20 periods) above the VCM operating point's level.
+* With ncode = 64 the deck finds the null code itself first: the DC null, a
+* search over NCODE by the same three operating points (bits 5 to 0, each kept
+* while the DC imbalance stays positive, then the least |DC imbalance| of the
+* code found and the next one up), so that each mismatch draw is measured at
+* its own null, as the trim's null phase leaves it, not at a code that leaves
+* its input-side offset current in.
 * Both go into halves.dat: the operating points (with the code bits' levels),
 * then the transient. scripts/measure.py halves prints the signed DC and
 * 500 kHz imbalances 100 (p+ - p-) / max(p+, p-), their difference (the part
@@ -47,10 +53,77 @@ rn2 n2_l n2 1k
 rn3 n3_l n3 1k
 rn4 n4_l n4 1k
 rn5 n5_l n5 1k
+* the parameter as a level, so that the control block can read it
+vncode ncode_l 0 {ncode}
+rncode ncode_l 0 1meg
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* scalars that outlive each analysis' plot live in the constants plot, made
+* there first and then written element-wise
+setplot const
+let ncp = 0
+let vdv = 0
+let imb = 0
+op
+let const.ncp[0] = v(ncode_l)
+let const.vdv[0] = v(vdd)
+destroy
+setplot const
+if ncp > 63.5
+  * the DC null. Steps 0..5: successive approximation, bit 5 - s tried and
+  * kept while the DC imbalance stays positive (NCODE still too low: VREC at
+  * VCM + 20 mV above VREC at VCM - 20 mV, both halves rectified); steps 6
+  * and 7: the code found and the next one up, the one with the smaller
+  * |DC imbalance| kept; step 8: that code set for the runs below
+  setplot const
+  let nc = 0
+  let best = 0
+  let bestabs = 1e9
+  let s = 0
+  while s < 9
+    let c = nc + 2^(5 - s)
+    if s = 6
+      let c = nc
+    end
+    if s = 7
+      let c = nc + 1
+      if c > 63
+        let c = 63
+      end
+    end
+    if s = 8
+      let c = best
+    end
+    let k = 0
+    while k < 6
+      let u = vdv*(floor(c/2^k) - 2*floor(c/2^(k + 1)))
+      set kk = "$&k"
+      alter vn$kk dc = $&u
+      let k = k + 1
+    end
+    if s < 8
+      dc vin_dc 0.58 0.62 0.02
+      let vr = v(vrec)
+      let const.imb[0] = vr[2] - vr[0]
+      destroy
+      setplot const
+      if s < 6
+        if imb > 0
+          let nc = c
+        end
+      else
+        if abs(imb) < bestabs
+          let bestabs = abs(imb)
+          let best = c
+        end
+      end
+    end
+    let s = s + 1
+  end
+  echo "dc_null_code = $&best"
+end
 save vin vrec vref vdd d5 d4 d3 d2 d1 d0 n5 n4 n3 n2 n1 n0
 dc vin_dc 0.58 0.62 0.02
 wrdata halves.dat vin vrec vref vdd d5 d4 d3 d2 d1 d0 n5 n4 n3 n2 n1 n0

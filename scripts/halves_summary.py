@@ -6,10 +6,11 @@
 CONFIG is the record's configuration (records/halves.toml), RUNS the halves
 bench's run folders (OUT/spec/halves, one CORNER_ncode_N[_sample_S] folder a
 run, each with the post.log of scripts/measure.py halves). For each corner:
-the mismatch row's runs (nominal from the code sweep, then each sample) with
+the mismatch rows' runs (nominal from the code sweep, then each sample) with
 imb_dc, imb_500k, dyn, gpos_dyn and gneg_dyn in %, the mean and sigma of dyn
 over the samples, and the code sweep with the code of the least |imb_500k|
-and of the least |imb_dc|. A run that the configuration's rows ask for and
+and of the least |imb_dc|. NCODE 64 stands for the DC null that the deck
+searches in each draw (the code it found is printed beside each run). A run that the configuration's rows ask for and
 that is not there, or whose figures are missing, is listed, and the script
 exits 1.
 """
@@ -58,8 +59,16 @@ def runs(folder):
     return found
 
 
+SEARCH = 64.0  # the halves deck's ncode that asks it to search each draw's DC null
+
+
 def line(label, found):
-    return f"  {label:<10}" + "".join(f"{found[name]:>10.3f}" for name in COLUMNS)
+    text = f"  {label:<10}" + "".join(f"{found[name]:>10.3f}" for name in COLUMNS)
+    return text + (f"   (DC null: NCODE {found['ncode']:g})" if "dc_null_code" in found else "")
+
+
+def code_label(code):
+    return "the DC null" if code == SEARCH else f"NCODE {code:g}"
 
 
 def main(argv):
@@ -81,7 +90,7 @@ def main(argv):
         sampled = sorted(key[1:] for key in results if key[0] == corner and key[2])
         swept = sorted(key[1] for key in results if key[0] == corner and not key[2])
         for code in sorted({code for code, _ in sampled}):
-            print(f"\n{corner}, NCODE {code:g}: nominal and each mismatch sample")
+            print(f"\n{corner}, {code_label(code)}: nominal and each mismatch sample")
             print(head)
             if results.get((corner, code, None)):
                 print(line("nominal", results[corner, code, None]))
@@ -99,8 +108,9 @@ def main(argv):
             print(f"  {'NCODE':<10}" + "".join(f"{name:>10}" for name in HEADS))
             for code in swept:
                 found = results[corner, code, None]
-                print(line(f"{code:g}", found) if found else f"  {code:<10g}failed")
-            done = [(code, results[corner, code, None]) for code in swept if results[corner, code, None]]
+                label = "DC null" if code == SEARCH else f"{code:g}"
+                print(line(label, found) if found else f"  {label:<10}failed")
+            done = [(code, results[corner, code, None]) for code in swept if results[corner, code, None] and code != SEARCH]
             if done:
                 best_ac = min(done, key=lambda pair: abs(pair[1]["imb_500k_pct"]))
                 best_dc = min(done, key=lambda pair: abs(pair[1]["imb_dc_pct"]))

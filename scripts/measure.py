@@ -43,6 +43,7 @@ DC_STEP = 20e-3
 HALVES_RECORD = 200e-6
 HALVES_WINDOW = (160e-6, 200e-6)
 HALVES_C0 = 30                 # the output DAC's reset code, which the deck sets
+HALVES_SEARCH = 64             # ncode = 64: the deck finds each draw's DC null code first
 
 # main: the trim bench's fixed schedule.
 MAIN_TRIM_EN = 410e-6             # TRIM_EN rises, 400 us after VDD reached 90% (the startup row's bound)
@@ -368,7 +369,9 @@ def halves(op, columns, expect_ncode=None):
             expected = float(expect_ncode)
         except ValueError:
             raise MeasureError(f"the null code parameter {expect_ncode!r} is not a number") from None
-        if expected != ncode:
+        if expected == HALVES_SEARCH:
+            pass  # the deck searched the DC null itself: any code 0..63 (code_of read it)
+        elif expected != ncode:
             raise MeasureError(f"the null code's pins carry {ncode}, not the parameter's {expect_ncode}")
     diff = [a - b for a, b in zip(vrec, vref)]
     p_pos, p_neg = half_wave_peaks(t, vin, diff, *HALVES_WINDOW, zero)

@@ -448,6 +448,15 @@ class Halves(unittest.TestCase):
         self.assertEqual(code, 0)
         self.assertIn("ncode = 29", out)
 
+    def test_searched_null_code_any(self):
+        # ncode = 64: the deck searched the DC null itself; whatever code the pins carry is read
+        for found in (0, 17, 63):
+            op = op_record(0.004, 0.1, 0.1, ncode=found)
+            self.assertEqual(self.figures(op, halves_tran(0.1, 0.1), ncode="64.0")["ncode"], found)
+        # any other code beyond 0..63 is still a mismatch with the pins
+        with self.assertRaises(m.MeasureError):
+            self.figures(op_record(0.004, 0.1, 0.1, ncode=63), halves_tran(0.1, 0.1), ncode="65")
+
     def assert_fails(self, text):
         code, out = cli("halves", write(None, text))
         self.assertEqual(code, 1, out)
