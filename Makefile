@@ -1,6 +1,8 @@
 # errand-bridge: build from source, then simulate.
 #   make        netlists, logic and the drawn core from source, then the main
-#               bench at tt
+#               bench at tt; ends 0 when all that it misses is on
+#               signoff/pending (scripts/sim_verdict.py reads signoff's row
+#               lines against that list); SIM_J=N: signoff sim -j N
 #   make layout the drawn core (layout/core.tcl, Magic) into build/layout/
 #   make layout-png  doc/layout_*.png from build/layout/ (KLayout's Python)
 #   make test   what CI runs: build, the measurement tests, signoff run of
@@ -35,8 +37,14 @@ build/trim_sar.vvp: rtl/trim_sar.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $<
 
+# The main bench at tt, nominal and its 8 samples. signoff sim exits 1 on any
+# missed row; scripts/sim_verdict.py passes its lines through and ends 0 only
+# when every row it printed as missed is on signoff/pending, 1 on anything else
+# (a crash, a failed run, no row line, a line it can't read, a miss not listed).
+SIM_J ?=
 main: build
-	signoff sim $(CONFIG) main --corner tt
+	python3 scripts/sim_verdict.py --pending signoff/pending --name $(basename $(notdir $(CONFIG))) -- \
+	  signoff sim $(CONFIG) main --corner tt $(if $(SIM_J),-j $(SIM_J))
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v

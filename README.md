@@ -125,14 +125,25 @@ attempts are in signoff/pending and notes/failures.md.
 
 ## Commands
 
-    make          netlists every schematic (xschem) and compiles the trim logic
-                  (Icarus, for ngspice's d_cosim), then runs the main bench at
-                  tt and prints its figures
+    make          netlists every schematic (xschem), compiles the trim logic
+                  (Icarus, for ngspice's d_cosim) and draws the core, then
+                  runs the main bench at tt (nominal and 8 samples, about 9
+                  min on 2 cores here; SIM_J=N passes -j N to signoff sim)
+                  and prints its figures and rows (they say "on the
+                  schematic", though bridge and ccii_out run as their
+                  extraction). scripts/sim_verdict.py then prints one
+                  line: make ends 0 when every row printed as missed is on
+                  signoff/pending (key rectifier:spec:ROW; `imbalance` on
+                  7910b02), and 1 when signoff sim crashed, a run
+                  failed, a row was not measured, a missed row is not on the
+                  list, no row line was printed or a line can't be read. It
+                  reads signoff's words only and judges no figure; it is not
+                  a sign-off
     make layout   draws the core (layout/core.tcl, Magic) into build/layout/
                   (part of make's build)
     make layout-png  doc/layout_bridge.png, doc/layout_ccii_out.png from it
     make test     what CI runs (.ci/run calls it): build, the measurement
-                  tests (tests/), the pending list, then `signoff run` on
+                  and script tests (tests/), the pending list, then `signoff run` on
                   signoff/core.toml (DRC, LVS, extraction, the core's row) and
                   on signoff/rectifier.toml, each whole
     make model-test, make model-records   the model's tests; its long records
@@ -198,6 +209,8 @@ benches/*.sp              ngspice decks: main lin xover cmp ncmp startup noise
                           compliance), refs.sp, fixture.sp, logic_c0.sp
 scripts/measure.py        the figures of main, lin, xover and startup;
                           tests/test_measure.py
+scripts/sim_verdict.py    make's exit status from signoff sim's row lines
+                          and signoff/pending; tests/test_sim_verdict.py
 rtl/trim_sar.sv           the trim search, null phase then offset phase
                           (synthesisable SystemVerilog)
 signoff/rectifier.toml    the sign-off configuration (kind models), with the
