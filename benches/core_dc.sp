@@ -9,7 +9,10 @@
 *                    conveyor's Z copy of the current that the bridge draws
 *                    from its X (the architecture gives it 0.3 %)
 *   zerr_pct_rload   worst |Iz - (sqrt(I^2 + IB^2) + Is)|, % of 23 uA: the
-*                    rectified output against the ideal bridge law
+*                    rectified output against the ideal bridge law, with I
+*                    the current measured into C (vmc), after the 40 MOhm:
+*                    that resistor's current (0.48 % of I at +-2 uA, tt) is
+*                    not in the figure, as it would be against v(ictl)
 *   vcd_min_v        lowest C/D node over the sweep (the Z sinks' headroom)
 *   copy_gain_pct    the Z copy's gain over the signal, (Iz(I) - Iz(0)) /
 *                    (Ix(I) - Ix(0)) - 1 at I = +-23 uA, the larger in size,
@@ -33,10 +36,8 @@ vnp np_s 0 dc 0
 rnp np_s nullph 1k
 ccs cs 0 0.2p
 cds ds 0 0.2p
-* ccii_in's Z outputs: ictl = vdc + vsin + vstp, in uA
-vdc  ictl n1 dc 0
-vsin n1 n2 dc 0 sin(0 0 500k 0 0 0)
-vstp n2 0 dc 0 pwl(0 0 1 0)
+* ccii_in's Z outputs: ictl in uA, the DC sweep's source
+vdc  ictl 0 dc 0
 bcp vddb cin i = max(v(ictl), 0)*1u*(1 - exp(-max(v(vddb, cin), 0)/25m))
 bcn cin 0    i = max(-v(ictl), 0)*1u*(1 - exp(-max(v(cin), 0)/25m))
 bdp vddb din i = max(-v(ictl), 0)*1u*(1 - exp(-max(v(vddb, din), 0)/25m))
@@ -46,7 +47,6 @@ vmc cin c 0
 vmd d din 0
 cc30 c 0 30f
 cd30 d 0 30f
-iac 0 c dc 0 ac 0
 * VREC: held through rsw, or loaded (rsw opened, r2 set)
 vrec vrec_h 0 0.8
 rsw  vrec_h vrec 1m

@@ -153,11 +153,20 @@ extracted core, CI on c33c564, limit 0.6144 to 0.6656 V; nominal 0.6396 /
 | input conveyor: the mean of the two half-wave gains at full scale | blk_ccii_in, schematic, 30 samples | 1.14 % σ |
 | output conveyor: the Z copy's gain over the signal (MX/MZ, 140/1.4) | core_dc, extracted core, 30 samples (the fourth cut, c33c564) | 1.06 % σ (1.40 % with MX/MZ at 100/1) |
 | output conveyor: the Z copy's worst error at full scale, nominal | core_dc, extracted core (CI on c33c564, row core_copy) | 0.08 / 0.20 / 0.07 % |
-| bridge: the bridge law against sqrt(I^2 + IB^2) + Is, nominal | core_dc, extracted core (MX/MZ 100/1, 6b2b83c) | 0.12 / 0.27 / 0.71 % of 23 uA |
+| bridge: the bridge law against sqrt(I^2 + IB^2) + Is, nominal (zerr, see below) | core_dc, extracted core (MX/MZ 100/1, 6b2b83c); MX/MZ 140/1.4 at tt (`signoff sim signoff/core.toml core_dc --corner tt`, 7910b02) | 0.12 / 0.27 / 0.71 % of 23 uA; 0.108 % at tt |
 | resistors: R2/R1, one width of res_high_po | model_in, model_out (R1 10.01 / 11.12 / 8.83 kOhm; R2 follows) | ratio held; the nominal gain moves -0.6 % at ff_hot |
 
 The two conveyors' copies set the spread: together about 1.55 % σ, against
 the +-4 % of the row (the budget gives each 0.5 % σ).
+
+The bridge law's row: core_dc stands in for the input conveyor's Z outputs
+with 40 MOhm between C and D, whose current does not reach the bridge. Against
+the commanded current that moves the law by about 0.65 % of I at +-2 uA (the
+model bench's first cut, failure notes, model section; 0.48 % at tt in
+core_dc, extracted core, a copy of the bench that printed it, 7910b02). zerr
+is reckoned against the current measured into C, after that resistor, so the
+figures above do not hold that share: the same copy without the resistor gave
+0.1083 % at tt against 0.1076 % with it.
 
 ## Noise (an estimate)
 
