@@ -7,7 +7,7 @@ E {}
 T {ccii_out: output CCII of errand-bridge with the foot driver. Y = REP (replica top), X = T (bridge top), XS = sense of X (tied to X one level up), FS = sense of REP for the foot loop (tied to REP one level up), TR = the bridge-top reference (TR diode in the bridge cell), BT = the bridge foot.} -400 -600 0 0 0.2 0.2 {}
 T {X loop: the NMOS-input error amplifier M1..M4 drives the PMOS X stage MX/MXC, which sources IB + Is .. 23 uA + IB + Is into T (Is = 5 uA sunk by the bias cell); Z is MZ/MZC, a 1:1 copy of MX/MXC with the same cascode gate VC. Miller CC with nulling RZ from the X-stage gate G to X.} -400 -580 0 0 0.2 0.2 {}
 T {Foot loop: the error amplifier MF1..MF8 compares FS (REP) with TR and drives the NMOS sink MNF on BT; REP = BT + 2 V_D(IB/2) through the replica, so the loop holds REP = TR, hence T = TR and BT = TR - 2 V_D(IB/2). IS_F (5 uA, sourced into BT by the bias cell) returns through MNF only, which runs from ~5 to ~30 uA and never through the 143 nA cusps of the bridge current. Miller CF with nulling RF from BT to the MNF gate FG; the bridge cell bootstraps REP to BT (CB), so the replica pole stays out of this loop.} -400 -560 0 0 0.2 0.2 {}
-T {Bias: 1 uA sunk from IBIAS by the bias cell; NB (0.5 uA reference) sets both tails and the cascode-gate diode. Figures in these notes are schematic figures of blk_core and blk_foot (tt, ss_cold, ff_hot, nominal unless a sample count is given).} -400 -540 0 0 0.2 0.2 {}
+T {Bias: 1 uA sunk from IBIAS by the bias cell; NB (0.5 uA reference) sets both tails and the cascode-gate diode. Figures in these notes are schematic figures of blk_core and blk_foot (tt, ss_cold, ff_hot, nominal unless a sample count is given) unless a note says extracted: the drawn cell's capacitance-only extraction, which signoff/rectifier.toml and signoff/core.toml simulate in place of this schematic.} -400 -540 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=Y}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 2620 -330 0 1 {name=l45 lab=NX}
 C {lab_pin.sym} 2620 -270 0 1 {name=l46 lab=X}
 C {lab_pin.sym} 2580 -300 0 0 {name=l47 lab=VC}
 C {lab_pin.sym} 2620 -300 0 1 {name=l48 lab=VDD}
-T {MXC: W/L = 180/1.5, nf = 15 (12 um fingers): X-side cascode, the twin of MZC, so that MX and MZ drains sit at the same voltage; regular Vt for intrinsic gain; L = 1.5 um doubles the cascode gain of L = 1 (copy error 0.33% at VREC = 0.3 V, ss_cold, with 100/1) and W/L = 120 keeps its VDsat ~0.09 V at 28 uA; larger (200/2) loads NX and took the X loop gain margin to 2 dB} 2660 -330 0 0 0.2 0.2 {}
+T {MXC: W/L = 180/1.5, nf = 15 (12 um fingers): X-side cascode, the twin of MZC, so that MX and MZ drains sit at the same voltage; regular Vt for intrinsic gain; L = 1.5 um doubles the cascode gain of L = 1 (copy error 0.33% at VREC = 0.3 V, ss_cold, with L = 1 cascodes and MX/MZ 100/1, schematic; 0.16% with these and MX/MZ 140/1.4, extracted, blk_core at ss_cold as in MZC's note) and W/L = 120 keeps its VDsat ~0.09 V at 28 uA; larger (200/2) loads NX and took the X loop gain margin to 2 dB} 2660 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -150 0 0 {name=MZ W=140 L=1.4 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -143,7 +143,7 @@ C {lab_pin.sym} 2620 -30 0 1 {name=l53 lab=NZ}
 C {lab_pin.sym} 2620 30 0 1 {name=l54 lab=Z}
 C {lab_pin.sym} 2580 0 0 0 {name=l55 lab=VC}
 C {lab_pin.sym} 2620 0 0 1 {name=l56 lab=VDD}
-T {MZC: W/L = 180/1.5, nf = 15: Z cascode, the twin of MXC: MZ drain moves ~1 mV as VREC swings 0.3..1.35 V; Z keeps saturation to VREF + 1.05 V at 1.62 V, 28 uA (copy error 0.28% at ss_cold, blk_core)} 2660 -30 0 0 0.2 0.2 {}
+T {MZC: W/L = 180/1.5, nf = 15: Z cascode, the twin of MXC: MZ drain moves 1.3 / 2.5 mV at tt / ss_cold as VREC swings 0.3..1.35 V at 28 uA (extracted, MX/MZ 140/1.4: a DC probe of NZ on core_dc's circuit with VREC held, signoff sim at tt and ss_cold, 5d29b6a; ~1 mV with 100/1, schematic); Z keeps saturation to VREF + 1.05 V at 1.62 V, 28 uA: copy error 0.24% at VREC = 1.35 V, 0.16% at 0.3 V, 0.20% loaded as at the top (extracted, MX/MZ 140/1.4: signoff sim signoff/rectifier.toml blk_core --corner ss_cold, 5d29b6a; 0.28% at 1.35 V with 100/1, schematic)} 2660 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 150 0 0 {name=RZ W=1 L=108 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 120 0 0 {name=l57 lab=NCC}
 C {lab_pin.sym} 2600 180 0 0 {name=l58 lab=G}
