@@ -1,7 +1,13 @@
 // errand-bridge: trim search, input-side null first, then the output offset.
 //
-// A rising edge of TRIM_EN (asynchronous; two-flop synchroniser) starts a
-// search: SHORT = 1 (the input conveyor's Y on VCM) and TRIM_DONE = 0.
+// A rising edge of TRIM_EN (asynchronous; two-flop synchroniser) seen after
+// the reset starts a search: SHORT = 1 (the input conveyor's Y on VCM) and
+// TRIM_DONE = 0. The synchroniser and the edge register reset high, so a
+// TRIM_EN already high when RST_N is released (or rising in the CLK period of
+// the release) is not an edge: it starts nothing until TRIM_EN has been low at
+// a CLK edge (low for a period) and rises again. So a TRIM_EN held high
+// through power-up does not start a search at the release, before the analog
+// top has settled (the datasheet, "Using it: power-up and trim").
 //
 // Null phase (NULLPH = 1: the bias cell runs the bridge at IB/16). NCODE
 // drives the null DAC into the input conveyor's X, offset binary, 32 = no
@@ -30,7 +36,8 @@
 // ignored, not queued: raise TRIM_EN again after TRIM_DONE to search again.
 //
 // Reset (RST_N low, asynchronous): CODE = C0, NCODE = NC0 (no null current),
-// SHORT = 0, NULLPH = 0, both comparator clocks low, TRIM_DONE = 0.
+// SHORT = 0, NULLPH = 0, both comparator clocks low, TRIM_DONE = 0; the
+// TRIM_EN synchroniser and edge register high (TRIM_EN taken as high).
 //
 // Timing at CLK = 1 MHz with N_NULL0 = 32, N_NULL = 8, N_SET = 112:
 // null phase 32 + 6 x (8 + 1) = 86 periods, offset phase 7 x 112 + 6 = 790,
@@ -79,8 +86,8 @@ module trim_sar #(
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      en_sync   <= 2'b00;
-      en_last   <= 1'b0;
+      en_sync   <= 2'b11;   // high: a TRIM_EN high at the release is no edge
+      en_last   <= 1'b1;
       state     <= IDLE;
       count     <= '0;
       trial     <= 3'd6;

@@ -33,6 +33,12 @@
 //            (ignored: the schedule holds), held high through a search,
 //            raised again after TRIM_DONE (a new search, same result) and
 //            after a reset (a whole search).
+//   release  TRIM_EN high through the release of RST_N, or rising in the CLK
+//            period of the release (before it, RST_N still low, or after it):
+//            no search, every output at its reset value at each of N_HOLD CLK
+//            edges; then TRIM_EN low for one period and high again: a whole
+//            search on the schedule, landing on its targets. And TRIM_EN low
+//            at the release, rising one period after it: a whole search.
 // At its end it prints "failures = N" and "reset_unknown = N".
 `timescale 1ns / 1ps
 
@@ -55,6 +61,7 @@ module tb_trim_sar;
   localparam int OSTEP   = N_SET + 1;               // an offset trial: wait + strobe
   localparam int E_DONE  = E_OSET0 + 6 * OSTEP;     // 879: TRIM_DONE
   localparam int PERIODS = 879;                     // the specified figure
+  localparam int N_HOLD  = 1000;                    // periods watched after a release: > a search
 
   // ---- the design, the model, and the bench's own drive of the model -------
   logic       CLK = 1'b0, RST_N = 1'b1, TRIM_EN = 1'b0;
@@ -352,6 +359,75 @@ module tb_trim_sar;
     repeat (3) @(posedge CLK);
   endtask
 
+  // ---- TRIM_EN at the release of RST_N ---------------------------------------
+  // RST_N falls 0.1 periods after a CLK rising edge and is released at a CLK
+  // falling edge (0.5 periods after a rising edge), as in reset_pulse. how:
+  //   THROUGH  TRIM_EN rises one period after RST_N falls and stays high
+  //            through the release
+  //   BEFORE   TRIM_EN rises 0.3 periods after the last rising edge of the
+  //            reset, in the period of the release and before it
+  //   AFTER    TRIM_EN rises 0.2 periods after the release, before the next
+  //            rising edge
+  //   LOWREL   TRIM_EN low at the release, rising 0.3 periods after the first
+  //            rising edge after it: the earliest edge seen after the reset
+  // THROUGH, BEFORE, AFTER: no search for N_HOLD periods, then TRIM_EN low
+  // for one period (seen low at one CLK edge) and a whole search. LOWREL: the
+  // whole search at once.
+  typedef enum {THROUGH, BEFORE, AFTER, LOWREL} release_t;
+  task automatic release_case(input string name, input real tn, input real tc, input release_t how);
+    bit ok;
+    int wrong, first;
+    logic [5:0] nr, cr;
+    tag = name;
+    set_targets(tn, tc);
+    TRIM_EN = 1'b0;
+    @(posedge CLK);
+    #(0.1 * TCLK) RST_N = 1'b0;
+    #1 check_reset("1 ns after RST_N fell (asynchronous)");
+    repeat (4) begin
+      @(posedge CLK);
+      #1 check_reset("in reset");
+      if (how == THROUGH) TRIM_EN = 1'b1;
+    end
+    if (how == BEFORE) #(0.3 * TCLK - 1) TRIM_EN = 1'b1;
+    @(negedge CLK);
+    RST_N = 1'b1;
+    if (how == AFTER) #(0.2 * TCLK) TRIM_EN = 1'b1;
+    if (how == LOWREL) begin
+      check(TRIM_EN === 1'b0, "TRIM_EN low at the release");
+      search(5, 0, 0, ok);
+    end else begin
+      check(TRIM_EN === 1'b1 && RST_N === 1'b1, "TRIM_EN high before the first CLK edge after the release");
+      wrong = 0;
+      first = 0;
+      for (int k = 1; k <= N_HOLD; k++) begin
+        @(posedge CLK);
+        #1;
+        if (unknown(outs) || !(CODE == C0 && NCODE == NC0 && !SHORT && !NULLPH && !CMPCLK && !NCMPCLK && !TRIM_DONE)) begin
+          wrong++;
+          if (first == 0) first = k;
+        end
+      end
+      check(wrong == 0 && TRIM_EN === 1'b1,
+            $sformatf("TRIM_EN high since the release: %0d of %0d CLK edges with an output off its reset value (first at edge %0d)",
+                      wrong, N_HOLD, first));
+      // low for one period: falls 0.3 periods after an edge, seen low at the next
+      // one; search() raises it 0.3 periods after that edge
+      #(0.3 * TCLK - 1) TRIM_EN = 1'b0;
+      search(5, 0, 0, ok);
+    end
+    check(ok, "a whole search after the release");
+    nr = NCODE;
+    cr = CODE;
+    $display("case %s: null target %.2f, NCODE %0d; offset target %.2f, CODE %0d; %0d periods",
+             name, tn, nr, tc, cr, periods_seen);
+    check_landing("NCODE", nr, tn);
+    check_landing("CODE", cr, tc);
+    check_flip(nr, cr, tn, tc);
+    TRIM_EN = 1'b0;
+    repeat (3) @(posedge CLK);
+  endtask
+
   initial begin
     // reset test: RST_N falls with CLK running, TRIM_EN and the comparator
     // outputs unknown; every output known and at its reset value throughout
@@ -390,6 +466,10 @@ module tb_trim_sar;
     run_case("TRIM_EN held high, again after TRIM_DONE", 38.5, 22.5, HELD);
     run_case("reset in the null phase, then a search", 29.5, 35.5, RSTNULL);
     run_case("reset in the offset phase, then a search", 52.5, 11.5, RSTOFF);
+    release_case("TRIM_EN high through the reset release, then low and high", 27.5, 34.5, THROUGH);
+    release_case("TRIM_EN rising in the release's period, before it", 45.5, 19.5, BEFORE);
+    release_case("TRIM_EN rising in the release's period, after it", 12.5, 50.5, AFTER);
+    release_case("TRIM_EN low at the release, rising a period after it", 33.5, 28.5, LOWREL);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $display("reset_unknown = %0d", reset_unknown);

@@ -119,14 +119,18 @@ it.
 
 ## Trim search (trim_sar)
 
-TRIM_EN's rising edge (two-flop synchroniser) starts a search with
-SHORT = 1. Null phase: NULLPH = 1 (the bias cell drops the replica's current
-to about 1/16, so the bridge runs at IB/16), NCODE cleared, 32 periods of
+A rising edge of TRIM_EN seen after the reset (two-flop synchroniser) starts
+a search with SHORT = 1. Null phase: NULLPH = 1 (the bias cell drops the
+replica's current to about 1/16, so the bridge runs at IB/16), NCODE cleared, 32 periods of
 settling, then bits 5 to 0: the trial bit set, 8 periods, NCMPCLK high for
 one period, the bit kept when NCMPOUT = 1 (CS above DS). Then NULLPH = 0 and
 the offset phase: CODE cleared, 112 periods, then bits 5 to 0 with 112
 periods each, CMPCLK for one period, the bit kept when CMPOUT = 1 (VOUT above
 VREF). SHORT then falls (the half-LSB centring unit engages) and TRIM_DONE
 rises: 879 periods from TRIM_EN at 1 MHz. A TRIM_EN edge during a search is
-ignored. Reset: CODE = C0 = 30, NCODE = 32, SHORT = NULLPH = 0. The main bench
-raises TRIM_EN 400 us after VDD reaches 90%, the startup row's bound.
+ignored. Reset: CODE = C0 = 30, NCODE = 32, SHORT = NULLPH = 0, and the
+synchroniser and the edge register high, so that TRIM_EN high at the release
+of RST_N is not an edge: a TRIM_EN held high through the release (or rising
+in the CLK period of the release) starts nothing until it has been low for a
+period and rises again. The main bench raises TRIM_EN 400 us after VDD
+reaches 90%, the startup row's bound.

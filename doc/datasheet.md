@@ -59,15 +59,21 @@ over 8 fixed-seed samples at each corner where matching sets a row.
    the output within a few mV of its trimmed value at tt.
 2. Release RST_N and wait at least 400 us after VDD reaches 90 % before
    raising TRIM_EN (the startup row's bound; the analog top is ready within
-   57 to 76 us at the three corners, CI on c33c564).
+   57 to 76 us at the three corners, CI on c33c564). A TRIM_EN held high
+   from power-up is lowered and raised again then (see 3).
 3. A rising edge of TRIM_EN starts a search: 879 CLK periods (879 us at
    1 MHz) to TRIM_DONE: a null phase (NCODE, 86 periods, the bridge at IB/16)
    then the offset phase (CODE, 790 periods, 112 a trial for the filter to
    settle). VIN is not watched during the search (SHORT = 1). A TRIM_EN edge
-   during a search is ignored. Note: if TRIM_EN is already high when RST_N is
-   released, the synchroniser sees that as a rising edge and a search starts
-   (seen in a separate Icarus run of the logic; the logic bench does not
-   test it). Keep TRIM_EN low through the reset.
+   during a search is ignored. Only a rising edge seen after the reset
+   starts a search: a TRIM_EN already high when RST_N is released, or rising
+   in the CLK period of the release, starts nothing (the codes stay at 30
+   and 32) until TRIM_EN has been low for at least one CLK period and rises
+   again. The logic bench tests it (row logic_bench, `signoff sim
+   signoff/rectifier.toml logic --corner tt`, failures 0: TRIM_EN high
+   through the release, and rising just before and just after it, with no
+   search for 1000 periods; then low for one period and high: a whole
+   search).
 4. After TRIM_DONE the codes hold until the next search or reset.
 
 ## Electrical characteristics
