@@ -59,15 +59,21 @@ over 8 fixed-seed samples at each corner where matching sets a row.
    the output within a few mV of its trimmed value at tt.
 2. Release RST_N and wait at least 400 us after VDD reaches 90 % before
    raising TRIM_EN (the startup row's bound; the analog top is ready within
-   57 to 76 us at the three corners, CI on c33c564).
+   57 to 76 us at the three corners, CI on c33c564). A TRIM_EN held high
+   from power-up is lowered and raised again then (see 3).
 3. A rising edge of TRIM_EN starts a search: 879 CLK periods (879 us at
    1 MHz) to TRIM_DONE: a null phase (NCODE, 86 periods, the bridge at IB/16)
    then the offset phase (CODE, 790 periods, 112 a trial for the filter to
    settle). VIN is not watched during the search (SHORT = 1). A TRIM_EN edge
-   during a search is ignored. Note: if TRIM_EN is already high when RST_N is
-   released, the synchroniser sees that as a rising edge and a search starts
-   (seen in a separate Icarus run of the logic; the logic bench does not
-   test it). Keep TRIM_EN low through the reset.
+   during a search is ignored. Only a rising edge seen after the reset
+   starts a search: a TRIM_EN already high when RST_N is released, or rising
+   in the CLK period of the release, starts nothing (the codes stay at 30
+   and 32) until TRIM_EN has been low for at least one CLK period and rises
+   again. The logic bench tests it (row logic_bench, `signoff sim
+   signoff/rectifier.toml logic --corner tt`, failures 0: TRIM_EN high
+   through the release, and rising just before and just after it, with no
+   search for 1000 periods; then low for one period and high: a whole
+   search).
 4. After TRIM_DONE the codes hold until the next search or reset.
 
 ## Electrical characteristics
@@ -153,11 +159,20 @@ extracted core, CI on c33c564, limit 0.6144 to 0.6656 V; nominal 0.6396 /
 | input conveyor: the mean of the two half-wave gains at full scale | blk_ccii_in, schematic, 30 samples | 1.14 % σ |
 | output conveyor: the Z copy's gain over the signal (MX/MZ, 140/1.4) | core_dc, extracted core, 30 samples (the fourth cut, c33c564) | 1.06 % σ (1.40 % with MX/MZ at 100/1) |
 | output conveyor: the Z copy's worst error at full scale, nominal | core_dc, extracted core (CI on c33c564, row core_copy) | 0.08 / 0.20 / 0.07 % |
-| bridge: the bridge law against sqrt(I^2 + IB^2) + Is, nominal | core_dc, extracted core (MX/MZ 100/1, 6b2b83c) | 0.12 / 0.27 / 0.71 % of 23 uA |
+| bridge: the bridge law against sqrt(I^2 + IB^2) + Is, nominal (zerr, see below) | core_dc, extracted core (MX/MZ 100/1, 6b2b83c); MX/MZ 140/1.4 at tt (`signoff sim signoff/core.toml core_dc --corner tt`, 7910b02) | 0.12 / 0.27 / 0.71 % of 23 uA; 0.108 % at tt |
 | resistors: R2/R1, one width of res_high_po | model_in, model_out (R1 10.01 / 11.12 / 8.83 kOhm; R2 follows) | ratio held; the nominal gain moves -0.6 % at ff_hot |
 
 The two conveyors' copies set the spread: together about 1.55 % σ, against
 the +-4 % of the row (the budget gives each 0.5 % σ).
+
+The bridge law's row: core_dc stands in for the input conveyor's Z outputs
+with 40 MOhm between C and D, whose current does not reach the bridge. Against
+the commanded current that moves the law by about 0.65 % of I at +-2 uA (the
+model bench's first cut, failure notes, model section; 0.48 % at tt in
+core_dc, extracted core, a copy of the bench that printed it, 7910b02). zerr
+is reckoned against the current measured into C, after that resistor, so the
+figures above do not hold that share: the same copy without the resistor gave
+0.1083 % at tt against 0.1076 % with it.
 
 ## Noise (an estimate)
 
