@@ -19,6 +19,9 @@ ccii_in block bench: offset, rest currents, null DAC, half-wave gains, Z headroo
 *   dnl_lsb           null DAC: largest |step/inlsb - 1| over the 63 steps
 *   null_span_na      32 x inlsb, the null's reach either way
 *   d32_na            d at code 32 from the sweep (equals d_na)
+*   nhalf_lsb         the null DAC's centring unit: d at code 32 with SHORT
+*                     high (unit dumped to VCM) less d_na (SHORT low, unit into
+*                     X), in steps: +0.5 (half a step of NCODE)
 *   gpos gneg         half-wave gains at +-2 uA of I_X, counted from the rest
 *                     point (I_X(rest) +- 2 uA, as the null removes the rest):
 *                     gpos = -[I_ZN(+2 uA) - I_ZN(rest)]/2 uA (ZN sinks: the
@@ -54,6 +57,16 @@ ccii_in block bench: offset, rest currents, null DAC, half-wave gains, Z headroo
 *   tr_500k_vs_50k_pct_a20  | gain at 500 kHz / gain at 50 kHz - 1 | in %
 *                     (what the crossover row sees of the follower), and the
 *                     1 MHz and 200 mV variants
+*   half_x_pos_pct half_x_neg_pct  X's current at 20 mV peak, 500 kHz: each
+*                     half's peak (over 40..60 us) against its level at VIN =
+*                     VCM +- 20 mV (DC), % off; half_zn_pos_pct, half_zp_neg_pct
+*                     the same for ZN's sink in the positive half and ZP's sink
+*                     in the negative half (the top's half-wave currents)
+*   half_dyn_pct      half_zn_pos - half_zp_neg: the cell's share of the
+*                     imbalance row's dynamic term (Z held at 0.75 V);
+*                     half_x_dyn_pct = half_x_pos - half_x_neg, the follower's
+*                     part; half_copy_dyn_pct the rest, the Z chains' part
+*                     (Z-'s copy and mirror stage against Z+'s copy)
 *   ready_us          start-up: VDD ramped 0 to {vdd} in 1 ms (N5 with it),
 *                     time from VDD at 90% (0.9 ms) until ZP and ZN sit within
 *                     2 nA and Y - X within 20 uV of their values at 2 ms
@@ -95,6 +108,7 @@ echo "zp_rest_na = $&izpr"
 echo "zn_rest_na = $&iznr"
 let drest = (izpr - iznr)/2
 echo "d_na = $&drest"
+set drestv = "$&drest"
 let vddv = v(vdd)
 set vddval = "$&vddv"
 let vzs = 1.20 + 0.11*(vddv gt 1.9) - 0.08*(vddv lt 1.7)
@@ -153,6 +167,7 @@ alter vn5 dc = $vddval
 let lsb = -(dv[63] - dv[0])/63
 let inlsb = 1e9*lsb
 echo "inlsb_na = $&inlsb"
+set inlsbv = "$&inlsb"
 let zps = 1e9*(zpv[63] - zpv[0])/63
 let zns = 1e9*(znv[63] - znv[0])/63
 echo "zp_step_na = $&zps"
@@ -171,6 +186,15 @@ let span = 32*inlsb
 echo "null_span_na = $&span"
 let d32 = 1e9*dv[32]
 echo "d32_na = $&d32"
+* the centring unit: half a step of NCODE into X while SHORT = 0, dumped to
+* VCM while SHORT = 1 (the search); d at code 32 with SHORT high, against d_na
+alter vsh dc = $vddval
+op
+let dsh = 1e9*(i(vzp) - i(vzn))/2
+alter vsh dc = 0
+let nhalf = (dsh - ($drestv))/($inlsbv)
+echo "nhalf_lsb = $&nhalf"
+setplot const
 
 * ======== half-wave gains at +-2 uA of I_X from rest (Z at 0.75 V)
 dc vin 0.56 0.64 0.0005
@@ -420,6 +444,59 @@ foreach a 0.02 0.2
     if $f = 1e6
       let r1 = abs(100*(g/g50 - 1))
       echo "tr_1m_vs_50k_pct_$an = $&r1"
+    end
+  end
+end
+alter @vin[sin] = [ 0.6 0 50e3 ]
+
+* ======== the half-waves at 20 mV peak: 500 kHz peaks against the +-20 mV DC
+* levels, Z held at 0.75 V (the cell's share of the imbalance row's dynamic
+* term). The top's positive half carries ZN's sink, its negative half ZP's
+* sink; X's own halves are the follower's part.
+foreach lv 58 60 62
+  let lvv = $lv/100
+  alter vin dc = $&lvv
+  op
+  let t1 = i(vcm)
+  let t2 = i(vzp)
+  let t3 = i(vzn)
+  set hx$lv = "$&t1"
+  set hzp$lv = "$&t2"
+  set hzn$lv = "$&t3"
+end
+alter vin dc = 0.6
+alter @vin[sin] = [ 0.6 0.02 500e3 ]
+tran 5n 60u 0 5n
+let hxw = i(vcm) - ($hx60)
+let hzpw = i(vzp) - ($hzp60)
+let hznw = i(vzn) - ($hzn60)
+let hxmax = -1
+let hxmin = 1
+let hzpmin = 1
+let hznmin = 1
+meas tran hxmax max hxw from=40u to=60u
+meas tran hxmin min hxw from=40u to=60u
+meas tran hzpmin min hzpw from=40u to=60u
+meas tran hznmin min hznw from=40u to=60u
+if hxmax > 0
+  if hxmin < 0
+    if hzpmin < 0
+      if hznmin < 0
+        let x_pos = 100*(hxmax/(($hx62) - ($hx60)) - 1)
+        let x_neg = 100*(hxmin/(($hx58) - ($hx60)) - 1)
+        let zn_pos = 100*(hznmin/(($hzn62) - ($hzn60)) - 1)
+        let zp_neg = 100*(hzpmin/(($hzp58) - ($hzp60)) - 1)
+        let dyn = zn_pos - zp_neg
+        let xdyn = x_pos - x_neg
+        let cdyn = dyn - xdyn
+        echo "half_x_pos_pct = $&x_pos"
+        echo "half_x_neg_pct = $&x_neg"
+        echo "half_zn_pos_pct = $&zn_pos"
+        echo "half_zp_neg_pct = $&zp_neg"
+        echo "half_dyn_pct = $&dyn"
+        echo "half_x_dyn_pct = $&xdyn"
+        echo "half_copy_dyn_pct = $&cdyn"
+      end
     end
   end
 end

@@ -6,7 +6,10 @@
 * the current out of X into R1. Figures (model parameters):
 *   r1_kohm        R1 as the model sees it: 0.4 V over the change of I_X between
 *                  VIN = VCM -+ 0.2 V (the follower's gain and Vos included)
-*   d_na           input-side offset current at rest, (I_ZP - I_ZN)/2, code 32
+*   d_na           input-side offset current at rest, (I_ZP - I_ZN)/2, code 32,
+*                  SHORT high (as in the null phase: the centring unit off X)
+*   nhalf_na       the null DAC's centring unit: d with SHORT high less d with
+*                  SHORT low (it steers into X once SHORT falls), ~I_NLSB/2
 *   inlsb_na       null DAC step, -(d(63) - d(0))/63 (offset binary, 32 = 0)
 *   gpos_lo gneg_lo  half-wave gains at VIN = VCM +- 20 mV (the small carrier's
 *                  peak): gpos = ZN's sink change over I_X's change (the positive
@@ -54,8 +57,17 @@ let t = i(vzp)
 set zp0 = "$&t"
 let t = i(vzn)
 set zn0 = "$&t"
-let dna = 1e9*($zp0 - $zn0)/2
+* D_OS with SHORT high, as the null phase sees it (the null DAC's centring unit
+* dumped to VCM); the centring unit from the same point with SHORT low
+alter vsh dc = $vddval
+op
+let t = (i(vzp) - i(vzn))/2
+set dsh = "$&t"
+alter vsh dc = 0
+let dna = 1e9*$dsh
 echo "d_na = $&dna"
+let nhalf = 1e9*($dsh - ($zp0 - $zn0)/2)
+echo "nhalf_na = $&nhalf"
 alter vn5 dc = 0
 op
 let t = (i(vzp) - i(vzn))/2

@@ -5,12 +5,14 @@
 //
 //   input conveyor   V(Y) = SHORT ? VCM : vin
 //                    I_X  = (V(Y) - VCM) / R1                  current out of X into R1
-//   its Z outputs    I    = g(I_X) I_X + D_OS - (NCODE - 32) I_NLSB
+//   its Z outputs    I    = g(I_X) I_X + D_OS - (NCODE - 32) I_NLSB - (SHORT ? 0 : I_NHALF)
 //                    g    = G_POS(|I_X|) for I_X > 0, G_NEG(|I_X|) for I_X < 0: the
 //                           half-wave gains, linear in |I_X| between the small
 //                           (I_LO) and full-scale (I_HI) points, held outside them;
 //                           D_OS the input-side offset current; the null DAC
-//                           offset binary (32 = no current), each step up lowers I
+//                           offset binary (32 = no current), each step up lowers I;
+//                           its centring unit I_NHALF (half a step) engages once
+//                           SHORT falls, so the null's residue straddles zero
 //   crossover        I_b follows I with the lag tau_x = r_d C_CD, where
 //                    r_d = 2 n V_T / I_T is the bridge's resistance at C and D
 //                    (2 n V_T / IB at rest): the bridge's rounding near zero
@@ -26,7 +28,8 @@
 //                    NCMPOUT <= V(C) > V(D), i.e. I_b > 0  at each rising NCMPCLK
 //
 // Parameters: the defaults are the model bench's figures at tt (schematic, with
-// the drawn bridge and ccii_out's C-only extraction; commit 0b50116); the model bench
+// the drawn bridge and ccii_out's C-only extraction; the input conveyor's fifth cut,
+// `signoff sim signoff/rectifier.toml model --corner tt`); the model bench
 // (scripts/model_bench.py) measures them at each corner and passes them as
 // plusargs, +NAME=value, NAME as below.
 `timescale 1ns / 1ps
@@ -46,21 +49,22 @@ module rectifier_model (
   // ---- parameters (SI units), typical defaults
   real VCM     = 0.60;      // input common level
   real VREF_V  = 0.30;      // output reference
-  real R1      = 10.0056e3;  // ccii_in: R1 as seen from VIN (model_in)
-  real G_POS_LO = 1.00047;   // half-wave gains at I_LO and I_HI (model_in)
-  real G_NEG_LO = 1.00034;
-  real G_POS_HI = 1.00072;
-  real G_NEG_HI = 1.00203;
-  real I_LO    = 1.99858e-6;    // |I_X| at 20 mV and 200 mV (model_in)
-  real I_HI    = 19.9889e-6;
-  real D_OS    = -5.97028e-9;   // input-side offset current (model_in)
-  real I_NLSB  = 8.69727e-9;    // null DAC step (model_in)
-  real C_CD    = 29.4342e-15;  // Z output capacitance at C or D (model_in)
+  real R1      = 10.0054e3;  // ccii_in: R1 as seen from VIN (model_in)
+  real G_POS_LO = 1.00044;   // half-wave gains at I_LO and I_HI (model_in)
+  real G_NEG_LO = 1.0003;
+  real G_POS_HI = 1.00084;
+  real G_NEG_HI = 1.00217;
+  real I_LO    = 1.99879e-6;    // |I_X| at 20 mV and 200 mV (model_in)
+  real I_HI    = 19.9892e-6;
+  real D_OS    = -6.59921e-9;   // input-side offset current (model_in)
+  real I_NLSB  = 14.1066e-9;    // null DAC step (model_in)
+  real I_NHALF = 6.97629e-9;       // null DAC's centring unit (model_in)
+  real C_CD    = 29.6559e-15;  // Z output capacitance at C or D (model_in)
   real N_D     = 1.4;       // bridge diodes' slope factor (typical; only the crossover lag)
   real TEMP_C  = 27.0;      // corner temperature (V_T)
-  real IB      = 143.184e-9;  // bridge rest current (model_core)
-  real IB_NULL = 9.20188e-9;    // the same in the null phase (model_core)
-  real KZ      = 1.00078;    // Z copy gain (model_core)
+  real IB      = 143.094e-9;  // bridge rest current (model_core)
+  real IB_NULL = 9.19503e-9;    // the same in the null phase (model_core)
+  real KZ      = 1.00064;    // Z copy gain (model_core)
   real IS_X    = 5.00657e-6;  // standing sink on T (model_core)
   real IS_REC  = 4.99974e-6;  // its match on VREC (model_core)
   real I_OFS   = 0.500406e-6; // standing source into VREC (model_core)
@@ -85,6 +89,7 @@ module rectifier_model (
     void'($value$plusargs("I_HI=%f", I_HI));
     void'($value$plusargs("D_OS=%f", D_OS));
     void'($value$plusargs("I_NLSB=%f", I_NLSB));
+    void'($value$plusargs("I_NHALF=%f", I_NHALF));
     void'($value$plusargs("C_CD=%f", C_CD));
     void'($value$plusargs("N_D=%f", N_D));
     void'($value$plusargs("TEMP_C=%f", TEMP_C));
@@ -132,7 +137,7 @@ module rectifier_model (
     vy     = short_i ? VCM : vin;
     ix     = (vy - VCM) / R1;
     i_z_in = ((ix >= 0.0) ? gain(G_POS_LO, G_POS_HI, ix) : gain(G_NEG_LO, G_NEG_HI, -ix)) * ix
-             + D_OS - ($itor(ncode) - 32.0) * I_NLSB;
+             + D_OS - ($itor(ncode) - 32.0) * I_NLSB - (short_i ? 0.0 : I_NHALF);
     ib_now = nullph ? IB_NULL : IB;
     i_t    = $sqrt(i_b * i_b + ib_now * ib_now);
     tau_x  = 2.0 * N_D * v_t / i_t * C_CD;

@@ -38,6 +38,7 @@ PARAMS = {
     "I_HI": ("model_in", "ix_hi_ua", 1e-6),
     "D_OS": ("model_in", "d_na", 1e-9),
     "I_NLSB": ("model_in", "inlsb_na", 1e-9),
+    "I_NHALF": ("model_in", "nhalf_na", 1e-9),
     "C_CD": ("model_in", "cz_ff", 1e-15),
     "IB": ("model_core", "ib_na", 1e-9),
     "IB_NULL": ("model_core", "ib_null_na", 1e-9),
@@ -54,7 +55,7 @@ PARAMS = {
 # figures each deck must print (model_core's idac_na feeds model_out)
 EXPECT = {
     "model_in": ["r1_kohm", "gpos_lo", "gneg_lo", "gpos_hi", "gneg_hi", "ix_lo_ua",
-                 "ix_hi_ua", "d_na", "inlsb_na", "cz_ff"],
+                 "ix_hi_ua", "d_na", "inlsb_na", "nhalf_na", "cz_ff"],
     "model_core": ["ib_na", "ib_null_na", "kz", "isx_ua", "isrec_ua", "iofs_ua",
                    "idac_na", "iz0_ua", "law_pct"],
     "model_out": ["r2_kohm", "rf_kohm", "cf_pf", "ilsb_na", "ihalf_na", "idac30_na"],

@@ -24,7 +24,7 @@ datasheet is doc/datasheet.md.
 
 ```
  VIN -1k-[SHORT mux]-Y  ccii_in  X--R1--VCM          I = (VIN - VCM) / R1
-                        |  X <- null DAC (N[5:0], offset binary, 8.7 nA a step)
+                        |  X <- null DAC (N[5:0], offset binary, 14.1 nA a step)
                         ZP -> C    ZN -> D
                                 |      |
    bias (from IREF)     T +--Da--C--Dc--+ BT          bridge: 4 diode-connected

@@ -21,7 +21,7 @@ inputs are 0 and VDD; its digital output swings 0 to VDD.
 | I_REP | 71 nA | IB/2 into the replica stack; 4.6 nA in the null phase (the bridge at IB/16) |
 | TR, T | 1.03 / 1.15 / 0.90 V | TR = VREF + V_D(I_TR), I_TR = 10 uA into one bridge-diode finger; the foot driver holds REP, hence T, at TR (tt / ss_cold / ff_hot, blk_core) |
 | BT | 0.44 / 0.27 / 0.64 V | bridge foot, TR - 2 V_D(IB/2), moved by the foot driver; IS_F = 5 uA standing through it |
-| I_NLSB | 8.7 nA | null DAC step into X, offset binary (code 32 = 0), span +-278 nA (blk_ccii_in, tt) |
+| I_NLSB | 14.1 nA | null DAC step into X, offset binary (code 32 = 0), span +-451 nA (blk_ccii_in, tt; 8.7 nA and +-278 nA before the input conveyor's fifth cut) |
 | I_LSB | 21.4 nA | I_DAC / 10; C0 = 30 cancels IB + I_OFS at tt, mid-range |
 | I_OFS | 0.5 uA | standing current into VREC (7 bias units), so rest errors of either sign are in the trim range |
 | Is | 5.0 uA | standing sink on T, cancelled by a matched sink on VREC; keeps the X stage fast at rest |

@@ -143,6 +143,72 @@ MNZN 0.89, MNHD 0.88% per sigma, the rest under 0.11; gneg_fs MNZP 1.31, MNX
   0.5% budget of the Z copies; next, the B copies' area against the loop, or
   the balance trim (architecture, gain match).
 
+Fifth cut (the dynamic term of the imbalance row, review R20 and R23). "Block
+scratch" runs are a deck of the cell alone (not a project bench): ZP and ZN
+held at 0.75 V, VIN 20 mV peak at 500 kHz through 1 kOhm, each half's peak
+over the last 20 us against the same half at VCM +- 20 mV DC, nominal; the
+figure D is ZN's positive-half change less ZP's negative-half change, the
+cell's share of the top's dynamic term (the top's own, at the DC null, came
+within 0.1 to 0.4 % of it). blk_ccii_in now prints the same figures
+(half_dyn_pct and its parts).
+
+- **Where the dynamic term comes from** (halves bench and block scratch,
+  fourth-cut cell): the top's 500 kHz imbalance less its +-20 mV DC imbalance
+  is -0.92 / +1.14 / -1.87 % at tt / ss_cold / ff_hot (nominal, NCODE 32);
+  the Z currents into C and D carry it (-1.18 / +1.01 / -1.93 %, ammeters
+  between the cell and the bridge, scratch), the core adds 0.1 to 0.4 %.
+  Inside the cell, X's own current carries most of it (its halves differ by
+  -1.42 / +0.46 / -2.35 %); the Z- chain's extra stage adds +0.26 / +0.56 /
+  +0.03 % against Z+. Small-signal runs at +-20 mV (X/VIN at 500 kHz 1.014
+  against 1.006 at tt; loop gain 17.7 against 13.6 dB) do not account for it,
+  nor does the low-passed mirror's fixed pull-up into A. It is large-signal:
+  X carries 2.9 to 3.1 % of second harmonic at 20 mV, 500 kHz, at every
+  corner, from the class-AB X stage, whose transconductance runs from 59 to
+  101 uS across +-2 uA at tt, with only ~2.3 of loop gain at 1 MHz to hold it
+  down; the peaks see its projection 2 a2 cos(phi2 - 2 phi1), whose phase
+  moves with the corner. The floating pair was one-sided at rest (MPF
+  0.18 uA, MNF 0.05 uA), so the split was too: from rest to -20 mV MPX fell
+  0.23 uA while MNX rose 1.77 uA, to +20 mV +1.08 / -0.91 uA.
+- **Attempts at the 1.7 uA rest, none kept** (block scratch, D at tt /
+  ss_cold / ff_hot, base -1.16 / +1.03 / -2.31 %): Miller capacitance moved
+  to A (CCA 12 x 12, CCB 7.5 x 7.5: -0.57 % at tt) or to B (-1.77 %); CAB
+  doubled (-1.66 %) or halved (-0.62 %); all compensation x 0.6 (-0.37 /
+  +1.16 / -1.53 %) or x 1.5 (-2.0 / +0.65 / -3.0 %); MPX and its copies at
+  twice W (-2.03 % at tt) or MNX and its copies at half W (-0.55 %); A's
+  degeneration removed (-1.13 %); F2's branch split 0.25 / 0.75 into A (+3.5
+  / +6.1 / +0.3 % and -2.1 / -2.0 / -2.1 %, the latter with the rest risen to
+  2.9 uA); the floating pair balanced at 1.7 uA (+1.40 / +2.42 / +0.23 %);
+  a small fast mirror from F1 into A (-1.60 / -0.43 / -2.17 %). A fast mirror
+  into B read -0.20 / +0.37 / -0.16 %, but its 0.25 uA into B threw the
+  class-AB bias (rest 33 uA at tt, 58 uA at ff_hot): not a design, only a
+  sign that a class-A X stage has no dynamic term. With F2's split at 0.75
+  into A the term no longer moved with the corner (-4.1 +- 0.2 % at a 1.9 uA
+  rest, -2.1 % at 2.9 uA), and it rose with the rest current.
+- **Kept: the X-stage rest at 3.5 uA, the floating pair balanced at rest,
+  F2's branch 0.6 into A and 0.4 into B** (MNB1 W 8 -> 2.5, MPB1 W 13 ->
+  11.3, RSB1 22 -> 46 kOhm for the same replica drop, MN6A W 2 -> 2.4, MN6
+  W 2 -> 1.6). Block scratch, D against the rest with the pair balanced:
+  +1.03 / +1.50 / +0.32 % at 2.5 uA, +0.48 / +0.73 / +0.02 % at 3.5 uA,
+  +0.26 / +0.41 / -0.04 % at 5 uA; the split at 0.6 centres it: +0.20 /
+  +0.35 / -0.20 %, sigma 0.22 % over 30 samples at tt (0.38 % before). At
+  the top, at each draw's own DC null (halves bench, ncode 64, nominal and 8
+  samples): mean +0.15 / +0.22 / -0.10 %, sigma 0.27 / 0.17 / 0.30 %
+  (nominal +0.27 / +0.31 / -0.04 %), from -0.92 / +1.14 / -1.87 % nominal.
+  blk_ccii_in at tt / ss_cold / ff_hot: iq 30.3 / 23.5 / 35.4 uA (20.6 /
+  17.6 / 24.6; the ~25 uA block budget is passed, the supply row has the
+  room), bw 5.2 / 4.0 / 5.7 MHz (3.2 / 2.6 / 3.7), X's 200 mV fundamental at
+  500 kHz -3.7 / -20.9 / -3.9 % (-10.4 / -22.6 / -10.5 %), hr_min_mv 39.7 /
+  37.6 / 12.3 mV (41.6 / 37.6 / 15.4), ready_us unchanged.
+- **Its cost: the input-side offset current** d grows with the rest (each
+  copy's rest error is gm x its threshold's mismatch): 142 nA sigma over 30
+  samples at tt (81.5 before; block scratch, the same seeds as blk_ccii_in),
+  against the null DAC's +-278 nA. Fix: the null DAC's step 8.7 -> 14.1 nA
+  (its unit diode MPDU 13 -> 8 fingers), span +-451 nA, 3.2 sigma; the null
+  residue (one LSB of d at most, 2 d / I_pk) rises to 0.7 % of the row's
+  20 mV peak. The half-wave gain difference at +-2 uA fell from 3.29 to
+  2.68 % sigma (block scratch, 30 samples at tt): the copies run in stronger
+  inversion.
+
 ## bridge and ccii_out (the core)
 
 - **Z copy depended on VREC (3% copy error at 0.3 V and 1.35 V).** Cause:
