@@ -83,9 +83,10 @@ crossings: build
 # ff_hot, 3 runs at a time (45 runs, about 1 min each). Every run's folder is
 # kept under build/halves/sim/spec/halves/; scripts/halves_summary.py writes
 # build/halves/summary.txt. The target fails if signoff sim or a run failed.
+HALVES_J ?= 3
 halves: build
 	@mkdir -p build/halves
-	@signoff sim records/halves.toml halves -j 3 --out build/halves/sim > build/halves/sim.txt 2>&1; rc=$$?; \
+	@signoff sim records/halves.toml halves -j $(HALVES_J) --out build/halves/sim > build/halves/sim.txt 2>&1; rc=$$?; \
 	  cat build/halves/sim.txt; echo "signoff sim: exit status $$rc"; \
 	  python3 scripts/halves_summary.py records/halves.toml build/halves/sim/spec/halves > build/halves/summary.txt; src=$$?; \
 	  cat build/halves/summary.txt; [ $$rc -eq 0 ] && [ $$src -eq 0 ]

@@ -204,10 +204,23 @@ within 0.1 to 0.4 % of it). blk_ccii_in now prints the same figures
   samples at tt (81.5 before; block scratch, the same seeds as blk_ccii_in),
   against the null DAC's +-278 nA. Fix: the null DAC's step 8.7 -> 14.1 nA
   (its unit diode MPDU 13 -> 8 fingers), span +-451 nA, 3.2 sigma; the null
-  residue (one LSB of d at most, 2 d / I_pk) rises to 0.7 % of the row's
-  20 mV peak. The half-wave gain difference at +-2 uA fell from 3.29 to
+  residue (2 d / I_pk, d within half a step once centred, below) rises to
+  +-0.7 % of the row's 20 mV peak. The half-wave gain difference at +-2 uA fell from 3.29 to
   2.68 % sigma (block scratch, 30 samples at tt): the copies run in stronger
   inversion.
+- **Nominal imbalance after the trim 0.95 / 1.30 / 0.22 % with the fifth
+  cut** (main, nominal, tt / ss_cold / ff_hot, before the centring unit;
+  the architecture's budget for the nominal part is 1 % at every corner). Cause: the null search ends on the
+  highest NCODE that leaves V(C) above V(D), so the input-side offset current
+  it leaves lies 0 to 1 step positive, and a step (14.1 nA) is 1.4 % of the
+  row's 2 uA peaks (2 d / I_pk); NCODE was 31 at every corner, half a step
+  short of the DC balance. Fix: a centring unit in the null DAC, half a unit
+  (four of the unit's 0.5/20 devices in series), steered into X once SHORT
+  falls and into VCM through the search, as the output DAC's half-LSB unit
+  (R16): nhalf_lsb 0.49 / 0.48 / 0.51 (blk_ccii_in); nominal imbalance after
+  the trim 0.22 / 0.55 / 0.44 %, NCODE 31 at every corner (main, nominal).
+  At the reset codes it shifts the half-waves by half a step:
+  imbalance_reset 1.11 / 1.08 / 1.52 % (xover; 0.40 / 0.33 / 0.86 % before).
 
 ## bridge and ccii_out (the core)
 
