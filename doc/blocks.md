@@ -39,17 +39,21 @@ the cells named; the architecture's budgets in brackets.
 
 | block, bench | figure | sigma (min .. max) | budget |
 |---|---|---|---|
-| ccii_in third cut (A copies on 3.3 kOhm), blk_ccii_in | half-wave gain difference at +-2 uA, gdiff_pct | 3.30 % (-5.44 .. +9.15) | 1 % |
-| ccii_in, blk_ccii_in | input-side offset current at rest, d_na (Z+/Z- rest difference over 2, Vos/R1 included) | 81.5 nA | 70 nA |
-| ccii_in, blk_ccii_in | full-scale half-wave gains gpos_fs / gneg_fs | 2.00 / 1.93 % | 0.5 % (Z copies) |
-| ccii_in, blk_ccii_in | their mean, gavg_fs_pct (the function row's share) | 1.14 % (-2.49 .. +2.97) | |
-| ccii_in, blk_ccii_in | Y - X offset, vos_mv | 0.54 mV | 0.5 mV |
+| ccii_in fifth cut (rest 3.5 uA), blk_ccii_in | half-wave gain difference at +-2 uA, gdiff_pct | 2.67 % (-4.45 .. +6.92); third cut 3.30 % (-5.44 .. +9.15) | 1 % |
+| ccii_in fifth cut, blk_ccii_in | input-side offset current at rest, d_na (Z+/Z- rest difference over 2, Vos/R1 and the centring unit included) | 142.9 nA (-330.6 .. +259.5); third cut 81.5 nA | 70 nA |
+| ccii_in fifth cut, blk_ccii_in | null DAC step inlsb_na / centring unit nhalf_lsb | 14.03 nA, 0.30 nA sigma / 0.494 steps, 0.006 sigma | <= 10 nA |
+| ccii_in fifth cut, blk_ccii_in | full-scale half-wave gains gpos_fs / gneg_fs | 1.79 / 1.75 %; third cut 2.00 / 1.93 % | 0.5 % (Z copies) |
+| ccii_in fifth cut, blk_ccii_in | their mean, gavg_fs_pct (the function row's share) | 1.06 % (-2.31 .. +2.75); third cut 1.14 % | |
+| ccii_in fifth cut, blk_ccii_in | the cell's share of the dynamic term, half_dyn_pct | 0.22 % (-0.10 .. +0.78), mean +0.26 % | |
+| ccii_in fifth cut, blk_ccii_in | Y - X offset, vos_mv | 0.54 mV | 0.5 mV |
 | ccii_out second cut (lvt 100/1), blk_core | Z copy gain, copy_gain_pct | 1.17 % (-3.46 .. +2.04) | 0.5 % |
 | ccii_out fourth cut (lvt 140/1.4), drawn and extracted, core_dc | Z copy gain, copy_gain_pct | 1.06 % (-1.67 .. +2.55); 1.40 % with 100/1 drawn | 0.5 % |
 | comparator (400 kOhm loads), cmp | offset_mv (the comparator_offset row) | 0.64 mV | 1.0 mV (row 1.5) |
 
-The ccii_in and ccii_out figures come from block bench runs on the cells
-committed as 2d737be (ccii_in) and the second-cut ccii_out; the comparator's
+The ccii_in fifth cut's figures come from `signoff sim signoff/rectifier.toml
+blk_ccii_in --corner tt --samples 30` on commit ad87709; the third cut's and
+the ccii_out figures from block bench runs on the cells committed as 2d737be
+(ccii_in) and the second-cut ccii_out; the comparator's
 from the cmp run on 41b70d3. Three attempts each on the half-wave gains and on
 the Z copy are in the failure notes; the Z copy's third attempt met 0.44 %
 on blk_core but was taken out at the top (imbalance at 500 kHz, ff_hot).
@@ -153,9 +157,17 @@ point (the DC levels, or the 500 kHz peaks over the last 20 periods):
 - gpos_dyn, gneg_dyn: each half's 500 kHz peak over its DC level, less one
   (which half moves).
 
+With ncode = 64 the bench first finds each draw's own DC null (NCODE with
+the least |imb_dc|, by successive approximation on its sign), so that the
+spread over mismatch is not that of the input-side offset current, which the
+null removes.
+
 All figures in %, of the analog top with the drawn core (bridge, ccii_out)
 as its capacitance-only extraction and the other cells as schematics (each
 run's cells.spice; signoff's table labels these rows "on the schematic").
+
+### The fourth cut (before the mend)
+
 The runs:
 
 - halves: `make halves`, that is `signoff sim records/halves.toml halves -j 3
@@ -228,3 +240,58 @@ it (gpos_dyn -0.55 / +1.73 / -1.95 %, gneg_dyn +0.38 / +0.57 / -0.07 %); over
 mismatch dyn spreads with a sigma of 1.0 to 1.1 % at each corner. A null at
 the DC balance (31 at every corner; the null search chose 31 / 31 / 30)
 leaves imb_500k at about dyn; the 500 kHz optimum is 30 / 33 / 29.
+
+The same draws at their own DC null (the halves bench at ncode = 64: `signoff
+sim records/halves.toml halves --corner tt,ss_cold,ff_hot --at ncode=64`, the
+fourth-cut cells with the bench of commit 8da992b): the null code 31 at every
+corner, nominal dyn -0.95 / +1.07 / -1.89 %; over the 8 samples dyn mean
+-1.00 / +0.84 / -1.85 %, sigma 0.91 / 0.71 / 0.91 % (tt / ss_cold / ff_hot).
+
+Where it comes from, by chain (blk_ccii_in, the cell alone with ZP and ZN
+held at 0.75 V, 20 mV peak at 500 kHz against +-20 mV DC, nominal; the
+fourth-cut cell with the bench of commit ad87709): the cell's share
+half_dyn_pct -1.16 / +1.02 / -2.31 %, of which X's own current, the follower,
+carries -1.42 / +0.45 / -2.34 % (half_x_dyn_pct) and the Z- chain's extra
+stage (MPH into the HN mirror, against Z+'s direct copy) +0.26 / +0.57 /
++0.03 % (half_copy_dyn_pct). The top adds 0.1 to 0.4 % in the core. The
+follower's part is large-signal: X carries 2.9 to 3.1 % of second harmonic at
+20 mV, 500 kHz, from the class-AB X stage (its transconductance 59 to 101 uS
+across +-2 uA at tt, with ~2.3 of loop gain at 1 MHz to hold it down), and
+the peaks see its projection, whose phase moves with the corner and with the
+floating pair's split (0.18 / 0.05 uA at rest, one-sided). Small-signal runs
+of the two halves' paths at +-20 mV, the Miller and CAB splits, and a fast
+path around the low-passed mirror into A or B did not account for it or mend
+it (failure notes, ccii_in fifth cut, with the figures of each attempt).
+
+### The fifth cut (the mend)
+
+The X-stage rest at 3.5 uA with the floating pair balanced at rest, F2's
+branch 0.6 into A and 0.4 into B, the null step 14.1 nA with a half-step
+centring unit once SHORT falls (failure notes, ccii_in fifth cut). `make
+halves HALVES_J=8` on commit ad87709 (75 runs; build/halves/summary.txt);
+figures signed, %:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| dyn at the DC null, nominal | +0.24 | +0.24 | -0.03 |
+| dyn at the DC null, 8 samples: mean, sigma (n - 1) | +0.12, 0.29 | +0.21, 0.11 | -0.12, 0.28 |
+| dyn at the DC null, 8 samples: least .. greatest | -0.22 .. +0.67 | +0.04 .. +0.36 | -0.45 .. +0.40 |
+| imb_500k at the DC null, 8 samples: least .. greatest | -0.92 .. +0.47 | -0.39 .. +0.82 | -1.03 .. +0.55 |
+| DC null code, nominal / 500 kHz optimum (NCODE 28 .. 34) | 31 / 31 | 31 / 31 | 31 / 31 |
+| dyn at NCODE 32 (no null), 8 samples: mean, sigma | +0.06, 0.81 | +0.12, 0.66 | -0.16, 0.65 |
+| gpos_dyn / gneg_dyn at the DC null, nominal | -0.42 / -0.66 | -0.45 / -0.68 | -0.92 / -0.89 |
+
+These are with the centring unit steered into X (SHORT low), as after the
+search. The null search itself chooses NCODE 31 at every corner (main,
+nominal, `signoff sim signoff/rectifier.toml main --corner
+tt,ss_cold,ff_hot --samples 0`, commit ad87709), the 500 kHz optimum, and
+leaves the nominal imbalance after the whole trim at 0.22 / 0.55 / 0.44 %
+(0.48 / 2.05 / 1.16 % with the fourth cut, CI on c33c564). At NCODE 32 the
+sigma stays large because each draw's input-side offset current, not yet
+nulled, moves the halves (sample 1: imb_dc -29 %).
+
+By chain, blk_ccii_in on the fifth cut (`signoff sim signoff/rectifier.toml
+blk_ccii_in --corner tt,ss_cold,ff_hot`, commit ad87709): half_dyn_pct +0.20
+/ +0.33 / -0.20 %, the follower's part +0.08 / +0.30 / -0.26 %, the Z-
+chain's +0.12 / +0.03 / +0.06 %.
+

@@ -85,3 +85,30 @@ again.
 | comparator | null instance: wrong decisions at 0.70 / 0.875 / 1.05 V | 0 | 0 | 0 | 0 |
 | comparator | cmp bench offset, instance 1 (mV; up to one 0.3 mV ramp step above the offset) | | 0.23 | 0.12 | 0.02 |
 | comparator | null instance offset (mV), input 22 / 23 / 21 fF | | 0.049 | 0.046 | 0.055 |
+
+## Rerun of the input conveyor's fifth cut
+
+The input conveyor changed again (fifth cut: the X-stage rest 3.5 uA with
+the floating pair balanced, F2's branch 0.6 into A, the null DAC's step
+14.1 nA and its centring unit). blk_ccii_in was run at the three crossings on
+the cell of commit ad87709 (`signoff sim crossings/crossings.toml blk_ccii_in
+--corner C` for each crossing C, nominal, schematic, exit status 0). The other
+cells were not run again.
+
+| figure | budget | fh_lowv | ff_rchigh | ss_rclow |
+|---|---|---|---|---|
+| Y - X offset (mV) | | 0.058 | 0.066 | 0.060 |
+| d at rest (nA) / null step (nA) / centring unit (steps) | | -14.0 / 13.86 / 0.51 | -15.3 / 14.00 / 0.51 | -13.9 / 14.11 / 0.48 |
+| half-wave gain difference at +-2 uA (%) | | 0.009 | 0.050 | -0.009 |
+| the cell's share of the dynamic term, half_dyn_pct (%) | | +0.03 | -0.09 | +0.24 |
+| Z devices' least Vds - Vdsat at full scale (mV) | > 0 | 14 | 32 | 42 |
+| ready from a 1 ms ramp (us) | <= 200 | 112 | 106 | 155 |
+| quiescent (uA) | <= 25 | 32.6 | 35.2 | 23.6 |
+| follower, 20 mV at 500 kHz against 50 kHz (%) | | 0.06 | 0.11 | 0.37 |
+
+The cell keeps working at every crossing. The quiescent current passes the
+architecture's ~25 uA starting budget at two crossings (as at tt and ff_hot:
+the rest current's price, failure notes, ccii_in fifth cut); the supply row
+(tt) is the binding one. The null step is 14 nA against the plan's 10 nA (the
+larger input-side offset current needs the span; the centring unit keeps the
+residue within half a step).
