@@ -323,6 +323,19 @@ module tb_trim_sar;
   //   repnull / repoff: TRIM_EN raised again at edge 50 (null phase) / 400 (offset
   //   phase); held: TRIM_EN high through the search; rstnull / rstoff: reset at
   //   edge 60 / 300, then a whole search after it.
+  // the codes a search left: printed, each landing against its target, and the
+  // comparators' flip at them
+  task automatic check_result(input string name, input real tn, input real tc);
+    logic [5:0] nr, cr;
+    nr = NCODE;
+    cr = CODE;
+    $display("case %s: null target %.2f, NCODE %0d; offset target %.2f, CODE %0d; %0d periods",
+             name, tn, nr, tc, cr, periods_seen);
+    check_landing("NCODE", nr, tn);
+    check_landing("CODE", cr, tc);
+    check_flip(nr, cr, tn, tc);
+  endtask
+
   typedef enum {PLAIN, AGAIN, REPNULL, REPOFF, HELD, RSTNULL, RSTOFF} how_t;
   task automatic run_case(input string name, input real tn, input real tc, input how_t how);
     bit ok;
@@ -340,11 +353,7 @@ module tb_trim_sar;
     if (how == REPNULL || how == REPOFF) TRIM_EN = 1'b0;
     nr = NCODE;
     cr = CODE;
-    $display("case %s: null target %.2f, NCODE %0d; offset target %.2f, CODE %0d; %0d periods",
-             name, tn, nr, tc, cr, periods_seen);
-    check_landing("NCODE", nr, tn);
-    check_landing("CODE", cr, tc);
-    check_flip(nr, cr, tn, tc);
+    check_result(name, tn, tc);
     if (how == AGAIN || how == HELD) begin
       @(posedge CLK);
       #1 TRIM_EN = 1'b0;
@@ -377,7 +386,6 @@ module tb_trim_sar;
   task automatic release_case(input string name, input real tn, input real tc, input release_t how);
     bit ok;
     int wrong, first;
-    logic [5:0] nr, cr;
     tag = name;
     set_targets(tn, tc);
     TRIM_EN = 1'b0;
@@ -417,13 +425,7 @@ module tb_trim_sar;
       search(5, 0, 0, ok);
     end
     check(ok, "a whole search after the release");
-    nr = NCODE;
-    cr = CODE;
-    $display("case %s: null target %.2f, NCODE %0d; offset target %.2f, CODE %0d; %0d periods",
-             name, tn, nr, tc, cr, periods_seen);
-    check_landing("NCODE", nr, tn);
-    check_landing("CODE", cr, tc);
-    check_flip(nr, cr, tn, tc);
+    check_result(name, tn, tc);
     TRIM_EN = 1'b0;
     repeat (3) @(posedge CLK);
   endtask
