@@ -15,8 +15,12 @@ whole-circuit row simulates its extraction; the other cells are schematics.
 A real-number model, a self-checking logic bench with its reset test, and the
 trim logic's OpenROAD flow are in CI. Every binding row is met at tt, ss_cold
 and ff_hot but one, `imbalance` over mismatch (8 of 24 samples over 3 %),
-which stays on the pending list with its figure and recorded attempts. CI
-takes 28 min on 8 cores and about 130 core-minutes (see CI time). Release:
+which stays on the pending list with its figure and recorded attempts: its
+dynamic part (the two half-waves parting at 500 kHz) is apportioned and
+mended in the input conveyor's fifth cut and guarded by the project row
+`imbalance_dynamic`; its static part, the two halves' mirror chains, waits
+for a balance trim. CI takes 28 min on 8 cores and about 135 core-minutes
+(see CI time). Release:
 see Release (the last `signoff run --release` ran on an earlier commit). The
 datasheet is doc/datasheet.md.
 
@@ -51,13 +55,12 @@ comparator); the levels above are SPICE (`blocks/core.spice`,
 
 ## Table of results
 
-From the CI run (`.ci/run` on a clean clone, `signoff run` on both
-configurations) on commit c33c564 (2026-12-25): signoff/core.toml SIGNOFF
-PASS; signoff/rectifier.toml failed only because the pending list still held
-the function row, met in that run. 4ac06b0 takes it off (same circuit): its
-CI run (clean clone, empty HOME) ends SIGNOFF PASS for the core and SIGNOFF
-OPEN for the rectifier, exit 0, with the same figures; only `imbalance`
-fails, and it is on the pending list.
+From the CI run (`.ci/run` on a clean clone, empty HOME, `signoff run` on
+both configurations) on commit 18feef0 (2026-12-25): signoff/core.toml
+SIGNOFF PASS; signoff/rectifier.toml SIGNOFF OPEN, exit 0: only `imbalance`
+fails, and it is on the pending list. The mismatch samples are other draws
+than in earlier runs with the same seeds (the input conveyor's new devices
+move the fixed-seed sequence).
 Simulated: the drawn core (bridge, ccii_out) as its capacitance-only
 extraction, the other cells as schematics ("extracted core" below); cmp
 simulates the itov and comparator schematics; the logic and flow rows are
@@ -67,43 +70,47 @@ full sink current; other figures are nominal.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_tt: VOUT - VREF at 200 mV, 50 kHz, trimmed | 0.6272..0.6528 V | 0.6396 | | | met |
-| function (8 samples) | 0.6144..0.6656 V | 0.6209..0.6545 | 0.6179..0.6542 | 0.6197..0.6493 | met |
-| trim_time | <= 1000 us | 878.4 | 879.0 | 878.4 | met |
-| supply_current | <= 150 uA | 117.1 | | | met |
-| offset (after trim, 8 samples) | -1..1 mV | -0.25..0.14 | -0.19..0.19 | -0.32..0.10 | met |
-| offset_untrimmed (printed, 8 samples) | | -1.18..1.56 | -1.17..1.85 | -1.15..1.27 | printed |
-| trim_range (8 samples) | >= 1 LSB | 24..31 | 25..30 | 24..31 | met |
-| linearity, 50 kHz | <= 1 % FS | 0.27 | 0.33 | 0.24 | met |
-| crossover | <= 3 % | 0.07 | 0.14 | 0.36 | met |
-| imbalance (after the whole trim, 8 samples) | <= 3 % | 0.37..4.73 | 0.22..6.20 | 0.39..4.61 | missed: 8 of 24 over (pending) |
+| function_tt: VOUT - VREF at 200 mV, 50 kHz, trimmed | 0.6272..0.6528 V | 0.6393 | | | met |
+| function (8 samples) | 0.6144..0.6656 V | 0.6232..0.6542 | 0.6199..0.6560 | 0.6212..0.6475 | met |
+| trim_time | <= 1000 us | 878.4 | 878.4 | 878.4 | met |
+| supply_current | <= 150 uA | 123.8 | | | met |
+| offset (after trim, 8 samples) | -1..1 mV | -0.37..0.21 | -0.38..0.16 | -0.35..0.16 | met |
+| offset_untrimmed (printed, 8 samples) | | -0.23..1.29 | -0.34..1.18 | -0.19..1.21 | printed |
+| trim_range (8 samples) | >= 1 LSB | 26..31 | 26..31 | 27..31 | met |
+| linearity, 50 kHz | <= 1 % FS | 0.28 | 0.34 | 0.24 | met |
+| crossover | <= 3 % | 0.12 | 0.13 | 0.34 | met |
+| imbalance (after the whole trim, 8 samples) | <= 3 % | 0.29..4.20 | 0.11..4.49 | 0.20..4.26 | missed: 8 of 24 over (pending) |
 | comparator_offset (sigma, 30 samples at tt, schematic) | <= 1.5 mV | 0.64 | | | met |
-| stability_in (phase margin) | >= 45 deg | 54.2 | 55.6 | 49.3 | met |
+| stability_in (phase margin) | >= 45 deg | 56.5 | 57.6 | 51.3 | met |
 | stability_out (phase margin) | >= 45 deg | 55.6 | 63.8 | 47.4 | met |
 | stability_foot (phase margin) | >= 45 deg | 59.4 | 63.7 | 54.8 | met |
-| startup (1 ms ramp to VOUT and IDD settled) | <= 400 us | 68 | 76 | 57 | met |
-| model (model against transistors, 20 and 200 mV) | <= 2 % | 0.18 | 0.39 | 1.02 | met |
+| startup (1 ms ramp to VOUT and IDD settled) | <= 400 us | 79 | 95 | 64 | met |
+| model (model against transistors, 20 and 200 mV) | <= 2 % | 0.24 | 0.42 | 1.25 | met |
 | logic_bench, logic_reset (Icarus, no corner) | 0 | 0, 0 | | | met |
 | flow_violations (routed, no corner) | 0 | 0 | | | met |
-| flow_slack_slow, flow_slack_fast (5 % derate) | >= 0 ns | 0.650, 0.158 | | | met |
-| linearity_1mhz (stretch) | <= 1 % FS | 17.4 | 17.9 | 15.0 | missed (stretch, gates nothing) |
-| offset_stretch (stretch, 8 samples) | -0.5..0.5 mV | -0.25..0.14 | -0.19..0.19 | -0.32..0.10 | met |
-| imbalance_reset (project row: xover, reset codes, no null) | <= 3 % | 1.53 | 0.53 | 2.64 | met |
+| flow_slack_slow, flow_slack_fast (5 % derate) | >= 0 ns | 0.624, 0.167 | | | met |
+| linearity_1mhz (stretch) | <= 1 % FS | 17.7 | 19.4 | 17.9 | missed (stretch, gates nothing) |
+| offset_stretch (stretch, 8 samples) | -0.5..0.5 mV | -0.37..0.21 | -0.38..0.16 | -0.35..0.16 | met |
+| imbalance_reset (project row: xover, reset codes, no null) | <= 3 % | 1.11 | 1.08 | 1.52 | met |
+| imbalance_dynamic (project row: xover, the 500 kHz imbalance less the +-20 mV DC one, reset codes) | <= 0.5 % | 0.30 | 0.36 | 0.00 | met |
 | vcd_min (project row: lowest C/D node at 200 mV, lin) | >= 0.2 V | 0.300 | 0.314 | 0.279 | met |
-| before_settled (project row: VOUT drift before the search) | <= 0.05 mV | 2.9e-08 | 1.4e-07 | 7.3e-09 | met |
-| lin_settled (project row) | <= 0.05 % FS | 0.0006 | 0.0012 | 0.0002 | met |
+| before_settled (project row: VOUT drift before the search) | <= 0.05 mV | 3e-08 | 1.3e-07 | 1.1e-08 | met |
+| lin_settled (project row) | <= 0.05 % FS | 0.0013 | 0.0015 | 0.0003 | met |
 | xover_settled (project row) | <= 0.3 % | 0.0007 | 0.0051 | 0.0001 | met |
 | core_copy (signoff/core.toml: the core alone, Z copy error, extracted) | <= 0.3 % | 0.083 | 0.195 | 0.075 | met |
 
 Drawn core (signoff/core.toml, same run): DRC clean in KLayout's and Magic's
 rules, LVS matched, bridge 1199 um2 (69.7 x 17.2 um), ccii_out 13311 um2
-(199.1 x 66.9 um); doc/layout_bridge.png, doc/layout_ccii_out.png. The four
+(199.1 x 66.9 um); doc/layout_bridge.png, doc/layout_ccii_out.png. The five
 planted faults were caught: `layout_z_finger_on_x` by LVS of ccii_out,
-`zn_sink_extra_finger` by imbalance_reset, `dac_bit4_half_units` by the
-model row, `offset_keep_polarity` by the logic bench.
+`zn_sink_extra_finger` by imbalance_reset, `f2_split_swapped` by
+imbalance_dynamic, `dac_bit4_half_units` by the model row,
+`offset_keep_polarity` by the logic bench.
 
 Other figures of the same run (no row): nominal imbalance after the trim
-0.48 / 2.05 / 1.16 %; the noise estimate (.noise, no row) and the error
+0.22 / 0.55 / 0.44 % at tt / ss_cold / ff_hot (0.48 / 2.05 / 1.16 % before
+the fifth cut), NCODE 31 at each, the 500 kHz optimum (halves bench); the
+supply current 110 / 124 / 135 uA; the noise estimate (.noise, no row) and the error
 apportionment are in the datasheet. Block figures (schematic unless a line
 says extracted, `signoff sim`, 30 fixed-seed samples at tt) are in
 doc/blocks.md; the crossings of the specification's ranges (schematics) in
@@ -117,8 +124,9 @@ signoff/rectifier.toml SIGNOFF FAIL (exit 1) on two rows only, `function`
 (0.6142 to 0.6704 V over 24 samples then) and `imbalance` (0.24 to 5.07 %),
 both over mismatch on the extracted core; every other row, the four faults
 and every other check passed. The fourth cut (c33c564) meets `function`
-(0.6180 to 0.6545 V in CI); `--release` was not run again on it. What stops a
-release now: `imbalance` over mismatch (0.22 to 6.20 %, limit 3 %), which is
+(0.6180 to 0.6545 V in CI); `--release` was not run again on it, nor on the
+input conveyor's fifth cut (18feef0). What stops a release now: `imbalance`
+over mismatch (0.11 to 4.49 %, limit 3 %, CI on 18feef0), which is
 not marked out of reach in the locked limits (only the lock's owner can mark
 a row so, with its three attempts' records); its figures, cause and
 attempts are in signoff/pending and notes/failures.md.
@@ -154,10 +162,12 @@ attempts are in signoff/pending and notes/failures.md.
                   specification's ranges (crossings/crossings.toml, outside
                   CI; about 25 runs, one at a time)
     make halves   the half-waves' apportioning record (records/halves.toml,
-                  outside CI): the halves bench at NCODE 32 over 8 mismatch
-                  samples and nominal over NCODE 28 to 34, at tt, ss_cold and
-                  ff_hot (45 runs, 3 at a time); every run's folder and
-                  build/halves/summary.txt (scripts/halves_summary.py)
+                  outside CI): the halves bench at NCODE 32 and at each
+                  draw's own DC null over 8 mismatch samples, and nominal over
+                  NCODE 28 to 34 and the DC null, at tt, ss_cold and ff_hot
+                  (75 runs, HALVES_J at a time, default 3); every run's
+                  folder and build/halves/summary.txt
+                  (scripts/halves_summary.py)
 
 Tools the project needs: `signoff` (the sign-off command, installed on this
 machine), ngspice 45 with its d_cosim and Icarus Verilog 13 (ivlng), xschem,
@@ -170,33 +180,34 @@ that failed is on `signoff/pending`.
 
 ## CI time (R10)
 
-Measured in the CI run on c33c564 (`.ci/run` on a clean clone, 8 cores, empty
-HOME, nothing else running): 27.7 min wall (1663 s). Build, layout, the unit
+Measured in the CI run on 18feef0 (`.ci/run` on a clean clone, 8 cores, empty
+HOME, nothing else running): 27.9 min wall (1675 s). Build, layout, the unit
 tests and the core's configuration (DRC, LVS, extraction, its row at three
-corners, its fault) took the first 1.7 min; then the rectifier's rows, about
-119 core-minutes, from the start and end times of each run's files; then its
-faults, 3.9 min (about 10 core-minutes). By bench (runs x corners and
-samples, core-minutes, longest run, when its runs started and ended in
-minutes from the rows' first run):
+corners, its fault) took the first 1.9 min; then the rectifier's rows, 21.7
+min and about 115 core-minutes, from the start and end times of each run's
+files; then its four faults, 4.3 min (about 15 core-minutes). By bench (runs
+x corners and samples, core-minutes, longest run, when its runs started and
+ended in minutes from the rows' first run):
 
 | bench | runs | core-min | longest run | start .. end |
 |---|---|---|---|---|
-| main (whole IP, logic in d_cosim, 1.86 ms) | 3 + 24 samples | 58.4 | 2.8 min | 0.0 .. 8.5 |
-| lin (50 kHz and 1 MHz, 3 corners) | 6 | 37.9 | 12.3 min | 6.6 .. 22.1 |
-| cmp (30 samples at tt) | 30 | 9.8 | 0.5 min | 7.2 .. 9.5 |
-| xover | 3 | 4.8 | 1.6 min | 6.7 .. 8.8 |
-| loop_in, loop_out, loop_foot, startup | 12 | 3.0 | 0.3 min | 9.2 .. 10.0 |
-| model (command bench, 3 corners) | 3 | 2.7 | 1.0 min | 9.7 .. 10.7 |
-| flow (OpenROAD, one run) | 1 | 1.6 | 1.6 min | 9.8 .. 11.3 |
-| logic (Icarus, one run) | 1 | 0.3 | 0.3 min | 9.7 .. 10.0 |
+| main (whole IP, logic in d_cosim, 1.86 ms) | 3 + 24 samples | 56.2 | 2.5 min | 0.0 .. 8.3 |
+| lin (50 kHz and 1 MHz, 3 corners) | 6 | 36.4 | 12.0 min | 6.2 .. 21.6 |
+| cmp (30 samples at tt) | 30 | 9.6 | 0.4 min | 6.9 .. 9.3 |
+| xover (with its three operating points) | 3 | 5.6 | 2.0 min | 6.4 .. 8.7 |
+| loop_in, loop_out, loop_foot, startup | 12 | 2.9 | 0.3 min | 9.0 .. 9.6 |
+| model (command bench, 3 corners) | 3 | 2.3 | 0.8 min | 9.5 .. 10.3 |
+| flow (OpenROAD, one run) | 1 | 1.4 | 1.4 min | 9.5 .. 10.9 |
+| logic (Icarus, one run) | 1 | 0.4 | 0.4 min | 9.5 .. 9.9 |
 
-Inside 30 min and 200 core-minutes (about 130 in all). Still over the
+Inside 30 min and 200 core-minutes (about 135 in all). Still over the
 architecture's 10 min a run: the three 1 MHz linearity runs (a stretch row,
-11 to 12 min each), which start once the main runs are done (the sign-off
+12 min each), which start once the main runs are done (the sign-off
 command schedules by row, and that row comes last) and end the rows alone.
 main halved on b0573ef (122 to 62 core-minutes) once its 1 MHz clock became a
 sine that the logic's input bridge squares, running only through the reset
-and the search.
+and the search. The apportioning record (`make halves`, 75 runs) is outside
+CI: 11.5 min on 8 cores (commit ad87709).
 
 ## Files
 
@@ -229,7 +240,7 @@ records/halves.toml       the half-waves' apportioning record, outside CI
                           doc/blocks.md
 tests/faults/             planted faults (patches applied to a copy by signoff)
 doc/blocks.md             ports, levels, bias contract, trim timing, matching
-doc/review.md             the project's review table (R1-R19)
+doc/review.md             the project's review table (R1-R30)
 doc/crossings.md          the crossing runs and what they gave
 doc/datasheet.md          the datasheet (pins, use, every row, error budget,
                           noise estimate, layout, plots; scripts/datasheet_*.py)

@@ -17,7 +17,7 @@ codes.
 
 1. Block decks give the parameters (the script's PARAMS names deck and figure
    of each): `benches/model_in.sp` (ccii_in alone: R1, gains at 20 and 200 mV,
-   offset, null step, Z capacitance), `benches/model_core.sp` (bias, bridge and
+   offset with SHORT high, null step and its centring unit, Z capacitance), `benches/model_core.sp` (bias, bridge and
    ccii_out: IB, IB in the null phase, Is on T and on VREC, I_OFS, I_DAC, copy
    gain), `benches/model_out.sp` (itov alone at model_core's I_DAC: R2, Rf,
    Cf, I_LSB as the end-point step, the centring unit).
@@ -30,15 +30,19 @@ codes.
 3. The model at the same codes and carrier; err_pct is the larger relative
    error of the two means.
 
-Run: `signoff sim signoff/rectifier.toml model --corner tt,ss_cold,ff_hot -j 3`
-on commit c501fa6 (the bridge and ccii_out as their C-only extraction, the
-other cells schematic), about 60 to 75 s a corner on one core:
+Run: the CI run on commit 18feef0 (`.ci/run` on a clean clone: the model row
+of `signoff run signoff/rectifier.toml`; the bridge and ccii_out as their
+C-only extraction, the other cells schematic, the input conveyor's fifth
+cut), about 50 s a corner on one core:
 
 | corner | CODE | NCODE | transistor 20 mV | model 20 mV | error | transistor 200 mV | model 200 mV | error | err_pct |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 30 | 31 | 58.133 mV | 58.126 mV | 0.011 % | 639.46 mV | 640.76 mV | 0.203 % | 0.203 % |
-| ss_cold | 30 | 31 | 57.434 mV | 57.674 mV | 0.417 % | 638.38 mV | 640.14 mV | 0.275 % | 0.417 % |
-| ff_hot | 30 | 30 | 58.161 mV | 58.759 mV | 1.028 % | 635.92 mV | 641.97 mV | 0.952 % | 1.028 % |
+| tt | 30 | 31 | 57.988 mV | 58.080 mV | 0.158 % | 639.17 mV | 640.71 mV | 0.241 % | 0.241 % |
+| ss_cold | 30 | 31 | 57.346 mV | 57.587 mV | 0.420 % | 638.41 mV | 639.90 mV | 0.234 % | 0.420 % |
+| ff_hot | 30 | 31 | 58.009 mV | 58.734 mV | 1.250 % | 635.40 mV | 642.09 mV | 1.053 % | 1.250 % |
+
+Before the fifth cut (commit c501fa6): 0.203 / 0.417 / 1.028 %. The ff_hot
+figure rose by 0.22 % at 20 mV; not apportioned further.
 
 The 20 mV mean is 9 % under G (2/pi) A on both: the bridge's rest current IB
 comes off every half-wave's start (the model's bridge law), which R2 corrects
@@ -48,14 +52,15 @@ The model's parameters from the same run (schematic and C-only extraction):
 
 | parameter (deck) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| R1, kOhm (model_in) | 10.006 | 11.123 | 8.832 |
-| gains +/- at 20 mV (model_in) | 1.00047 / 1.00034 | 1.00020 / 1.00028 | 1.00093 / 1.00040 |
-| gains +/- at 200 mV (model_in) | 1.00072 / 1.00203 | 1.00043 / 1.00129 | 1.00138 / 1.00370 |
-| D_OS, nA (model_in) | -5.97 | -5.06 | -9.08 |
-| I_NLSB, nA (model_in) | 8.697 | 8.684 | 8.642 |
-| IB, nA (model_core) | 143.18 | 143.04 | 143.43 |
-| IB null phase, nA (model_core) | 9.20 | 8.97 | 9.46 |
-| KZ (model_core) | 1.00078 | 1.00118 | 1.00066 |
+| R1, kOhm (model_in) | 10.005 | 11.123 | 8.832 |
+| gains +/- at 20 mV (model_in) | 1.00044 / 1.00030 | 1.00010 / 1.00021 | 1.00090 / 1.00040 |
+| gains +/- at 200 mV (model_in) | 1.00084 / 1.00217 | 1.00039 / 1.00128 | 1.00165 / 1.00411 |
+| D_OS, nA (model_in, SHORT high) | -6.60 | -5.38 | -9.98 |
+| I_NLSB, nA (model_in) | 14.107 | 14.118 | 13.991 |
+| I_NHALF, the null's centring unit, nA (model_in) | 6.976 | 6.738 | 7.169 |
+| IB, nA (model_core) | 143.09 | 142.97 | 143.30 |
+| IB null phase, nA (model_core) | 9.20 | 8.97 | 9.43 |
+| KZ (model_core) | 1.00064 | 1.00095 | 1.00057 |
 | IS_X / IS_REC, uA (model_core) | 5.0066 / 4.9997 | 5.0782 / 5.0712 | 4.9457 / 4.9388 |
 | I_OFS, uA (model_core) | 0.5004 | 0.5003 | 0.5005 |
 | I_LSB, nA (model_out) | 21.504 | 21.458 | 21.554 |
@@ -67,7 +72,7 @@ The model's parameters from the same run (schematic and C-only extraction):
 Where the model errs: at ff_hot the bridge top current at +-2 uA lies 1.1 %
 under sqrt(I^2 + IB^2) (model_core's law_pct), which the model does not take
 in; that, and the 200 mV gains measured with ZP and ZN held at 0.75 V, give
-most of ff_hot's 1.0 %.
+most of ff_hot's 1.25 %.
 
 ## The model fault
 
