@@ -42,6 +42,6 @@ write-up (doc/design_review.rst).
 | R25 | 5 bits of B too few; B moves the null. | 6-bit B; the normal null after the balance. | Not built yet (the balance trim). |
 | R26 | The 1 MHz stall is one-sided: A/B pull up with ~0.5 uA through the low-passed mirror. | blk_ccii_in's pull-up and pull-down currents; a fast pull-up; `linearity_1mhz`. | Not built yet (the 1 MHz work). A fast mirror around the low-pass into A was tried for the dynamic term at 20 mV and not kept (failure notes, ccii_in fifth cut). The fifth cut's higher rest moves X's 200 mV fundamental at 1 MHz from -57.7 / -64.1 / -56.1 % to -46.1 / -60.7 / -45.8 % (blk_ccii_in, tt / ss_cold / ff_hot); `linearity_1mhz` 17.7 / 19.4 / 17.9 % (CI on 18feef0) (stretch). |
 | R27 | A threshold-set boost would fire on some samples at the imbalance row. | A threshold-free boost; loop_in with the boost on; xover and imbalance_reset over mismatch. | Not built yet (the 1 MHz work). |
-| R28 | A mode pin moves the follower's offset and the Z rest currents. | No mode pin; `supply_current`. | No mode pin. The fifth cut costs 9 uA at tt: `supply_current` 123.8 uA at tt (CI on 18feef0) (limit 150). |
+| R28 | A mode pin moves the follower's offset and the Z rest currents. | No mode pin; `supply_current`. | No mode pin. The fifth cut costs 6.7 uA at tt (117.1 before): `supply_current` 123.8 uA at tt (CI on 18feef0) (limit 150). |
 | R29 | The best-fit line hides a 1 MHz gain drop and crossover loss. | Project rows at 1 MHz (crossover, imbalance, gain against 50 kHz), blk_core at 1 MHz. | Not built yet (the 1 MHz work). xsweep (by hand, fifth cut): the 20 mV mean at 1 MHz lies 0.98 / 0.39 / 1.50 % above the 50 kHz mean, 3.37 / 0.46 / 5.07 % at 2 MHz (datasheet). |
 | R30 | Shorter 1 MHz lin records; the boost's fault under a short row; the model's 1 MHz parameters from block runs. | CI table; the fault caught; model row. | Not built yet (the 1 MHz work); the 1 MHz lin runs are still the full record (README, CI time). |

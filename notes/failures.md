@@ -541,7 +541,9 @@ met and mended before the cell passed DRC (KLayout and Magic) and LVS.
   valid at its 50 kHz carrier (doc/model.md).
 - **The model at ff_hot** (row): 1.03 %, from the bridge-law shortfall
   (-1.1 % at +-2 uA) and the 200 mV gains measured with Z held at 0.75 V.
-  Under 2 %; not improved yet.
+  Under 2 %; not improved yet. With the input conveyor's fifth cut it reads
+  1.25 % at ff_hot (CI on 18feef0), the 20 mV mean 1.25 % high in the model;
+  still under 2 %, not apportioned further.
 
 ## trim logic flow (flow/)
 
