@@ -206,7 +206,13 @@ architecture's 10 min a run: the three 1 MHz linearity runs (a stretch row,
 command schedules by row, and that row comes last) and end the rows alone.
 main halved on b0573ef (122 to 62 core-minutes) once its 1 MHz clock became a
 sine that the logic's input bridge squares, running only through the reset
-and the search. The apportioning record (`make halves`, 75 runs) is outside
+and the search. A second CI run, on e7f1d28 (comments and docs only after
+18feef0, the same netlists and the same figures), took 31.3 min (1878 s, about
+140 core-minutes; every run 20 to 30 % slower than on 18feef0, with nothing
+else of this project running): the 30 min aim holds with little margin, and
+the wall is set by the 1 MHz linearity runs (13.0 min there, starting at
+minute 8). Shortening their records (architecture, 1 MHz, R30) is the next
+cut in CI time. The apportioning record (`make halves`, 75 runs) is outside
 CI: 11.5 min on 8 cores (commit ad87709).
 
 ## Files
