@@ -78,9 +78,10 @@ crossings: build
 	done; done; exit $$fail
 
 # The half-waves' apportioning record (records/halves.toml, outside signoff/ so
-# that CI does not run it): the halves bench on its two stretch rows, NCODE 32
-# over 8 mismatch samples and NCODE 28 to 34 nominal, at tt, ss_cold and
-# ff_hot, 3 runs at a time (45 runs, about 1 min each). Every run's folder is
+# that CI does not run it): the halves bench on its three stretch rows, NCODE
+# 32 and each draw's own DC null over 8 mismatch samples, NCODE 28 to 34 and
+# the DC null nominal, at tt, ss_cold and ff_hot, HALVES_J runs at a time
+# (75 runs, about 1 to 2 min each; 11.5 min with HALVES_J=8). Every run's folder is
 # kept under build/halves/sim/spec/halves/; scripts/halves_summary.py writes
 # build/halves/summary.txt. The target fails if signoff sim or a run failed.
 HALVES_J ?= 3
