@@ -10,4 +10,5 @@ cload vout 0 2p
 ccmpout cmpout 0 5f
 cncmpout ncmpout 0 5f
 xdut vdd 0 vin vcm vref iref vrec vout short nullph d0 d1 d2 d3 d4 d5
-+ n0 n1 n2 n3 n4 n5 cmpclk cmpout ncmpclk ncmpout rectifier
++ n0 n1 n2 n3 n4 n5 cmpclk cmpout ncmpclk ncmpout
++ bal tn tp b0 b1 b2 b3 b4 b5 byp hold cref swap rectifier

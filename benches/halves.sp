@@ -39,6 +39,21 @@ rshort logic_lo short 1k
 rnullph logic_lo nullph 1k
 rcmpclk logic_lo cmpclk 1k
 rncmpclk logic_lo ncmpclk 1k
+* the balance trim in normal use: BAL, TN, TP, BYP, HOLD, CREF, SWAP low,
+* BCODE at its reset value 32 (B5 high)
+rbal logic_lo bal 1k
+rtn logic_lo tn 1k
+rtp logic_lo tp 1k
+rbyp logic_lo byp 1k
+rhold logic_lo hold 1k
+rcref logic_lo cref 1k
+rswap logic_lo swap 1k
+rb0 logic_lo b0 1k
+rb1 logic_lo b1 1k
+rb2 logic_lo b2 1k
+rb3 logic_lo b3 1k
+rb4 logic_lo b4 1k
+rb5 vdd b5 1k
 * the null code: bit k of {ncode} (floor(ncode / 2^k) mod 2) as a level of
 * 0 or VDD; the measurement reads the code back from these pins
 vn0 n0_l 0 {vdd * (floor(ncode / 1) - 2 * floor(ncode / 2))}

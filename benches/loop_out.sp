@@ -13,11 +13,12 @@ cload vout 0 2p
 ccmpout cmpout 0 5f
 cncmpout ncmpout 0 5f
 xbias   vdd 0 iref nullph ibcin ibcout ibcmp ibncmp lx vrec rep tr bt idac vrec bias
-xin     vdd 0 vin vcm short xinx xinx c d ibcin n0 n1 n2 n3 n4 n5 ccii_in
+xin     vdd 0 vin vcm short xinx xinx c d ibcin n0 n1 n2 n3 n4 n5
++ vref bal tn tp b0 b1 b2 b3 b4 b5 ccii_in
 xbridge vdd 0 lx c d bt rep tr vref nullph cs ds bridge
 xout    vdd 0 rep lx lxs vrec ibcout tr rep bt ccii_out
-xitov   vdd 0 vrec vout vref idac d0 d1 d2 d3 d4 d5 short itov
-xcmp    vdd 0 vout vref cmpclk cmpout ibcmp comparator
+xitov   vdd 0 vrec vout vref idac d0 d1 d2 d3 d4 d5 short byp hold cref swap cp cn itov
+xcmp    vdd 0 cp cn cmpclk cmpout ibcmp comparator
 xncmp   vdd 0 cs ds ncmpclk ncmpout ibncmp comparator wp=32 lp=0.5 nfp=4 wt=16 lt=1
 .include loop_probe.sp
 .end

@@ -41,7 +41,23 @@ rn2 n2s n2 1k
 rn3 n3s n3 1k
 rn4 n4s n4 1k
 rn5 n5s n5 1k
-xdut vdd 0 vin vcm short x x zp zn ibias n0 n1 n2 n3 n4 n5 ccii_in
+* VREF (the balance test's divider foot) through 10 Ohm; the balance trim in
+* normal use: BAL, TN, TP low, BCODE 32 (B5 high), each through 1 kOhm
+vrefs vrefs 0 0.30
+rref vrefs vref 10
+vbal bal_s 0 0
+rbal bal_s bal 1k
+rtn bal_s tn 1k
+rtp bal_s tp 1k
+rb0 bal_s b0 1k
+rb1 bal_s b1 1k
+rb2 bal_s b2 1k
+rb3 bal_s b3 1k
+rb4 bal_s b4 1k
+vb5 b5_s 0 {vdd}
+rb5 b5_s b5 1k
+xdut vdd 0 vin vcm short x x zp zn ibias n0 n1 n2 n3 n4 n5
++ vref bal tn tp b0 b1 b2 b3 b4 b5 ccii_in
 
 .control
 set num_threads=1

@@ -32,7 +32,14 @@ rd2 d2s d2 1k
 rd3 d3s d3 1k
 rd4 d4s d4 1k
 rd5 d5s d5 1k
-xdut vdd 0 vrec vout vref idac d0 d1 d2 d3 d4 d5 short itov
+* the hold and the comparator's mux in normal use: BYP, HOLD, CREF, SWAP low
+* through 1 kOhm; the mux's outputs cp, cn load nothing here
+vhl hold_s 0 0
+rbyp hold_s byp 1k
+rhold hold_s hold 1k
+rcref hold_s cref 1k
+rswap hold_s swap 1k
+xdut vdd 0 vrec vout vref idac d0 d1 d2 d3 d4 d5 short byp hold cref swap cp cn itov
 
 .control
 set num_threads=1

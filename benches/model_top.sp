@@ -2,14 +2,18 @@
 * search by operating points, then the rectified means at the codes found.
 * Search (SHORT = 1, as rtl/trim_sar.sv runs it, each decision an operating
 * point of the whole top with the comparators' inputs read directly, i.e. the
-* comparators taken as offset-free): null phase (NULLPH = 1) on NCODE from 0,
-* bits 5 to 0, a bit kept while V(CS) > V(DS); then offset phase (NULLPH = 0) on
+* comparators taken as offset-free): the test null (BAL = 1, the balance
+* test's zero state, NULLPH = 1) on NCODE from 0, bits 5 to 0, a bit kept while
+* V(CS) > V(DS); the balance (NULLPH = 0) on BCODE from 0, bits 5 to 0, each
+* trial read in state N (TN) and state P (TP), a bit kept while VREC in state
+* N stays above VREC in state P (one search: no comparator offset to cancel);
+* the null phase again (BAL = 0, NULLPH = 1); then offset phase (NULLPH = 0) on
 * CODE from 0, bits 5 to 0, a bit kept while V(VOUT) > V(VREF). Then SHORT = 0
 * (the centring unit engages) and a transient at 50 kHz: 20 mV peak for 200 us,
 * 200 mV peak for 200 us (stepped at a zero crossing), as benches/lin.sp. Each
 * segment's first 160 us (>= 8 filter time constants at ss_cold) are settling;
 * VOUT - VREF and VREC - VREF are averaged over its last 40 us (two periods).
-* Figures: ncode, code (the trimmed codes); vout_20mv_v, vout_200mv_v,
+* Figures: ncode, code, bcode (the trimmed codes); vout_20mv_v, vout_200mv_v,
 * vrec_20mv_v, vrec_200mv_v (means above VREF).
 .include fixture.sp
 vdd vdd 0 {vdd}
@@ -45,6 +49,30 @@ rn4 n4s n4 1k
 rn5 n5s n5 1k
 rshort shorts short 1k
 rnullph nullphs nullph 1k
+* the balance trim's nets, moved by the search; BYP, HOLD, CREF, SWAP stay low
+* (the search reads VREC directly)
+vlg_bal bals 0 {vdd}
+vlg_tn tns 0 0
+vlg_tp tps 0 0
+vlg_b0 b0s 0 0
+vlg_b1 b1s 0 0
+vlg_b2 b2s 0 0
+vlg_b3 b3s 0 0
+vlg_b4 b4s 0 0
+vlg_b5 b5s 0 0
+rbal bals bal 1k
+rtn tns tn 1k
+rtp tps tp 1k
+rb0 b0s b0 1k
+rb1 b1s b1 1k
+rb2 b2s b2 1k
+rb3 b3s b3 1k
+rb4 b4s b4 1k
+rb5 b5s b5 1k
+rbyp 0 byp 1k
+rhold 0 hold 1k
+rcref 0 cref 1k
+rswap 0 swap 1k
 rcmpclk 0 cmpclk 1k
 rncmpclk 0 ncmpclk 1k
 .control
@@ -54,7 +82,49 @@ set wr_vecnames
 op
 let t = v(vdd)
 set vddval = "$&t"
-* ---- null phase: NCODE from 0, bits 5 to 0
+* ---- test null (BAL = 1, zero state): NCODE from 0, bits 5 to 0
+set ncode = 0
+foreach b 5 4 3 2 1 0
+  alter vlg_n$b dc = $vddval
+  op
+  let dcd = v(xdut.cs) - v(xdut.ds)
+  if dcd > 0
+    let t = $ncode + 2^$b
+    set ncode = "$&t"
+  else
+    alter vlg_n$b dc = 0
+  end
+end
+echo "test_ncode = $ncode"
+* ---- balance: full bias back, BCODE from 0, bits 5 to 0, states N and P
+alter vlg_nullph dc = 0
+set bcode = 0
+foreach b 5 4 3 2 1 0
+  alter vlg_b$b dc = $vddval
+  alter vlg_tp dc = 0
+  alter vlg_tn dc = $vddval
+  op
+  let t = v(vrec)
+  set vrecn = "$&t"
+  alter vlg_tn dc = 0
+  alter vlg_tp dc = $vddval
+  op
+  let dvb = $vrecn - v(vrec)
+  if dvb > 0
+    let t = $bcode + 2^$b
+    set bcode = "$&t"
+  else
+    alter vlg_b$b dc = 0
+  end
+end
+alter vlg_tp dc = 0
+echo "bcode = $bcode"
+* ---- null phase (BAL = 0): NCODE from 0, bits 5 to 0
+alter vlg_bal dc = 0
+alter vlg_nullph dc = $vddval
+foreach b 5 4 3 2 1 0
+  alter vlg_n$b dc = 0
+end
 set ncode = 0
 foreach b 5 4 3 2 1 0
   alter vlg_n$b dc = $vddval

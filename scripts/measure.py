@@ -48,9 +48,9 @@ HALVES_SEARCH = 64             # ncode = 64: the deck finds each draw's DC null 
 # main: the trim bench's fixed schedule.
 MAIN_TRIM_EN = 410e-6             # TRIM_EN rises, 400 us after VDD reached 90% (the startup row's bound)
 MAIN_BEFORE = (370e-6, 410e-6)    # offset window at the reset codes, input at VCM
-MAIN_AFTER = (1410e-6, 1450e-6)   # offset window after the search, SHORT released
-MAIN_IMBALANCE = (1620e-6, 1660e-6)  # 20 mV, 500 kHz from 1460 us: 20 whole periods
-MAIN_CARRIER = (1820e-6, 1860e-6)  # 200 mV, 50 kHz from 1660 us: two whole periods
+MAIN_AFTER = (1510e-6, 1550e-6)   # offset window after the search, SHORT released
+MAIN_IMBALANCE = (1720e-6, 1760e-6)  # 20 mV, 500 kHz from 1560 us: 20 whole periods
+MAIN_CARRIER = (1920e-6, 1960e-6)  # 200 mV, 50 kHz from 1760 us: two whole periods
 GAIN = 5.027                   # VOUT over the input peak's rectified mean: 0.64 / (0.2 * 2 / pi)
 LSB_V = 21.43e-9 * 51.4e3      # one DAC step at VOUT (I_LSB R2, typical), for trim settling
 
@@ -391,6 +391,7 @@ def half_drift(t, y, start, stop):
 def main(columns):
     names = ["time", "vin", "vout", "vref", "vrec", "done", "idd", "supply"]
     names += [f"code{k}" for k in range(5, -1, -1)] + [f"ncode{k}" for k in range(5, -1, -1)]
+    names += [f"bcode{k}" for k in range(5, -1, -1)]
     t, vin, vout, vref, vrec, done, idd, vdd, *bits = need(columns, *names)
     if t[-1] < MAIN_CARRIER[1] * (1 - 1e-6):
         raise MeasureError(f"the record ends at {t[-1]:g} s, before the carrier window")
@@ -405,7 +406,8 @@ def main(columns):
     upto = sum(1 for a in t if a <= MAIN_AFTER[1])
     t_vout = settled_time(t[:upto], diff[:upto], final, LSB_V / 2, MAIN_TRIM_EN)
     code = code_of([_at(t, bit, MAIN_AFTER[1]) for bit in bits[:6]], supply)
-    ncode = code_of([_at(t, bit, MAIN_AFTER[1]) for bit in bits[6:]], supply)
+    ncode = code_of([_at(t, bit, MAIN_AFTER[1]) for bit in bits[6:12]], supply)
+    bcode = code_of([_at(t, bit, MAIN_AFTER[1]) for bit in bits[12:]], supply)
     zero = window_mean(t, rec, *MAIN_AFTER)
     p_pos, p_neg = half_wave_peaks(t, vin, rec, *MAIN_IMBALANCE, zero)
     return {
@@ -419,6 +421,8 @@ def main(columns):
         "code_margin_lsb": min(code, 63 - code),
         "ncode": ncode,
         "ncode_margin_lsb": min(ncode, 63 - ncode),
+        "bcode": bcode,
+        "bcode_margin_lsb": min(bcode, 63 - bcode),
         "p_pos_v": p_pos,
         "p_neg_v": p_neg,
         "imbalance_pct": imbalance_pct(p_pos, p_neg),

@@ -279,7 +279,7 @@ class Benches(unittest.TestCase):
         self.assertNotIn("err_pct", out)
 
     def main_record(self, vout_of, done_at, code_bits, idd=90e-6, ncode_bits=(1, 0, 0, 0, 0, 0),
-                    pos_gain=1.0, neg_gain=1.0):
+                    pos_gain=1.0, neg_gain=1.0, bcode_bits=(1, 0, 0, 0, 0, 0)):
         """A main record: VOUT from vout_of; VIN and VREC carry the 20 mV, 500 kHz segment (VREC's
         half-waves scaled by pos_gain and neg_gain) and the 200 mV, 50 kHz carrier; VREC rests 10 mV
         above VREF."""
@@ -302,6 +302,8 @@ class Benches(unittest.TestCase):
             record[f"code{k}"] = [vdd * bit if a > done_at - 3e-6 else 0.0 for a in t]
         for k, bit in zip(range(5, -1, -1), ncode_bits):
             record[f"ncode{k}"] = [vdd * bit for a in t]
+        for k, bit in zip(range(5, -1, -1), bcode_bits):
+            record[f"bcode{k}"] = [vdd * bit for a in t]
         return record
 
     def test_main_known(self):
@@ -363,6 +365,29 @@ class Benches(unittest.TestCase):
                                                              ncode_bits=(0, 0, 0, 1, 1, 1)))))
         self.assertEqual(figures["ncode"], 7)
         self.assertEqual(figures["ncode_margin_lsb"], 7)
+
+    def test_main_bcode_read(self):
+        # BCODE read back at the end of the after window, each bit its own weight; the margin is the
+        # distance to the nearer end, whichever end that is
+        low = m.main(m.read_wrdata(write(self.main_record(lambda a: 0.3, 1200e-6, [0] * 6,
+                                                          bcode_bits=(0, 0, 0, 1, 0, 1)))))
+        self.assertEqual(low["bcode"], 5)
+        self.assertEqual(low["bcode_margin_lsb"], 5)
+        high = m.main(m.read_wrdata(write(self.main_record(lambda a: 0.3, 1200e-6, [0] * 6,
+                                                           bcode_bits=(1, 1, 1, 0, 1, 0)))))
+        self.assertEqual(high["bcode"], 58)
+        self.assertEqual(high["bcode_margin_lsb"], 5)
+        mid = m.main(m.read_wrdata(write(self.main_record(lambda a: 0.3, 1200e-6, [0] * 6))))
+        self.assertEqual(mid["bcode"], 32)
+        self.assertEqual(mid["bcode_margin_lsb"], 31)
+
+    def test_main_missing_bcode_fails(self):
+        record = self.main_record(lambda a: 0.3, 1200e-6, [0] * 6)
+        del record["bcode3"]
+        code, out = cli("main", write(record))
+        self.assertEqual(code, 1)
+        self.assertNotIn("bcode_margin_lsb", out)
+        self.assertIn("bcode3", out)
 
     def test_main_missing_vector_fails(self):
         record = self.main_record(lambda a: 0.3, 1200e-6, [0] * 6)
