@@ -1,5 +1,7 @@
 // errand-bridge: carrier bench for the real-number model (the model bench and
-// the model records run it). Fixed codes and SHORT from plusargs; the carrier
+// the model records run it). Fixed codes and SHORT from plusargs (+BCODE, the
+// balance knob, 32 by default; the balance phase's other inputs held at 0, as
+// in normal use); the carrier
 // is a list of segments read from +SEGS=FILE, one a line:
 //     duration_s  amplitude_v  fcar_hz  average_s
 // vin = VCM + amplitude sin(2 pi fcar (t - segment start)), so that each
@@ -12,27 +14,29 @@
 module tb_model;
   real        vin, vrec, vout, vref;
   logic       short_i, nullph, cmpclk, ncmpclk;
-  logic [5:0] code, ncode;
+  logic [5:0] code, ncode, bcode;
   logic       cmpout, ncmpout;
 
   rectifier_model dut (.vin(vin), .short_i(short_i), .nullph(nullph), .code(code),
                        .ncode(ncode), .cmpclk(cmpclk), .ncmpclk(ncmpclk),
                        .cmpout(cmpout), .ncmpout(ncmpout), .vrec(vrec), .vout(vout),
-                       .vref(vref));
+                       .vref(vref), .bal(1'b0), .tn(1'b0), .tp(1'b0), .bcode(bcode),
+                       .byp(1'b0), .hold(1'b0), .cref(1'b0), .swap(1'b0));
 
-  integer fd, k, n, ic, inc, ish, inp, cnt;
+  integer fd, k, n, ic, inc, ibc, ish, inp, cnt;
   string  segs;
   real    dur, amp, fcar, tavg, t0, t, dt, vcm, so, sr;
 
   initial begin
-    ic = 30; inc = 32; ish = 0; inp = 0; dt = 10.0e-9; vcm = 0.6;
+    ic = 30; inc = 32; ibc = 32; ish = 0; inp = 0; dt = 10.0e-9; vcm = 0.6;
     void'($value$plusargs("CODE=%d", ic));
     void'($value$plusargs("NCODE=%d", inc));
+    void'($value$plusargs("BCODE=%d", ibc));
     void'($value$plusargs("SHORT=%d", ish));
     void'($value$plusargs("NULLPH=%d", inp));
     void'($value$plusargs("DT=%f", dt));
     void'($value$plusargs("VCM=%f", vcm));
-    code = ic[5:0]; ncode = inc[5:0]; short_i = ish[0];
+    code = ic[5:0]; ncode = inc[5:0]; bcode = ibc[5:0]; short_i = ish[0];
     nullph = inp[0]; cmpclk = 1'b0; ncmpclk = 1'b0;
     vin = vcm;
     if (!$value$plusargs("SEGS=%s", segs)) $fatal(1, "no +SEGS=FILE");

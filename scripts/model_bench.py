@@ -52,6 +52,14 @@ PARAMS = {
     "RF": ("model_out", "rf_kohm", 1e3),
     "CF": ("model_out", "cf_pf", 1e-12),
 }
+# The balance knob's step, a side per code of BCODE (the model's B_STEP): taken
+# from the input conveyor's deck once it prints it as `bstep_pct = N` (% a
+# side per code); until then the model runs on its default (the architecture's
+# 0.2 %) and the bench says so. The model row runs at BCODE = 32 (e = 0), where
+# B_STEP moves nothing; the logic bench and the records use it.
+KNOB = ("B_STEP", "model_in", "bstep_pct", 1e-2)
+# a step outside this range, % a side, is a misread figure, not a knob
+KNOB_RANGE_PCT = (0.01, 2.0)
 # figures each deck must print (model_core's idac_na feeds model_out)
 EXPECT = {
     "model_in": ["r1_kohm", "gpos_lo", "gneg_lo", "gpos_hi", "gneg_hi", "ix_lo_ua",
@@ -136,6 +144,20 @@ def err_pct(model, transistor):
     return worst
 
 
+def knob_step(figures):
+    """The knob's step for the model (B_STEP, a fraction) from a deck's
+    figures, or None when the deck prints no step (the model's default
+    holds). A step that is not finite or outside KNOB_RANGE_PCT fails."""
+    _, _, figure, scale = KNOB
+    if figure not in figures:
+        return None
+    value = figures[figure]
+    low, high = KNOB_RANGE_PCT
+    if not math.isfinite(value) or not low <= value <= high:
+        raise BenchError(f"{figure} = {value}: not a knob step ({low} to {high} % a side)")
+    return value * scale
+
+
 def run_deck(name, folder, params=""):
     """Run benches/NAME.sp after the corner's header and netlists; its figures."""
     deck = folder / f"{name}.run.sp"
@@ -177,6 +199,12 @@ def main():
     figures.update(run_deck("model_out", folder, f".param idac_bias={figures['idac_na'] * 1e-9:.9e}\n"))
     plusargs = {name: figures[fig] * scale for name, (deck, fig, scale) in PARAMS.items()}
     plusargs["TEMP_C"] = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    step = knob_step(parse_figures((folder / f"{KNOB[1]}.log").read_text()))
+    if step is None:
+        print(f"b_step: {KNOB[1]} prints no {KNOB[2]}; the model's default B_STEP holds")
+    else:
+        plusargs[KNOB[0]] = step
+        print(f"b_step = {step:.9g}")
     for name, value in sorted(figures.items()):
         print(f"{name} = {value:.9g}")
     top = run_deck("model_top", folder)

@@ -49,6 +49,20 @@ class ParseTb(unittest.TestCase):
             mb.parse_tb((CASES / "model_tb_ok.txt").read_text(), 3)
 
 
+class KnobStep(unittest.TestCase):
+    def test_known_answer(self):
+        self.assertAlmostEqual(mb.knob_step({"bstep_pct": 0.2, "r1_kohm": 10.0}), 0.002, places=12)
+        self.assertAlmostEqual(mb.knob_step({"bstep_pct": 0.25}), 0.0025, places=12)
+
+    def test_absent_keeps_the_default(self):
+        self.assertIsNone(mb.knob_step({"r1_kohm": 10.0}))
+
+    def test_misread_step_fails(self):
+        for bad in (float("nan"), float("inf"), 0.0, -0.2, 20.0, 0.002):
+            with self.assertRaises(mb.BenchError, msg=repr(bad)):
+                mb.knob_step({"bstep_pct": bad})
+
+
 class DeckLog(unittest.TestCase):
     def test_figures_and_no_error(self):
         text = (CASES / "model_deck_ok.log").read_text()
