@@ -23,7 +23,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Some 40 flip-flops and their next-state logic: a small core, loosely placed
+# Some 60 flip-flops and their next-state logic: a small core, loosely placed
 # so that routing converges in one pass.
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.55

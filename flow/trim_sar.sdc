@@ -33,9 +33,10 @@ set cmp_in [get_ports {CMPOUT NCMPOUT}]
 set_input_delay {*}$outside -max [expr {0.50 * $period}] $cmp_in
 set_input_delay {*}$outside -min 0.0 $cmp_in
 
-# Outputs: the DAC codes, the sense switches and the comparator clocks settle
-# within a fifth of a period outside (the DAC waits are 8 to 112 periods; the
-# comparator latch needs the rest of its clock's period).
+# Outputs: the DAC codes, the sense and balance-test switches and the
+# comparator clocks settle within a fifth of a period outside (the shortest
+# wait is one period, the balance trial's hold, N_BH; the comparator latch
+# needs the rest of its clock's period).
 set_output_delay {*}$outside -max [expr {0.20 * $period}] [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
