@@ -116,6 +116,22 @@ says extracted, `signoff sim`, 30 fixed-seed samples at tt) are in
 doc/blocks.md; the crossings of the specification's ranges (schematics) in
 doc/crossings.md, one case still open (pending: crossing_core_fh_lowv).
 
+The trim logic after that run: the balance trim (architecture, "Balance
+trim"), in `rtl/trim_sar.sv` on commit 1a666bc, with its new outputs BAL,
+TN, TP, BYP, HOLD, CREF, SWAP and BCODE[5:0] after the existing ports: test
+null in the balance test's zero state, two balance searches (the second with
+the comparator's inputs swapped) and their mean, the normal null, the
+offset search with N_SET 85: 912 CLK periods from the TRIM_EN edge, 912 us
+at 1 MHz. Runs on that commit, logic only: the logic bench (`make
+logic-bench` and `signoff sim signoff/rectifier.toml logic`): logic_bench
+0, logic_reset 0; the flow (`make flow`, two cores, 171 s on this shared
+machine): 0 violations, slack 0.6173 ns slow and 0.1641 ns fast (hold; setup
+47.4 and 49.2 ns, on the asynchronous inputs' 50 ns bound), 59 flip-flops,
+3441 um2 of cells after synthesis, 4312 um2 placed at 39 % utilisation. The
+analog top does not carry the balance trim yet, so main (trim_time,
+imbalance) was not run with this logic; the table above is still the CI
+run on 18feef0.
+
 ## Release
 
 `signoff run --release` ran on a clean clone of 6b2b83c (after its CI run),
@@ -233,7 +249,8 @@ scripts/measure.py        the figures of main, lin, xover, halves and startup;
                           tests/test_measure.py
 scripts/sim_verdict.py    make's exit status from signoff sim's row lines
                           and signoff/pending; tests/test_sim_verdict.py
-rtl/trim_sar.sv           the trim search, null phase then offset phase
+rtl/trim_sar.sv           the trim search: test null, balance (two searches),
+                          null, offset
                           (synthesisable SystemVerilog)
 signoff/rectifier.toml    the sign-off configuration (kind models), with the
                           locked limits it includes and signoff/pending

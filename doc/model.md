@@ -2,14 +2,72 @@
 
 `model/rectifier_model.sv` is a real-number SystemVerilog model of the analog
 top (`blocks/rectifier.spice`) as the trim logic sees it: VIN, SHORT, NULLPH,
-CODE, NCODE and the two comparator strobes in; CMPOUT, NCMPOUT, VREC, VOUT and
-VREF out. Its header lists the equations in signal order: the input conveyor
+CODE, NCODE, the two comparator strobes and the balance trim's BAL, TN, TP,
+BCODE, BYP, HOLD, CREF and SWAP in; CMPOUT, NCMPOUT, VREC, VOUT and VREF
+out. Its header lists the equations in signal order: the input conveyor
 (R1, half-wave gains, input-side offset, null DAC), the crossover lag from
 r_d = 2 n V_T / I_T, the bridge law I_T = sqrt(I^2 + IB^2), the Z copy, the
 VREC current sum (Is cancellation, I_OFS, the output DAC, the half-LSB centring
 unit once SHORT falls), R2 and the (R2 + Rf)(Cf + C_load) pole. Icarus 13,
 `iverilog -g2012`. `model/tb_model.sv` runs it on carrier segments at fixed
 codes.
+
+## The balance trim in the model
+
+The architecture's balance trim (section "Balance trim") as equations in the
+model's header:
+
+- BAL: Y and R1's return on M = (VCM + VREF) / 2, and the test resistor RT
+  (75 kOhm) from X to M (zero state), to VCM (TN: state N, current into X)
+  or to VREF (TP: state P, current out of X): +-0.15 V / RT = +-2 uA.
+- BCODE: e = (BCODE - 32) B_STEP; the positive half's gain (Z-'s sink)
+  times (1 + e), the negative half's (Z+'s sink) times (1 - e).
+- G_DIFF: a difference G+ - G- beyond the measured gains (a mismatch draw),
+  split half on each; 0 for the typical part. The logic bench sets it to put
+  the balance's flip on a target code.
+- VOS_X: the follower's offset (X = Y + VOS_X), seen only through RT (D_OS,
+  measured with SHORT high, already holds VOS_X / R1); I_ZB: the offset
+  current's change per unit e (the Z outputs' rest currents scaled apart by
+  B). Both 0 by default; the logic bench sets them so that the normal null's
+  target differs from the test null's and moves with B.
+- BYP: VOUT = VREC with the pole R2 (CF + C_LOAD) (0.66 us at tt, 0.82 us
+  at ss_cold from the model bench's figures); HOLD (BYP = 0): VOUT held,
+  VREC = V_th.
+- CREF and SWAP at the comparator: REFSEL = CREF ? VREC : VREF, CP = SWAP ?
+  REFSEL : VOUT, CN = SWAP ? VOUT : REFSEL, CMPOUT = CP > CN + VOS_CMP. The
+  offset is the comparator's, so SWAP turns it against the signal.
+
+Defaults: RT 75 kOhm and B_STEP 0.2 % a side are the architecture's values,
+not measurements. The model bench takes B_STEP from the input conveyor's
+deck (`benches/model_in.sp`) once that deck prints `bstep_pct = N` (% a side
+per code; a value outside 0.01 to 2 % fails the bench); until then it says
+that the default holds. The model row runs at BCODE = 32 (e = 0), where
+B_STEP moves nothing.
+
+Not in the model: VREC's own settling (the model's VREC follows the bridge
+at once, so N_BP is not tried), hold droop and kickback onto the held VOUT
+(R24), the switches' on-resistance, the divider's Thevenin resistance and
+the CMRR over the 150 mV step (R21): the balance bench on the transistors
+is where those are judged.
+
+What the model shows (logic bench, below): each search's first trial steps
+VOUT from the zero state's level to V_N, about 94 mV, so it waits N_BN0 = 8
+periods in place of N_BN = 4 (at 4 the search missed by one code;
+notes/failures.md). The test null's residue r (0 to 1 null step) adds to
+state P's current and comes off state N's, so the balance settles on
+G+ - G- = -2 r / 2 uA, 0 to -1.4 % (-0.7 % at half a step): open
+(notes/failures.md, model).
+
+Runs on commit 1a666bc (the balance trim's logic and model, before these
+notes): `make model-test` (the model and its carrier bench compile in Icarus
+13 without a warning; 13 measurement tests pass); the logic bench around the
+model (`make logic-bench`, and `signoff sim signoff/rectifier.toml logic`:
+logic_bench 0, logic_reset 0; 31 cases, 2062 checks, 58 s on one core); the
+model row at tt (`signoff sim signoff/rectifier.toml model --corner tt`,
+bridge and ccii_out as their C-only extraction per the run's cells.spice,
+the other cells schematic): CODE 30, NCODE 31, err_pct 0.2408 %, as in the
+CI run on 18feef0 (the model at BCODE 32 with the balance inputs low is the
+model before them). The row was not run again at ss_cold and ff_hot.
 
 ## The model row (`model`, err_pct <= 2 %)
 

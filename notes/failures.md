@@ -545,6 +545,18 @@ met and mended before the cell passed DRC (KLayout and Magic) and LVS.
   1.25 % at ff_hot (CI on 18feef0), the 20 mV mean 1.25 % high in the model;
   still under 2 %, not apportioned further.
 
+- **The balance test's residue, found with the model** (worked out from its
+  equations and seen in the logic bench's targets; not a miss of the model):
+  the test null leaves the zero state with a residue r of 0 to 1 null step
+  (0 to 14.1 nA, SHORT high, so no centring unit), which adds to state P's
+  current and comes off state N's. The balance then settles on G+ - G- =
+  -2 r / 2 uA: 0 to -1.4 %, -0.7 % for a residue of half a step (1.75 codes
+  of B at 0.2 % a side), and keeps it in normal use. Not mended in the
+  logic, whose sequence is the architecture's; open (a centring unit in the
+  balance phase, or the two balance searches run at the test null's code and
+  one above it, so their mean centres the residue as it cancels the
+  comparator's offset).
+
 ## trim logic flow (flow/)
 
 - **STA script, first run:** `sta::unconstrained_endpoints` is not in this
@@ -571,6 +583,18 @@ met and mended before the cell passed DRC (KLayout and Magic) and LVS.
   of a concatenation of automatic variables returns 1 though every bit is
   known (a short test showed it). Fix: a function `unknown(v)` that tests
   `(^v) === 1'bx`, used throughout; then failures = 0, reset_unknown = 0.
+
+- **Balance trim, first cut: the first trial decided before VOUT had
+  settled** (logic bench, case "R9: low end of 32..48", balance target
+  32.50: the unswapped search landed on 31, the swapped one on 32; failures
+  2). Cause: each trial waited N_BN = 4 periods in state N with Rf bypassed,
+  but the first search's first trial starts from the zero state's level,
+  about 94 mV under V_N, and 4 us are 6.0 R2 (Cf + C_load) poles at tt (0.66
+  us in the model): 0.24 mV left, against 0.41 mV a code of B. The swapped
+  search starts from the last V_N held and did not miss. Fix: each search's
+  first trial waits N_BN0 = 8 periods (9.8 poles at ss_cold, 0.82 us); later
+  trials step by at most half the last and keep 4. Then failures 0; 8
+  periods more, 912 us from the TRIM_EN edge.
 
 ## Resolved since the first cut
 
