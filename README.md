@@ -127,10 +127,10 @@ logic-bench` and `signoff sim signoff/rectifier.toml logic`): logic_bench
 0, logic_reset 0; the flow (`make flow`, two cores, 171 s on this shared
 machine): 0 violations, slack 0.6173 ns slow and 0.1641 ns fast (hold; setup
 47.4 and 49.2 ns, on the asynchronous inputs' 50 ns bound), 59 flip-flops,
-3441 um2 of cells after synthesis, 4312 um2 placed at 39 % utilisation. The
-analog top does not carry the balance trim yet, so main (trim_time,
-imbalance) was not run with this logic; the table above is still the CI
-run on 18feef0.
+3441 um2 of cells after synthesis, 4312 um2 of design area routed (39 %
+utilisation). The analog top does not carry the balance trim yet, so main
+(trim_time, imbalance) was not run with this logic; the table above is
+still the CI run on 18feef0.
 
 ## Release
 
