@@ -33,14 +33,14 @@
 //    and BYP = 1 (Rf bypassed: VOUT follows VREC with R2 Cf), wait N_BN
 //    periods, N_BN0 in each search's first trial (VOUT settles on V_N: the
 //    first trial's step is the whole test level, ~100 mV from the zero
-//    state, 8 periods are 9.8 R2 Cf poles at ss_cold, 0.82 us; a later
-//    trial's step is at most half the last, 4 periods are 4.9 poles);
-//    BYP = 0 and HOLD = 1 (Rf open, Cf holds
-//    V_N), wait N_BH; TN = 0 and TP = 1 (state P, current out of X: the
-//    positive half), wait N_BP (VREC settles on V_P); CMPCLK high for one
-//    period; at its fall keep the bit if (CMPOUT xor SWAP) = 1, and TP = 0,
-//    HOLD = 0 (the next trial's TN = 1, BYP = 1 at the same edge). Unswapped,
-//    CMPOUT = 1 means V_N > V_P: G- > G+, so B must rise.
+//    state, and 8 periods are 9.8 poles R2 (Cf + 2 pF) at ss_cold, 0.82 us;
+//    a later trial's step is at most half the last: 4 periods, 4.9 poles);
+//    BYP = 0 and HOLD = 1 (Rf open, Cf holds V_N), wait N_BH; TN = 0 and
+//    TP = 1 (state P, current out of X: the positive half), wait N_BP (VREC
+//    settles on V_P); CMPCLK high for one period; at its fall keep the bit
+//    if (CMPOUT xor SWAP) = 1, and TP = 0, HOLD = 0 (the next trial's TN = 1,
+//    BYP = 1 at the same edge). Unswapped, CMPOUT = 1 means V_N > V_P:
+//    G- > G+, so B must rise.
 //    The search runs twice: SWAP = 0, then SWAP = 1 (the comparator's two
 //    inputs exchanged, so its offset moves the two codes opposite ways).
 //    Between them BCODE is cleared again, SWAP changes one period after HOLD
