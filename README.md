@@ -117,17 +117,19 @@ doc/blocks.md; the crossings of the specification's ranges (schematics) in
 doc/crossings.md, one case still open (pending: crossing_core_fh_lowv).
 
 The trim logic after that run: the balance trim (architecture, "Balance
-trim"), in `rtl/trim_sar.sv` on commit 1a666bc, with its new outputs BAL,
+trim"), in `rtl/trim_sar.sv` on commit 5032b80, with its new outputs BAL,
 TN, TP, BYP, HOLD, CREF, SWAP and BCODE[5:0] after the existing ports: test
 null in the balance test's zero state, two balance searches (the second with
 the comparator's inputs swapped) and their mean, the normal null, the
 offset search with N_SET 85: 912 CLK periods from the TRIM_EN edge, 912 us
 at 1 MHz. Runs on that commit, logic only: the logic bench (`make
-logic-bench` and `signoff sim signoff/rectifier.toml logic`): logic_bench
-0, logic_reset 0; the flow (`make flow`, two cores, 171 s on this shared
-machine): 0 violations, slack 0.6173 ns slow and 0.1641 ns fast (hold; setup
-47.4 and 49.2 ns, on the asynchronous inputs' 50 ns bound), 59 flip-flops,
-3441 um2 of cells after synthesis, 4312 um2 of design area routed (39 %
+logic-bench`; and `signoff sim signoff/rectifier.toml logic` on 1a666bc,
+whose RTL differs only in the header's wrapping): logic_bench 0,
+logic_reset 0; the flow (`make flow`, two cores, 177 s on this shared
+machine; `signoff sim ... flow` on 8ed8bd7 gave the same): 0
+violations, slack 0.6173 ns slow and 0.1641 ns fast (hold; setup 47.4 and
+49.2 ns, on the asynchronous inputs' 50 ns bound), 59 flip-flops, 3441 um2
+of cells after synthesis, 4312 um2 of design area routed (39 %
 utilisation). The analog top does not carry the balance trim yet, so main
 (trim_time, imbalance) was not run with this logic; the table above is
 still the CI run on 18feef0.

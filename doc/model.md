@@ -59,7 +59,7 @@ G+ - G- = -2 r / 2 uA, 0 to -1.4 % (-0.7 % at half a step): open
 (notes/failures.md, model).
 
 Runs on commit 1a666bc (the balance trim's logic and model, before these
-notes): `make model-test` (the model and its carrier bench compile in Icarus
+notes; the logic bench again on 5032b80, the same figures): `make model-test` (the model and its carrier bench compile in Icarus
 13 without a warning; 13 measurement tests pass); the logic bench around the
 model (`make logic-bench`, and `signoff sim signoff/rectifier.toml logic`:
 logic_bench 0, logic_reset 0; 31 cases, 2062 checks, 58 s on one core); the
