@@ -43,9 +43,17 @@
 //    G- > G+, so B must rise.
 //    The search runs twice: SWAP = 0, then SWAP = 1 (the comparator's two
 //    inputs exchanged, so its offset moves the two codes opposite ways).
-//    Between them BCODE is cleared again, SWAP changes one period after HOLD
-//    has fallen (Rf closed), and N_BSW periods pass before the first trial.
-//    BCODE is then the mean of the two codes, rounded half up.
+//    Between them BCODE is cleared again, NCODE steps up by one (unless at
+//    63), SWAP changes one period after HOLD has fallen (Rf closed), and N_BSW
+//    periods pass before the first trial. BCODE is then the mean of the two
+//    codes, rounded half up.
+//    Why NCODE steps: the test null leaves the null's residue r, 0 to 1 step
+//    (no centring unit while SHORT = 1), in the zero state; it adds to one
+//    test current and takes from the other, so a search at that code finds
+//    G+ (2 uA + r) = G- (2 uA - r), a gain difference of about -r / 1 uA (0 to
+//    -1.4 % at 14 nA a step). One step up moves r by a step to the other side
+//    (r - step), so the mean of the two searches' codes centres it: the swap
+//    cancels the comparator's offset, the step the null's residue.
 //
 // 3. Normal null: BAL = 0, TN = TP = 0, CREF = 0, SWAP = 0, and the null
 //    search again (B moves the Z outputs' rest currents, so the null with it).
@@ -305,6 +313,7 @@ module trim_sar #(
                   bfirst <= bfound;
                   second <= 1'b1;
                   BCODE  <= 6'd0;
+                  if (NCODE != 6'd63) NCODE <= NCODE + 1'b1;   // the residue's other side
                   count  <= CW'(N_BSW - 1);
                 end else begin
                   // 3. normal null: the mean of the two codes

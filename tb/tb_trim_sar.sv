@@ -305,6 +305,7 @@ module tb_trim_sar;
           if (i == 6 && p == 0) begin
             found_b1 = bexp;
             bexp     = 6'd0;
+            if (nexp != 6'd63) nexp = nexp + 6'd1;   // the swapped search one null step up
           end
           if (i == 6 && p == 1) begin
             found_b2 = bexp;
@@ -418,6 +419,11 @@ module tb_trim_sar;
     tb_cref = 1'b0; tb_swap = 1'b0;
   endtask
 
+  // the swapped balance search runs one null step above the test null's code
+  function automatic logic [5:0] nup(input logic [5:0] n);
+    return (n == 6'd63) ? n : n + 6'd1;
+  endfunction
+
   // a null decision at NCODE n, knob b, in the test's zero state (bal = 1) or not
   task automatic strobe_null(input logic [5:0] n, input logic [5:0] b, input logic bal,
                              output logic q);
@@ -467,7 +473,7 @@ module tb_trim_sar;
       case (kind)
         0: strobe_null(x, BC0, 1'b1, q);
         1: strobe_bal(n1, x, 1'b0, q);
-        2: strobe_bal(n1, x, 1'b1, q);
+        2: strobe_bal(nup(n1), x, 1'b1, q);
         3: strobe_null(x, b, 1'b0, q);
         default: strobe_offset(n2, b, x, q);
       endcase
@@ -486,8 +492,8 @@ module tb_trim_sar;
     b = BCODE; n2 = NCODE; cr = CODE;
     t1 = tgt_null1();
     tp = tgt_bal(n1, 1);
-    tm = tgt_bal(n1, -1);
-    t0 = tgt_bal(n1, 0);
+    tm = tgt_bal(nup(n1), -1);
+    t0 = 0.5 * (tgt_bal(n1, 0) + tgt_bal(nup(n1), 0));   // the two searches' null codes, offset-free
     t2 = tgt_null2(b);
     tc = tgt_off(n2, b);
     $display("case %s: test null %.2f -> %0d; balance %.2f -> %0d, swapped %.2f -> %0d, no offset %.2f, mean %0d; normal null %.2f -> %0d; offset %.2f -> %0d; %0d periods",

@@ -551,11 +551,15 @@ met and mended before the cell passed DRC (KLayout and Magic) and LVS.
   (0 to 14.1 nA, SHORT high, so no centring unit), which adds to state P's
   current and comes off state N's. The balance then settles on G+ - G- =
   -2 r / 2 uA: 0 to -1.4 %, -0.7 % for a residue of half a step (1.75 codes
-  of B at 0.2 % a side), and keeps it in normal use. Not mended in the
-  logic, whose sequence is the architecture's; open (a centring unit in the
-  balance phase, or the two balance searches run at the test null's code and
-  one above it, so their mean centres the residue as it cancels the
-  comparator's offset).
+  of B at 0.2 % a side), and keeps it in normal use. Fix (trim_sar): the
+  swapped search runs one null step above the test null's code (NCODE + 1,
+  held at 63), so the residue is r in one search and r - step in the other
+  and the mean of the two codes centres it, as it cancels the comparator's
+  offset. The logic bench checks the mean against the offset-free targets
+  at both null codes, averaged (`make logic-bench`: failures 0,
+  reset_unknown 0). Chosen over a centring unit in the balance phase, which
+  would need a second control of the null DAC's half-step unit in the input
+  conveyor.
 
 ## trim logic flow (flow/)
 
