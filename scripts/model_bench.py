@@ -55,8 +55,8 @@ PARAMS = {
 # The balance knob's step, a side per code of BCODE (the model's B_STEP): taken
 # from the input conveyor's deck once it prints it as `bstep_pct = N` (% a
 # side per code); until then the model runs on its default (the architecture's
-# 0.2 %) and the bench says so. The model row runs at BCODE = 32 (e = 0), where
-# B_STEP moves nothing; the logic bench and the records use it.
+# 0.2 %) and the bench says so. The model row runs at the BCODE that the
+# transistor top's search (model_top) finds, so B_STEP scales its two gains.
 KNOB = ("B_STEP", "model_in", "bstep_pct", 1e-2)
 # a step outside this range, % a side, is a misread figure, not a knob
 KNOB_RANGE_PCT = (0.01, 2.0)
@@ -67,7 +67,7 @@ EXPECT = {
     "model_core": ["ib_na", "ib_null_na", "kz", "isx_ua", "isrec_ua", "iofs_ua",
                    "idac_na", "iz0_ua", "law_pct"],
     "model_out": ["r2_kohm", "rf_kohm", "cf_pf", "ilsb_na", "ihalf_na", "idac30_na"],
-    "model_top": ["ncode", "code", "vout_20mv_v", "vout_200mv_v", "vrec_20mv_v",
+    "model_top": ["ncode", "code", "bcode", "vout_20mv_v", "vout_200mv_v", "vrec_20mv_v",
                   "vrec_200mv_v"],
 }
 # the carrier of model_top.sp: duration, amplitude, frequency, averaging window
@@ -173,7 +173,7 @@ def run_deck(name, folder, params=""):
     return need(parse_figures(text), EXPECT[name], name)
 
 
-def run_model(folder, plusargs, code, ncode, segments, short=0, nullph=0, tag="model"):
+def run_model(folder, plusargs, code, ncode, segments, short=0, nullph=0, tag="model", bcode=32):
     """Compile and run the model's carrier bench; parse_tb's rows, one per segment."""
     folder = Path(folder).resolve()
     segfile = folder / f"{tag}_segments.txt"
@@ -183,7 +183,8 @@ def run_model(folder, plusargs, code, ncode, segments, short=0, nullph=0, tag="m
         subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model" / "rectifier_model.sv"),
                         str(ROOT / "model" / "tb_model.sv")], check=True)
     args = [f"+{k}={v:.9e}" for k, v in plusargs.items()]
-    args += [f"+CODE={code}", f"+NCODE={ncode}", f"+SHORT={short}", f"+NULLPH={nullph}", f"+SEGS={segfile}"]
+    args += [f"+CODE={code}", f"+NCODE={ncode}", f"+BCODE={bcode}", f"+SHORT={short}", f"+NULLPH={nullph}",
+             f"+SEGS={segfile}"]
     proc = subprocess.run(["vvp", "-n", str(vvp), *args], cwd=folder, capture_output=True, text=True)
     (folder / f"{tag}_tb.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0:
@@ -208,14 +209,15 @@ def main():
     for name, value in sorted(figures.items()):
         print(f"{name} = {value:.9g}")
     top = run_deck("model_top", folder)
-    code, ncode = int(round(top["code"])), int(round(top["ncode"]))
-    if not (0 <= code <= 63 and 0 <= ncode <= 63):
-        raise BenchError(f"model_top: codes out of range: {code}, {ncode}")
+    code, ncode, bcode = int(round(top["code"])), int(round(top["ncode"])), int(round(top["bcode"]))
+    if not (0 <= code <= 63 and 0 <= ncode <= 63 and 0 <= bcode <= 63):
+        raise BenchError(f"model_top: codes out of range: {code}, {ncode}, {bcode}")
     transistor = [top[name] for name in TRAN_MEANS]
-    rows = run_model(folder, plusargs, code, ncode, SEGMENTS)
+    rows = run_model(folder, plusargs, code, ncode, SEGMENTS, bcode=bcode)
     model = [row[2] for row in rows]
     print(f"code = {code}")
     print(f"ncode = {ncode}")
+    print(f"bcode = {bcode}")
     for (amp_mv, t, m) in zip(("20mv", "200mv"), transistor, model):
         print(f"tran_{amp_mv}_v = {t:.9g}")
         print(f"model_{amp_mv}_v = {m:.9g}")
