@@ -11,6 +11,9 @@
 * voltage; the bias cell needs 0.2 to 0.8 V). SHORT is high (the half-LSB
 * centring unit dumped, as during a search) except for ihalf_na: the extra
 * current sunk from VREC once SHORT falls, at the reset code 30 (R16).
+* The balance-trim controls BYP, HOLD, CREF and SWAP are low (normal use:
+* Rf closed, no bypass, the comparator's inputs CP = VOUT and CN = VREF); CP
+* and CN carry no comparator here, only the cell's own switches and wire loads.
 
 vdd vdd 0 {vdd}
 vrefs vrefs 0 0.30
@@ -20,6 +23,12 @@ xidac vdd idac bsource i0=214.3n r=1g
 vshort short_s 0 {vdd}
 rshort short_s short 1k
 cload vout 0 2p
+* balance-trim controls low, each through 1 kOhm
+vbal_lo bal_lo 0 0
+rbyp bal_lo byp 1k
+rhold bal_lo hold 1k
+rcref bal_lo cref 1k
+rswap bal_lo swap 1k
 
 * code: swept by the DC analysis; each bit is an ideal 0/VDD source through
 * 1 kOhm. Transient: code 30 (D1 to D4).
@@ -46,7 +55,7 @@ vmode mode 0 dc 0
 viset iset 0 dc 2
 bin 0 vrec i = v(mode) > 0.5 ? (time < 200u ? (time > 5u ? 10.643u : 0.643u) : 20u*abs(sin(2*3.14159265*50k*(time-200u))) + 0.643u) : 1u*v(iset)
 
-xdut vdd 0 vrec vout vref idac d0 d1 d2 d3 d4 d5 short itov
+xdut vdd 0 vrec vout vref idac d0 d1 d2 d3 d4 d5 short byp hold cref swap cp cn itov
 
 .options reltol=1e-5 abstol=1e-14
 .control

@@ -1,6 +1,7 @@
 * cmp: the comparator_offset row. The comparator (the cell's default input
 * pair, instance 1 at the top) sees VOUT through the itov cell's real Rf-Cf
-* (INP) and VREF 0.30 V through 10 Ohm (INN), clocked at 1 MHz through 1 kOhm
+* (INP) and VREF 0.30 V through 10 Ohm (INN), each through the itov cell's
+* input mux (CP = VOUT, CN = VREF, one equal switch each), clocked at 1 MHz through 1 kOhm
 * with 2 ns edges. A current ramp into VREC moves VOUT - VREF from -3.0 mV
 * up at 0.3 mV per decision (to +3.0 mV at 20 us at tt: 4.7 sigma of the
 * row's 0.64 mV either way; R2 scales both at the corners); the run stops
@@ -53,8 +54,15 @@ rclk clks clk 1k
 * one of its states)
 vgate gate 0 pwl(0 0 1.2u 0 1.21u 1)
 
-xitov vdd 0 vrec vout vref idac d0 d1 d2 d3 d4 d5 short itov
-xcmp vdd 0 vout vref clk out ibias comparator
+* the balance-trim controls low (normal use): the comparator sees VOUT and VREF
+* through the itov cell's input mux (CP = VOUT, CN = VREF), one equal switch each
+vbal_lo bal_lo 0 0
+rbyp bal_lo byp 1k
+rhold bal_lo hold 1k
+rcref bal_lo cref 1k
+rswap bal_lo swap 1k
+xitov vdd 0 vrec vout vref idac d0 d1 d2 d3 d4 d5 short byp hold cref swap cp cn itov
+xcmp vdd 0 cp cn clk out ibias comparator
 cout out 0 5f
 
 .control

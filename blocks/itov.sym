@@ -50,5 +50,23 @@ T {D5} -75 -25 0 0 0.15 0.15 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=SHORT dir=inout}
 L 4 -100 0 -80 0 {}
 T {SHORT} -75 -5 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=BYP dir=inout}
+L 4 -100 20 -80 20 {}
+T {BYP} -75 15 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=HOLD dir=inout}
+L 4 -100 40 -80 40 {}
+T {HOLD} -75 35 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=CREF dir=inout}
+L 4 -100 60 -80 60 {}
+T {CREF} -75 55 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=SWAP dir=inout}
+L 4 -100 80 -80 80 {}
+T {SWAP} -75 75 0 0 0.15 0.15 {}
+B 5 97.5 -142.5 102.5 -137.5 {name=CP dir=inout}
+L 4 80 -140 100 -140 {}
+T {CP} 75 -145 0 1 0.15 0.15 {}
+B 5 97.5 -122.5 102.5 -117.5 {name=CN dir=inout}
+L 4 80 -120 100 -120 {}
+T {CN} 75 -125 0 1 0.15 0.15 {}
 T {@symname} -30 -5 0 0 0.2 0.2 {}
 T {@name} 0 -235 0 0 0.2 0.2 {}

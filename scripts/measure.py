@@ -15,6 +15,7 @@ prints no figure.
     python3 scripts/measure.py halves FILE    half-wave balance: imb_dc_pct, imb_500k_pct, dyn_pct, ...
     python3 scripts/measure.py main  FILE     main: trim_us, code_margin_lsb, imbalance_pct, ...
     python3 scripts/measure.py startup FILE   startup: ready_us
+    python3 scripts/measure.py hold  FILE     balance decision: kicks, droop, settling, thresholds
 
 The schedules (segment length, settling time, averaging window) are those of
 the decks; they are written once below and the decks follow them.
@@ -59,6 +60,24 @@ LSB_V = 21.43e-9 * 51.4e3      # one DAC step at VOUT (I_LSB R2, typical), for t
 STARTUP_FINAL = 50e-6
 STARTUP_VOUT_TOL = 1e-3        # VOUT within 1 mV of its final value
 STARTUP_IDD_TOL = 0.01         # the supply current within 1% of its final value
+
+
+# hold (blk_hold): the balance decision's schedule. A trial starts at t0: state N
+# with BYP for N_BN, HOLD from t0 + N_BN, state P from t0 + N_BN + N_BH,
+# CMPCLK high from t0 + N_BN + N_BH + N_BP for one period; trials every
+# HOLD_PERIOD, HOLD_TRIALS in each search; trial k's V_N - V_P is about
+# (k - HOLD_TRIALS // 2) x 0.2 mV (the deck's 4 nA steps), measured here.
+HOLD_N_BN, HOLD_N_BH, HOLD_N_BP = 4e-6, 1e-6, 3e-6
+HOLD_PERIOD = 10e-6
+HOLD_TRIALS = 21
+HOLD_SEARCHES = ((69e-6, 0), (281e-6, 1))   # (first trial's start, SWAP)
+HOLD_CREF = 3e-6                 # CREF rises, Rf closed, zero state
+HOLD_LONG = (10e-6, 30e-6, 31e-6, 51e-6)   # long trial: N (BYP), HOLD, P, strobe
+HOLD_R24 = (500e-6, 501e-6)      # HOLD rises, then CREF rises (R24's failing order)
+HOLD_TOL = 0.05e-3               # settling tolerance, V
+HOLD_AFTER = 0.5e-6              # a kick is read this long after its edge
+HOLD_BEFORE = 5e-9               # and this long before it
+HOLD_UNDECIDED = 0.05e-3         # |V_N - V_P| below this counts in no resolution figure
 
 
 class MeasureError(Exception):
@@ -451,7 +470,127 @@ def startup(columns):
     }
 
 
-BENCHES = {"lin": lin, "xover": xover, "halves": halves, "main": main, "startup": startup}
+def _last_outside(t, y, final, tolerance, start, stop):
+    """Time from start after which y stays within tolerance of final up to stop (0 if always inside)."""
+    last = start
+    for a, v in zip(t, y):
+        if start <= a <= stop and abs(v - final) > tolerance:
+            last = a
+    return last - start
+
+
+def decision_threshold(deltas, decided):
+    """(threshold, wrong) of one search's decisions: `decided` is 1 where the comparator read V_N above
+    V_P. The threshold is the midpoint between neighbouring deltas where the count of decisions
+    disagreeing with it is least (the lowest such); a search that decides all one way has none."""
+    pairs = sorted(zip(deltas, decided))
+    if len(pairs) < 2:
+        raise MeasureError("fewer than two decisions in a search")
+    if all(d for _, d in pairs) or not any(d for _, d in pairs):
+        raise MeasureError(f"a search decided every trial alike: the threshold lies outside "
+                           f"{pairs[0][0] * 1e3:.3g} .. {pairs[-1][0] * 1e3:.3g} mV")
+    best = None
+    for k in range(1, len(pairs)):
+        wrong = sum(1 for j, (_, d) in enumerate(pairs) if d != (j >= k))
+        if best is None or wrong < best[1]:
+            best = ((pairs[k - 1][0] + pairs[k][0]) / 2, wrong)
+    return best
+
+
+def resolution(deltas, decided):
+    """Smallest |V_N - V_P| level L of the set at which every decision with |V_N - V_P| >= 0.9 L is right
+    (the comparator resolves +-L both ways; 0.9 takes the grid's +-L pair as one level); deltas
+    within HOLD_UNDECIDED of zero are left out."""
+    kept = [(x, d) for x, d in zip(deltas, decided) if abs(x) >= HOLD_UNDECIDED]
+    if not kept:
+        raise MeasureError("no decision away from zero")
+    wrong = [abs(x) for x, d in kept if d != (x > 0)]
+    for level in sorted(abs(x) for x, _ in kept):
+        if all(w < 0.9 * level for w in wrong):
+            return level
+    raise MeasureError(f"a decision at {max(wrong) * 1e3:.3g} mV, the largest swept, is wrong")
+
+
+def hold(columns):
+    t, vrec, vout, out, vdd = need(columns, "time", "vrec", "vout", "out", "supply")
+    last_trial = max(start for start, _ in HOLD_SEARCHES) + (HOLD_TRIALS - 1) * HOLD_PERIOD
+    end = max(HOLD_R24[1], last_trial + HOLD_N_BN + HOLD_N_BH + HOLD_N_BP + 1e-6) + HOLD_AFTER
+    if t[-1] < end * (1 - 1e-9):
+        raise MeasureError(f"the record ends at {t[-1]:g} s, before the schedule's {end:g} s")
+
+    def at(y, when):
+        return _at(t, y, when)
+
+    def step(y, when):
+        return at(y, when + HOLD_AFTER) - at(y, when - HOLD_BEFORE)
+
+    n0, hold_at, p0, strobe = HOLD_LONG
+    vn = at(vrec, hold_at - HOLD_BEFORE)          # V_N settled: 20 us of state N through the bypass
+    if abs(at(vout, hold_at - HOLD_BEFORE) - vn) > HOLD_TOL:
+        raise MeasureError("VOUT does not follow VREC through the bypass in the long trial")
+    vp0 = at(vrec, strobe - HOLD_BEFORE)          # V_P settled at the middle trial's current
+    droop = (at(vout, strobe - HOLD_BEFORE) - at(vout, p0 + HOLD_AFTER)) * HOLD_PERIOD / (strobe - HOLD_AFTER - p0)
+    figures = {
+        "vn_v": vn,
+        "vn_vp_mid_mv": 1e3 * (vn - vp0),
+        "cref_kick_mv": 1e3 * step(vout, HOLD_CREF),
+        "cref_after_hold_kick_mv": 1e3 * step(vout, HOLD_R24[1]),
+        "droop_mv": 1e3 * droop,
+        "first_settle_us": 1e6 * _last_outside(t, vout, vn, HOLD_TOL, n0, hold_at),
+    }
+    kicks_hold, kicks_strobe, drifts, settle_n, settle_p, held_mid = [], [], [], [], [], []
+    settle_n_us, settle_p_us = [], []
+    thresholds, deltas_all, decided_all = [], [], []
+    for first, swap in HOLD_SEARCHES:
+        deltas, decided = [], []
+        for k in range(HOLD_TRIALS):
+            t0 = first + k * HOLD_PERIOD
+            th = t0 + HOLD_N_BN
+            tp = th + HOLD_N_BH
+            ts = tp + HOLD_N_BP
+            te = ts + 1e-6
+            kicks_hold.append(step(vout, th))
+            kicks_strobe.append(step(vout, ts))
+            drifts.append(at(vout, ts - HOLD_BEFORE) - at(vout, th + HOLD_AFTER))
+            settle_n.append(at(vout, th - HOLD_BEFORE) - vn)
+            settle_n_us.append(_last_outside(t, vout, vn, HOLD_TOL, t0, th))
+            level = at(out, te - 10e-9)
+            if HOLD_TRIALS // 2 == k:
+                settle_p.append(at(vrec, ts - HOLD_BEFORE) - vp0)
+                settle_p_us.append(_last_outside(t, vrec, vp0, HOLD_TOL, tp, ts))
+                held_mid.append(at(vout, ts - HOLD_BEFORE) - vn)
+            supply = at(vdd, te)
+            if 0.1 * supply < level < 0.9 * supply:
+                raise MeasureError(f"the comparator's OUT sits at {level:g} V at {te - 10e-9:g} s, between the rails")
+            deltas.append(vn - at(vrec, ts - HOLD_BEFORE))
+            decided.append(int(level > supply / 2) ^ swap)
+        threshold, wrong = decision_threshold(deltas, decided)
+        thresholds.append((threshold, wrong))
+        deltas_all += deltas
+        decided_all += decided
+
+    def worst(values):
+        return max(values, key=abs)
+
+    figures.update({
+        "hold_kick_mv": 1e3 * worst(kicks_hold),
+        "strobe_kick_mv": 1e3 * worst(kicks_strobe),
+        "held_drift_mv": 1e3 * worst(drifts),
+        "held_err_mv": 1e3 * worst(held_mid),
+        "vout_settle_mv": 1e3 * worst(settle_n),
+        "vout_settle_us": 1e6 * max(settle_n_us),
+        "vrec_settle_mv": 1e3 * worst(settle_p),
+        "vrec_settle_us": 1e6 * max(settle_p_us),
+        "thr0_mv": 1e3 * thresholds[0][0],
+        "thr1_mv": 1e3 * thresholds[1][0],
+        "thr_mean_mv": 1e3 * (thresholds[0][0] + thresholds[1][0]) / 2,
+        "wrong_decisions": thresholds[0][1] + thresholds[1][1],
+        "resolve_mv": 1e3 * resolution(deltas_all, decided_all),
+    })
+    return figures
+
+
+BENCHES = {"hold": hold, "lin": lin, "xover": xover, "halves": halves, "main": main, "startup": startup}
 # the benches whose file holds the operating points' table before the transient's
 WITH_OP = ("xover", "halves")
 

@@ -531,5 +531,125 @@ class Startup(unittest.TestCase):
         self.assertNotIn("ready_us", out)
 
 
+def hold_record(vos=0.4e-3, common=0.1e-3, kick=-0.03e-3, kicks=None, settle=-0.02e-3, strobe_kick=0.01e-3,
+                droop_per_us=-2e-6, cref_kick=0.9e-3, r24_kick=7e-3, end=503e-6):
+    """A balance-decision record on the blk_hold schedule: V_N 0.42 V, the zero state at 0.32 V; the
+    comparator reads V_N above V_P when V_N - V_P > common + vos (SWAP = 0) or common - vos (SWAP = 1);
+    VOUT sits `settle` off V_N at the end of the bypass, takes `kick` at the hold edge (or kicks[j] at
+    trial j, counting both searches), droops, takes `strobe_kick` at the strobe."""
+    vn, zero = 0.42, 0.32
+    edge = 2e-9       # every step lands 2 ns after its schedule's time, as through a 2 ns edge
+    trials = []
+    for first, swap in m.HOLD_SEARCHES:
+        for k in range(m.HOLD_TRIALS):
+            trials.append((first + k * m.HOLD_PERIOD, swap, (k - m.HOLD_TRIALS // 2) * 0.2e-3))
+    t = grid(end, 10e-9)
+    vrec, vout, out = [], [], []
+    state_out = 0.0
+    for a in t:
+        r, o = zero, zero + (cref_kick if a >= m.HOLD_CREF + edge else 0.0)
+        n0, th, p0, ts = m.HOLD_LONG
+        if n0 + edge <= a < th + edge:
+            r = o = vn
+        elif th + edge <= a < ts + 1e-6:
+            r, o = vn, vn + kick + droop_per_us * (a - th) * 1e6
+        for j, (t0, swap, delta) in enumerate(trials):
+            th, tp = t0 + m.HOLD_N_BN, t0 + m.HOLD_N_BN + m.HOLD_N_BH
+            ts = tp + m.HOLD_N_BP
+            if t0 + edge <= a < ts + 1e-6:
+                r = vn if a < tp + edge else vn - delta
+                o = vn + settle
+                if a >= th + edge:
+                    o += (kicks[j] if kicks else kick) + droop_per_us * (a - th) * 1e6
+                if a >= ts + edge:
+                    o += strobe_kick
+                    above = delta > common + (vos if swap == 0 else -vos)
+                    state_out = 1.8 * (int(above) ^ swap)
+        if m.HOLD_R24[0] <= a < m.HOLD_R24[1] + 1e-6:
+            r = vn
+            o = vn + (r24_kick if a >= m.HOLD_R24[1] + edge else 0.0)
+        vrec.append(r)
+        vout.append(o)
+        out.append(state_out)
+    return {"time": t, "vrec": vrec, "vout": vout, "vref": [0.3] * len(t), "out": out, "supply": [1.8] * len(t)}
+
+
+class Hold(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.known = m.hold(hold_record())
+
+    def test_known(self):
+        f = self.known
+        self.assertAlmostEqual(f["vn_v"], 0.42, places=9)
+        self.assertAlmostEqual(f["cref_kick_mv"], 0.9, places=6)
+        self.assertAlmostEqual(f["cref_after_hold_kick_mv"], 7.0, places=6)
+        # the kick is read 0.5 us after its edge: 1 uV of droop with it
+        self.assertAlmostEqual(f["hold_kick_mv"], -0.03 - 0.001, places=6)
+        self.assertAlmostEqual(f["strobe_kick_mv"], 0.01 - 0.002 * 0.5, delta=1e-4)
+        self.assertAlmostEqual(f["vout_settle_mv"], -0.02, places=6)
+        # droop: -2 uV/us over 10 us; the drift over a trial's P wait: 3 us less the 0.5 us read delay
+        self.assertAlmostEqual(f["droop_mv"], -0.02, delta=1e-4)
+        self.assertAlmostEqual(f["held_drift_mv"], -0.002 * 3.5, delta=1e-4)
+        self.assertAlmostEqual(f["held_err_mv"], -0.02 - 0.03 - 0.002 * 4, delta=1e-4)
+        # thresholds: common + vos = 0.5 mV and common - vos = -0.3 mV, each between two 0.2 mV steps
+        self.assertAlmostEqual(f["thr0_mv"], 0.5, places=6)
+        self.assertAlmostEqual(f["thr1_mv"], -0.3, places=6)
+        self.assertAlmostEqual(f["thr_mean_mv"], 0.1, places=6)
+        self.assertEqual(f["wrong_decisions"], 0)
+        # wrong both ways up to 0.4 mV (SWAP = 0 at +0.2, +0.4; SWAP = 1 at -0.2): resolved from 0.6 mV
+        self.assertAlmostEqual(f["resolve_mv"], 0.6, places=6)
+
+    def test_comparator_offset_cancels(self):
+        f = m.hold(hold_record(vos=-0.4e-3, common=-0.1e-3))
+        self.assertAlmostEqual(f["thr0_mv"], -0.5, places=6)
+        self.assertAlmostEqual(f["thr1_mv"], 0.3, places=6)
+        self.assertAlmostEqual(f["thr_mean_mv"], -0.1, places=6)
+
+    def test_worst_kick_both_orders(self):
+        for big, small in ((-0.2e-3, 0.15e-3), (0.2e-3, -0.15e-3)):
+            kicks = [-0.03e-3] * (2 * m.HOLD_TRIALS)
+            kicks[3], kicks[30] = big, small
+            f = m.hold(hold_record(kicks=kicks))
+            self.assertAlmostEqual(f["hold_kick_mv"], big * 1e3 - 0.001, places=6)
+            kicks[3], kicks[30] = small, big
+            self.assertAlmostEqual(m.hold(hold_record(kicks=kicks))["hold_kick_mv"], big * 1e3 - 0.001, places=6)
+
+    def test_threshold_and_resolution(self):
+        deltas = [k * 0.2e-3 for k in range(-5, 6)]
+        threshold, wrong = m.decision_threshold(deltas, [int(x > 0.3e-3) for x in deltas])
+        self.assertAlmostEqual(threshold, 0.3e-3, places=12)
+        self.assertEqual(wrong, 0)
+        # one decision out of order: counted, the threshold stays
+        decided = [int(x > 0.3e-3) for x in deltas]
+        decided[2] = 1
+        threshold, wrong = m.decision_threshold(list(reversed(deltas)), list(reversed(decided)))
+        self.assertAlmostEqual(threshold, 0.3e-3, places=12)
+        self.assertEqual(wrong, 1)
+        # wrong at +0.2 mV only: resolved from 0.4 mV
+        self.assertAlmostEqual(m.resolution(deltas, [int(x > 0.3e-3) for x in deltas]), 0.4e-3, places=12)
+        self.assertAlmostEqual(m.resolution(deltas, [int(x > -0.1e-3) for x in deltas]), 0.2e-3, places=12)
+        with self.assertRaises(m.MeasureError):
+            m.decision_threshold(deltas, [1] * len(deltas))
+        with self.assertRaises(m.MeasureError):
+            m.resolution(deltas, [int(x < 0) for x in deltas])
+
+    def test_missing_short_and_garbled_fail(self):
+        record = hold_record(end=400e-6)
+        with self.assertRaises(m.MeasureError):
+            m.hold(record)
+        record = hold_record()
+        del record["out"]
+        with self.assertRaises(m.MeasureError):
+            m.hold(record)
+        record = hold_record()
+        record["out"] = [0.9] * len(record["time"])
+        with self.assertRaises(m.MeasureError):
+            m.hold(record)
+        code, out = cli("hold", write(None, text="time vrec vout vref out supply\n0 0.3 0.3 0.3 x 1.8\n"))
+        self.assertEqual(code, 1)
+        self.assertNotIn("thr0_mv", out)
+
+
 if __name__ == "__main__":
     unittest.main()
