@@ -67,13 +67,13 @@ STARTUP_IDD_TOL = 0.01         # the supply current within 1% of its final value
 # CMPCLK high from t0 + N_BN + N_BH + N_BP for one period; trials every
 # HOLD_PERIOD, HOLD_TRIALS in each search; trial k's V_N - V_P is about
 # (k - HOLD_TRIALS // 2) x 0.2 mV (the deck's 4 nA steps), measured here.
-HOLD_N_BN, HOLD_N_BH, HOLD_N_BP = 4e-6, 1e-6, 3e-6
-HOLD_PERIOD = 10e-6
+HOLD_N_BN, HOLD_N_BH, HOLD_N_BP = 6e-6, 1e-6, 2e-6
+HOLD_PERIOD = 11e-6
 HOLD_TRIALS = 21
-HOLD_SEARCHES = ((69e-6, 0), (281e-6, 1))   # (first trial's start, SWAP)
+HOLD_SEARCHES = ((69e-6, 0), (302e-6, 1))   # (first trial's start, SWAP)
 HOLD_CREF = 3e-6                 # CREF rises, Rf closed, zero state
 HOLD_LONG = (10e-6, 30e-6, 31e-6, 51e-6)   # long trial: N (BYP), HOLD, P, strobe
-HOLD_R24 = (500e-6, 501e-6)      # HOLD rises, then CREF rises (R24's failing order)
+HOLD_R24 = (542e-6, 543e-6)      # HOLD rises, then CREF rises (R24's failing order)
 HOLD_TOL = 0.05e-3               # settling tolerance, V
 HOLD_AFTER = 0.5e-6              # a kick is read this long after its edge
 HOLD_BEFORE = 5e-9               # and this long before it
@@ -529,6 +529,7 @@ def hold(columns):
     if abs(at(vout, hold_at - HOLD_BEFORE) - vn) > HOLD_TOL:
         raise MeasureError("VOUT does not follow VREC through the bypass in the long trial")
     vp0 = at(vrec, strobe - HOLD_BEFORE)          # V_P settled at the middle trial's current
+    # the held VOUT's drift over a trial's length, from the long trial's P state (no step there)
     droop = (at(vout, strobe - HOLD_BEFORE) - at(vout, p0 + HOLD_AFTER)) * HOLD_PERIOD / (strobe - HOLD_AFTER - p0)
     figures = {
         "vn_v": vn,
@@ -539,7 +540,7 @@ def hold(columns):
         "first_settle_us": 1e6 * _last_outside(t, vout, vn, HOLD_TOL, n0, hold_at),
     }
     kicks_hold, kicks_strobe, drifts, settle_n, settle_p, held_mid = [], [], [], [], [], []
-    settle_n_us, settle_p_us = [], []
+    settle_n_us, settle_p_us, settle_first, settle_first_us = [], [], [], []
     thresholds, deltas_all, decided_all = [], [], []
     for first, swap in HOLD_SEARCHES:
         deltas, decided = [], []
@@ -552,8 +553,10 @@ def hold(columns):
             kicks_hold.append(step(vout, th))
             kicks_strobe.append(step(vout, ts))
             drifts.append(at(vout, ts - HOLD_BEFORE) - at(vout, th + HOLD_AFTER))
-            settle_n.append(at(vout, th - HOLD_BEFORE) - vn)
-            settle_n_us.append(_last_outside(t, vout, vn, HOLD_TOL, t0, th))
+            # a search's first trial starts from VOUT near the zero state's level; the others
+            # from V_N less what one period with Rf closed took off it
+            (settle_first if k == 0 else settle_n).append(at(vout, th - HOLD_BEFORE) - vn)
+            (settle_first_us if k == 0 else settle_n_us).append(_last_outside(t, vout, vn, HOLD_TOL, t0, th))
             level = at(out, te - 10e-9)
             if HOLD_TRIALS // 2 == k:
                 settle_p.append(at(vrec, ts - HOLD_BEFORE) - vp0)
@@ -579,6 +582,8 @@ def hold(columns):
         "held_err_mv": 1e3 * worst(held_mid),
         "vout_settle_mv": 1e3 * worst(settle_n),
         "vout_settle_us": 1e6 * max(settle_n_us),
+        "first_trial_settle_mv": 1e3 * worst(settle_first),
+        "first_trial_settle_us": 1e6 * max(settle_first_us),
         "vrec_settle_mv": 1e3 * worst(settle_p),
         "vrec_settle_us": 1e6 * max(settle_p_us),
         "thr0_mv": 1e3 * thresholds[0][0],

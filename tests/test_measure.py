@@ -532,7 +532,7 @@ class Startup(unittest.TestCase):
 
 
 def hold_record(vos=0.4e-3, common=0.1e-3, kick=-0.03e-3, kicks=None, settle=-0.02e-3, strobe_kick=0.01e-3,
-                droop_per_us=-2e-6, cref_kick=0.9e-3, r24_kick=7e-3, end=503e-6):
+                droop_per_us=-2e-6, cref_kick=0.9e-3, r24_kick=7e-3, end=545e-6):
     """A balance-decision record on the blk_hold schedule: V_N 0.42 V, the zero state at 0.32 V; the
     comparator reads V_N above V_P when V_N - V_P > common + vos (SWAP = 0) or common - vos (SWAP = 1);
     VOUT sits `settle` off V_N at the end of the bypass, takes `kick` at the hold edge (or kicks[j] at
@@ -588,10 +588,11 @@ class Hold(unittest.TestCase):
         self.assertAlmostEqual(f["hold_kick_mv"], -0.03 - 0.001, places=6)
         self.assertAlmostEqual(f["strobe_kick_mv"], 0.01 - 0.002 * 0.5, delta=1e-4)
         self.assertAlmostEqual(f["vout_settle_mv"], -0.02, places=6)
-        # droop: -2 uV/us over 10 us; the drift over a trial's P wait: 3 us less the 0.5 us read delay
-        self.assertAlmostEqual(f["droop_mv"], -0.02, delta=1e-4)
-        self.assertAlmostEqual(f["held_drift_mv"], -0.002 * 3.5, delta=1e-4)
-        self.assertAlmostEqual(f["held_err_mv"], -0.02 - 0.03 - 0.002 * 4, delta=1e-4)
+        self.assertAlmostEqual(f["first_trial_settle_mv"], -0.02, places=6)
+        # droop: -2 uV/us over an 11 us trial; the drift from 0.5 us after the hold edge to the strobe
+        self.assertAlmostEqual(f["droop_mv"], -0.022, delta=1e-4)
+        self.assertAlmostEqual(f["held_drift_mv"], -0.002 * (1 + 2 - 0.5), delta=1e-4)
+        self.assertAlmostEqual(f["held_err_mv"], -0.02 - 0.03 - 0.002 * 3, delta=1e-4)
         # thresholds: common + vos = 0.5 mV and common - vos = -0.3 mV, each between two 0.2 mV steps
         self.assertAlmostEqual(f["thr0_mv"], 0.5, places=6)
         self.assertAlmostEqual(f["thr1_mv"], -0.3, places=6)
