@@ -1,8 +1,8 @@
 * cmp: the comparator_offset row. The comparator (the cell's default input
 * pair, instance 1 at the top) sees VOUT through the itov cell's real Rf-Cf
 * (INP) and VREF 0.30 V through 10 Ohm (INN), each through the itov cell's
-* input mux (CP = VOUT, CN = VREF, one equal switch each), clocked at 1 MHz through 1 kOhm
-* with 2 ns edges. A current ramp into VREC moves VOUT - VREF from -3.0 mV
+* input mux (CP = VOUT, CN = VREF, one equal switch each), clocked at 1 MHz
+* through 1 kOhm with 2 ns edges. A current ramp into VREC moves VOUT - VREF from -3.0 mV
 * up at 0.3 mV per decision (to +3.0 mV at 20 us at tt: 4.7 sigma of the
 * row's 0.64 mV either way; R2 scales both at the corners); the run stops
 * once OUT has passed its mid level. The 0.3 mV step quantises each sample's

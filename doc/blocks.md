@@ -66,7 +66,7 @@ on blk_core but was taken out at the top (imbalance at 500 kHz, ff_hot).
 | ccii_in | VDD VSS VIN VCM SHORT X XS ZP ZN IBIAS N0 N1 N2 N3 N4 N5 | input class-AB CCII, SHORT mux at Y, R1 from X to VCM, 6-bit null DAC into X |
 | bridge | VDD VSS T C D BT REP TR VREF NULLPH CS DS | Da T->C, Db T->D, Dc C->BT, Dd D->BT; replica REP->MID->BT; TR diode TR->VREF; sense switches C->CS, D->DS while NULLPH = 1 |
 | ccii_out | VDD VSS Y X XS Z IBIAS TR FS BT | output CCII: PMOS X stage into T, Z a cascoded 1:1 copy; foot driver: FS against TR, an NMOS sink on BT |
-| itov | VDD VSS VREC VOUT VREF IDAC D0 D1 D2 D3 D4 D5 | R2, Rf, Cf, 6-bit steered DAC sinking from VREC |
+| itov | VDD VSS VREC VOUT VREF IDAC D0 D1 D2 D3 D4 D5 SHORT BYP HOLD CREF SWAP CP CN | R2, Rf, Cf, 6-bit steered DAC sinking from VREC, the half-LSB centring unit (SHORT); the balance trim's Rf bypass (BYP) and hold (HOLD); the offset comparator's input mux: CP = SWAP ? REFSEL : VOUT, CN = SWAP ? VOUT : REFSEL, REFSEL = CREF ? VREC : VREF |
 | comparator | VDD VSS INP INN CLK OUT IBIAS | preamp + StrongARM + SR latch; OUT = 1 when INP > INN; two instances |
 
 X is the force node of a conveyor and XS its sense input (the error
@@ -107,12 +107,97 @@ Directions are as seen from the bias cell. Currents from `blk_bias` at tt
 xbias VDD VSS IREF NULLPH ibcin ibcout ibcmp ibncmp T VREC REP TR BT idac VREC   bias
 xin   VDD VSS VIN VCM SHORT xin xin C D ibcin N0 N1 N2 N3 N4 N5                 ccii_in
 xcore VDD VSS VREF C D REP T VREC ibcout TR BT NULLPH CS DS                      core
-xitov VDD VSS VREC VOUT VREF idac D0 D1 D2 D3 D4 D5                              itov
+xitov VDD VSS VREC VOUT VREF idac D0 D1 D2 D3 D4 D5 SHORT                        itov
 xcmp  VDD VSS VOUT VREF CMPCLK CMPOUT ibcmp                                      comparator
 xncmp VDD VSS CS DS NCMPCLK NCMPOUT ibncmp                                       comparator
 core: xbridge VDD VSS T C D BT REP TR VREF NULLPH CS DS bridge
       xout    VDD VSS REP T T VREC IBIAS TR REP BT ccii_out
 ```
+
+The balance trim's itov ports are not wired at the top yet: `xitov` gains
+`BYP HOLD CREF SWAP cp cn` after SHORT, and `xcmp` takes `cp cn` in place of
+`VOUT VREF` (CP = VOUT, CN = VREF in normal use).
+
+## itov: the balance decision's switches (BYP, HOLD, CREF, SWAP)
+
+The balance trim (architecture, "Balance trim"; design review R24) reads
+state N's VREC level V_N on Cf through an Rf bypass, holds it, and compares
+it with state P's level V_P on the offset comparator. In itov (schematic):
+
+| switch | device | why |
+|---|---|---|
+| BYP, VREC to VOUT | nfet 0.42 x 0.15 | used at VREC 0.3-0.45 V only (VGS >= 1.17 V); ~4 kOhm < 0.1 R2, so VOUT follows VREC with (R2 + Ron)(Cf + 2 pF + the comparator's input) ~0.85 us |
+| HOLD, in series with Rf at its VOUT end | transmission gate, nfet and pfet 0.42 x 0.15, closed while HOLD = 0 | the VOUT end: the half of its opening charge on Rf's side drains through Rf to the driven VREC, only the other half lands on the held VOUT; a gate of both types for VOUT's 0.3-1.05 V in normal use (< 10 kOhm against Rf's 1 MOhm); minimum size, as at V_N only the nfet conducts (W 1 kicked 0.076 mV, failure notes) |
+| CP, CN input mux | six nfets 0.42 x 0.15, one level each: CP from VOUT / VREF / VREC, CN from VREF / VREC / VOUT | each comparator input sees one equal switch and the same three junctions (R6); gates, no DC, settle in ns |
+| decode | minimum inverters and NOR2s | every control buffered twice, so both polarities and all six mux gates come one gate apart |
+
+Normal use (BYP = HOLD = CREF = SWAP = 0), `signoff sim
+signoff/rectifier.toml blk_itov --corner tt` (schematic), before the switches
+(1190afc) / with HOLD at W 1 (the cell before c50f5d4) / as committed
+(c50f5d4, HOLD at 0.42): tau_us 13.796 / 13.834 / 13.870, ripple_v 0.04925 /
+0.04850 / 0.04752, vout_mean_v 0.64677 / 0.64671 / 0.64657; r2_kohm, the DAC's
+currents, DNL, compliance and ihalf_na equal to the fourth digit (idac_c0_na
+0.003 / 0.006 / 0.006 nA: leakage). So the hold gate's on-resistance (~6 kOhm
+at VOUT ~0.95 V, where both of its devices are weak) lengthens tau by 0.5 %,
+lowers the ripple by 3.5 % and VOUT's mean by 0.2 mV (0.03 % of full scale):
+not yet mended (see below).
+
+The comparator_offset row through the mux (cmp: CP = VOUT, CN = VREF),
+`signoff sim signoff/rectifier.toml cmp --corner tt` on the files of
+458fa23 (itov and comparator schematics): met, sigma 0.869 mV over 30
+samples (-1.594 .. +2.282, mean +0.14 mV; limit 1.5 mV), nominal +0.043 mV
+(`--samples 0`). The earlier 0.64 mV came from other draws (the added
+devices move the fixed-seed sequence); how much of the rise the mux's
+4 kOhm in front of VREF's input (its kickback no longer lands on a 10 Ohm
+source) adds is not apportioned.
+
+The balance decision, `signoff sim signoff/rectifier.toml blk_hold --corner
+C` on the files of 458fa23 (itov and comparator schematics; the Z current
+from a bench stand-in, so the conveyors' own settling is not in it), nominal,
+waits N_BN = 6, N_BH = 1, N_BP = 2, V_N - V_P swept -2.0 to +2.0 mV by
+0.2 mV in each search; mV unless marked:
+
+| figure | tt | ss_cold | ff_hot | budget |
+|---|---|---|---|---|
+| V_N (V) | 0.4194 | 0.4328 | 0.4053 | |
+| hold_kick: BYP and HOLD opening, on the held VOUT | -0.050 | -0.031 | -0.072 | < 0.1 in all |
+| strobe_kick: the comparator's kickback, 0.5 us after the strobe | -0.021 | -0.009 | -0.043 | |
+| droop over an 11 us trial (long trial's P state) | +0.021 | +0.026 | +0.015 | |
+| held_err: held V_N at the strobe less V_N (trial at V_N = V_P) | -0.058 | -0.049 | -0.076 | |
+| held_drift: worst over the sweep, strobe less hold (+0.5 us); mostly VREC's step coupled through the comparator's input, ~5 % of V_N - V_P | -0.106 | -0.103 | -0.110 | |
+| vout_settle_us: VOUT within 0.05 mV of V_N, from a trial's start | 3.88 | 4.90 | 3.15 | sets N_BN |
+| first_trial_settle_us: a search's first trial (16 us of zero state before) | 5.74 | > 6 (-0.150 at 6 us) | 4.64 | |
+| first_settle_us: from the zero state's level | 5.99 | 7.60 | 4.78 | |
+| vrec_settle_us: VREC within 0.05 mV of V_P, from state P's start | 0.94 | 1.17 | 0.74 | sets N_BP |
+| thr0_mv, thr1_mv: V_N - V_P where the decision turns (SWAP 0, 1; the grid's midpoints) | -0.10, -0.10 | +0.12, +0.12 | -0.44, -0.44 | |
+| resolve_mv: smallest +-V_N - V_P decided right both ways, both SWAP | 0.198 | 0.219 | 0.534 | the grid's step |
+| wrong decisions (out of order) | 0 | 0 | 0 | 0 |
+| cref_kick: CREF rising with Rf closed (the plan) | +0.89 | +0.89 | +0.88 | cleared by the next bypass |
+| cref_after_hold_kick: CREF rising on the held VOUT (R24's failing order) | +7.26 | +7.80 | +5.93 | for the record |
+
+The kicks on the held VOUT in a trial (hold edge, strobe, droop) add to
+0.09 mV at tt, 0.07 mV at ss_cold and 0.13 mV at ff_hot: over the 0.1 mV
+budget at ff_hot. The decision's common error (the same
+with either SWAP, so the swapped search does not cancel it) is within one
+0.2 mV step of the held error at tt and ss_cold; at ff_hot the decision
+turns at -0.44 mV with the held error at -0.08 mV: the comparator reads the
+held VOUT ~0.4 mV high with either SWAP, about one step of B (0.5 mV at
+VREC). With a 1 ns step the simulator's own decision bias is ~0.05 mV
+(comparator notes). A likely cause, not yet shown: the comparator's kickback
+at the strobe moves VREC (R2 and ~0.1 pF) by mV while the held VOUT
+(~15 pF) hardly moves, so the two inputs are not matched during the decision
+(R6). Next steps: equal capacitors on CP and CN (Cf made smaller by as much,
+so that tau holds), and a wider hold pfet, which conducts little at V_N (its
+overlap charge opposes the nfet's) and lowers the gate's resistance at
+VOUT ~0.95 V.
+
+Waits (from these runs): N_BN = 5 (4.90 us at ss_cold), N_BH = 1, N_BP = 2
+(1.17 us at ss_cold, the itov's share; the conveyors' reversal of X comes on
+top at the analog top). A search's first trial starts from VOUT at the zero
+state's level and needs 6-8 us: the logic should give it a lead-in (TN = 1,
+BYP = 1 for the last 4 periods of N_BAL0 and of the wait after SWAP) or a
+longer first N_BN. Not run yet: blk_hold over 30 mismatch samples at tt (the
+comparator's offset in thr0 and thr1, and their mean), ~10 min a run.
 
 ## Comparator timing (trim_sar)
 

@@ -514,6 +514,41 @@ met and mended before the cell passed DRC (KLayout and Magic) and LVS.
   ss_cold, ff_hot (blk_comparator), cmp offset 0.12 mV at ff_rchigh, sigma
   0.64 mV over 30 samples at tt (0.60 mV with the 500 kOhm loads, same bench).
   The crossings configuration keeps the case as two rows.
+- **Balance trim, first try: the hold kick took half the budget.** Rf's
+  series switch (HOLD) was a transmission gate of W 1 each: with BYP's it
+  kicked the held VOUT by -0.076 mV at tt (blk_hold, before commit c50f5d4; budget
+  0.1 mV for all kicks of a trial). Cause: at V_N ~0.42 V only the nfet
+  conducts, so its channel charge and gate step are not cancelled by the
+  pfet's. Fix: both minimum, 0.42 x 0.15 (-0.050 / -0.031 mV at tt / ss_cold).
+- **Balance trim: VOUT short of V_N at the end of N_BN = 4** (-0.058 mV in a
+  trial, -0.36 mV in a search's first trial, tt, blk_hold on c50f5d4). Cause:
+  the bypass's time constant is (R2 + Ron)(Cf + 2 pF + the comparator's input),
+  ~0.85 us rather than R2 Cf's 0.7 us, and every trial starts ~7 mV off V_N
+  (the period of zero state with Rf closed before it; a search's first trial
+  starts ~100 mV off). Fix: the waits from the settling figures (N_BN = 5; the
+  first trial of a search needs its own lead-in); the bench runs N_BN = 6.
+- **Balance decisions out of order in simulation** (blk_hold at 10 ns and 3 ns
+  maximum step: the trial at V_N - V_P = -0.2 mV, or at 0, read V_N above
+  with the held VOUT 0.13 mV below V_N; the same deck at 1 ns put all 21 in
+  order). Cause: the time step, not the circuit (breakpoints every 0.5 ns
+  over the strobe's first 20 ns did not mend it, so the steps before the
+  strobe matter). Fix: 1 ns maximum step in blk_hold (~10 min a run).
+- **Balance decision at ff_hot: the held VOUT read ~0.4 mV high, kicks
+  0.13 mV in all** (blk_hold on the files of 458fa23: the decision turns at
+  V_N - V_P = -0.44 mV with either SWAP while the held error is -0.08 mV;
+  hold kick -0.072, strobe kick -0.043, droop +0.015 mV; tt and ss_cold
+  within a 0.2 mV step and under 0.1 mV in all). Likely cause, not yet
+  shown: at the strobe the comparator's kickback moves VREC (R2 with ~0.1 pF)
+  by mV and the held VOUT (~15 pF) hardly, so its inputs are not matched
+  during the decision (R6); the faster devices kick harder. Open. Next:
+  equal capacitors on CP and CN with Cf smaller by as much (tau holds), then
+  the same bench at the three corners.
+- **The hold gate moves normal-use figures** (blk_itov at tt, c50f5d4 against
+  1190afc: tau 13.87 against 13.80 us, ripple 47.5 against 49.3 mV, VOUT's
+  mean 0.2 mV lower). Cause: at VOUT ~0.95 V both devices of the 0.42 x 0.15
+  transmission gate are weak (~6 kOhm, and not linear with the ripple). Open.
+  Next: a wider pfet in the gate: it conducts little at V_N ~0.42 V, so it
+  adds little charge to the hold kick (its overlap's step opposes the nfet's).
 
 ## model (model/, scripts/model_bench.py)
 
