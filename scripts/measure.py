@@ -543,7 +543,7 @@ def hold(columns):
         "droop_mv": 1e3 * droop,
         "first_settle_us": 1e6 * _last_outside(t, vout, vn, HOLD_TOL, n0, hold_at),
     }
-    kicks_hold, kicks_strobe, drifts, settle_n, settle_p, held_mid = [], [], [], [], [], []
+    kicks_hold, kicks_strobe, drifts, settle_n, settle_p, held_mid, sums = [], [], [], [], [], [], []
     settle_n_us, settle_p_us, settle_first, settle_first_us = [], [], [], []
     thresholds, deltas_all, decided_all = [], [], []
     for first, swap in HOLD_SEARCHES:
@@ -566,6 +566,8 @@ def hold(columns):
                 settle_p.append(at(vrec, ts - HOLD_BEFORE) - vp0)
                 settle_p_us.append(_last_outside(t, vrec, vp0, HOLD_TOL, tp, ts))
                 held_mid.append(at(vout, ts - HOLD_BEFORE) - vn)
+                # the held VOUT's whole move in a trial at V_N = V_P: hold kick, droop, strobe kick
+                sums.append(at(vout, ts + HOLD_AFTER) - at(vout, th - HOLD_BEFORE))
             supply = at(vdd, te)
             if 0.1 * supply < level < 0.9 * supply:
                 raise MeasureError(f"the comparator's OUT sits at {level:g} V at {te - 10e-9:g} s, between the rails")
@@ -584,6 +586,7 @@ def hold(columns):
         "strobe_kick_mv": 1e3 * worst(kicks_strobe),
         "held_drift_mv": 1e3 * worst(drifts),
         "held_err_mv": 1e3 * worst(held_mid),
+        "trial_sum_mv": 1e3 * worst(sums),
         "vout_settle_mv": 1e3 * worst(settle_n),
         "vout_settle_us": 1e6 * max(settle_n_us),
         "first_trial_settle_mv": 1e3 * worst(settle_first),

@@ -618,6 +618,8 @@ class Hold(unittest.TestCase):
         self.assertAlmostEqual(f["droop_mv"], -0.022, delta=1e-4)
         self.assertAlmostEqual(f["held_drift_mv"], -0.002 * (1 + 2 - 0.5), delta=1e-4)
         self.assertAlmostEqual(f["held_err_mv"], -0.02 - 0.03 - 0.002 * 3, delta=1e-4)
+        # hold kick, 3.5 us of droop and the strobe kick, from just before the hold edge
+        self.assertAlmostEqual(f["trial_sum_mv"], -0.03 - 0.002 * 3.5 + 0.01, delta=1e-4)
         # thresholds: common + vos = 0.5 mV and common - vos = -0.3 mV, each between two 0.2 mV steps
         self.assertAlmostEqual(f["thr0_mv"], 0.5, places=6)
         self.assertAlmostEqual(f["thr1_mv"], -0.3, places=6)
@@ -640,6 +642,12 @@ class Hold(unittest.TestCase):
             self.assertAlmostEqual(f["hold_kick_mv"], big * 1e3 - 0.001, places=6)
             kicks[3], kicks[30] = small, big
             self.assertAlmostEqual(m.hold(hold_record(kicks=kicks))["hold_kick_mv"], big * 1e3 - 0.001, places=6)
+        # the trial sum is read at the middle trial of each search (10 and 31): the worst of the two
+        for first, second in ((-0.2e-3, 0.15e-3), (0.15e-3, -0.2e-3)):
+            kicks = [-0.03e-3] * (2 * m.HOLD_TRIALS)
+            kicks[10], kicks[31] = first, second
+            f = m.hold(hold_record(kicks=kicks))
+            self.assertAlmostEqual(f["trial_sum_mv"], -0.2 - 0.002 * 3.5 + 0.01, delta=1e-4)
 
     def test_threshold_and_resolution(self):
         deltas = [k * 0.2e-3 for k in range(-5, 6)]
