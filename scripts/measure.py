@@ -67,16 +67,17 @@ STARTUP_IDD_TOL = 0.01         # the supply current within 1% of its final value
 # CMPCLK high from t0 + N_BN + N_BH + N_BP for one period; trials every
 # HOLD_PERIOD, HOLD_TRIALS in each search; trial k's V_N - V_P is about
 # (k - HOLD_TRIALS // 2) x 0.2 mV (the deck's 4 nA steps), measured here.
-HOLD_N_BN, HOLD_N_BH, HOLD_N_BP = 6e-6, 1e-6, 2e-6
-HOLD_PERIOD = 11e-6
+HOLD_N_BN, HOLD_N_BH, HOLD_N_BP = 8e-6, 1e-6, 3e-6
+HOLD_PERIOD = 14e-6
 HOLD_TRIALS = 21
-HOLD_SEARCHES = ((69e-6, 0), (302e-6, 1))   # (first trial's start, SWAP)
+HOLD_SEARCHES = ((69e-6, 0), (365e-6, 1))   # (first trial's start, SWAP)
 HOLD_CREF = 3e-6                 # CREF rises, Rf closed, zero state
 HOLD_LONG = (10e-6, 30e-6, 31e-6, 51e-6)   # long trial: N (BYP), HOLD, P, strobe
-HOLD_R24 = (542e-6, 543e-6)      # HOLD rises, then CREF rises (R24's failing order)
+HOLD_R24 = (668e-6, 669e-6)      # HOLD rises, then CREF rises (R24's failing order)
 HOLD_TOL = 0.05e-3               # settling tolerance, V
 HOLD_AFTER = 0.5e-6              # a kick is read this long after its edge
 HOLD_BEFORE = 5e-9               # and this long before it
+HOLD_DROOP_FROM = 3e-6           # the long trial's droop is read from this long into state P (VREC settled)
 HOLD_UNDECIDED = 0.05e-3         # |V_N - V_P| below this counts in no resolution figure
 
 
@@ -534,7 +535,7 @@ def hold(columns):
         raise MeasureError("VOUT does not follow VREC through the bypass in the long trial")
     vp0 = at(vrec, strobe - HOLD_BEFORE)          # V_P settled at the middle trial's current
     # the held VOUT's drift over a trial's length, from the long trial's P state (no step there)
-    droop = (at(vout, strobe - HOLD_BEFORE) - at(vout, p0 + HOLD_AFTER)) * HOLD_PERIOD / (strobe - HOLD_AFTER - p0)
+    droop = (at(vout, strobe - HOLD_BEFORE) - at(vout, p0 + HOLD_DROOP_FROM)) * HOLD_PERIOD / (strobe - HOLD_DROOP_FROM - p0)
     figures = {
         "vn_v": vn,
         "vn_vp_mid_mv": 1e3 * (vn - vp0),

@@ -557,7 +557,7 @@ class Startup(unittest.TestCase):
 
 
 def hold_record(vos=0.4e-3, common=0.1e-3, kick=-0.03e-3, kicks=None, settle=-0.02e-3, strobe_kick=0.01e-3,
-                droop_per_us=-2e-6, cref_kick=0.9e-3, r24_kick=7e-3, end=545e-6):
+                droop_per_us=-2e-6, cref_kick=0.9e-3, r24_kick=7e-3, end=671e-6):
     """A balance-decision record on the blk_hold schedule: V_N 0.42 V, the zero state at 0.32 V; the
     comparator reads V_N above V_P when V_N - V_P > common + vos (SWAP = 0) or common - vos (SWAP = 1);
     VOUT sits `settle` off V_N at the end of the bypass, takes `kick` at the hold edge (or kicks[j] at
@@ -614,12 +614,12 @@ class Hold(unittest.TestCase):
         self.assertAlmostEqual(f["strobe_kick_mv"], 0.01 - 0.002 * 0.5, delta=1e-4)
         self.assertAlmostEqual(f["vout_settle_mv"], -0.02, places=6)
         self.assertAlmostEqual(f["first_trial_settle_mv"], -0.02, places=6)
-        # droop: -2 uV/us over an 11 us trial; the drift from 0.5 us after the hold edge to the strobe
-        self.assertAlmostEqual(f["droop_mv"], -0.022, delta=1e-4)
-        self.assertAlmostEqual(f["held_drift_mv"], -0.002 * (1 + 2 - 0.5), delta=1e-4)
-        self.assertAlmostEqual(f["held_err_mv"], -0.02 - 0.03 - 0.002 * 3, delta=1e-4)
-        # hold kick, 3.5 us of droop and the strobe kick, from just before the hold edge
-        self.assertAlmostEqual(f["trial_sum_mv"], -0.03 - 0.002 * 3.5 + 0.01, delta=1e-4)
+        # droop: -2 uV/us over a 14 us trial; the drift from 0.5 us after the hold edge to the strobe
+        self.assertAlmostEqual(f["droop_mv"], -0.028, delta=1e-4)
+        self.assertAlmostEqual(f["held_drift_mv"], -0.002 * (1 + 3 - 0.5), delta=1e-4)
+        self.assertAlmostEqual(f["held_err_mv"], -0.02 - 0.03 - 0.002 * 4, delta=1e-4)
+        # hold kick, 4.5 us of droop and the strobe kick, from just before the hold edge
+        self.assertAlmostEqual(f["trial_sum_mv"], -0.03 - 0.002 * 4.5 + 0.01, delta=1e-4)
         # thresholds: common + vos = 0.5 mV and common - vos = -0.3 mV, each between two 0.2 mV steps
         self.assertAlmostEqual(f["thr0_mv"], 0.5, places=6)
         self.assertAlmostEqual(f["thr1_mv"], -0.3, places=6)
@@ -647,7 +647,7 @@ class Hold(unittest.TestCase):
             kicks = [-0.03e-3] * (2 * m.HOLD_TRIALS)
             kicks[10], kicks[31] = first, second
             f = m.hold(hold_record(kicks=kicks))
-            self.assertAlmostEqual(f["trial_sum_mv"], -0.2 - 0.002 * 3.5 + 0.01, delta=1e-4)
+            self.assertAlmostEqual(f["trial_sum_mv"], -0.2 - 0.002 * 4.5 + 0.01, delta=1e-4)
 
     def test_threshold_and_resolution(self):
         deltas = [k * 0.2e-3 for k in range(-5, 6)]
@@ -669,7 +669,7 @@ class Hold(unittest.TestCase):
             m.resolution(deltas, [int(x < 0) for x in deltas])
 
     def test_missing_short_and_garbled_fail(self):
-        record = hold_record(end=400e-6)
+        record = hold_record(end=600e-6)
         with self.assertRaises(m.MeasureError):
             m.hold(record)
         record = hold_record()
