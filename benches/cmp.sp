@@ -1,7 +1,8 @@
 * cmp: the comparator_offset row. The comparator (the cell's default input
 * pair, instance 1 at the top) sees VOUT through the itov cell's real Rf-Cf
 * (INP) and VREF 0.30 V through 10 Ohm (INN), each through the itov cell's
-* input mux (CP = VOUT, CN = VREF, one equal switch each), clocked at 1 MHz
+* input mux (CP = VOUT, CN = VREF, one switch each, with the cell's equal
+* 4.1 pF on CP and on CN), clocked at 1 MHz
 * through 1 kOhm with 2 ns edges. A current ramp into VREC moves VOUT - VREF from -3.0 mV
 * up at 0.3 mV per decision (to +3.0 mV at 20 us at tt: 4.7 sigma of the
 * row's 0.64 mV either way; R2 scales both at the corners); the run stops
@@ -55,7 +56,7 @@ rclk clks clk 1k
 vgate gate 0 pwl(0 0 1.2u 0 1.21u 1)
 
 * the balance-trim controls low (normal use): the comparator sees VOUT and VREF
-* through the itov cell's input mux (CP = VOUT, CN = VREF), one equal switch each
+* through the itov cell's input mux (CP = VOUT, CN = VREF), one switch each
 vbal_lo bal_lo 0 0
 rbyp bal_lo byp 1k
 rhold bal_lo hold 1k

@@ -536,19 +536,42 @@ met and mended before the cell passed DRC (KLayout and Magic) and LVS.
 - **Balance decision at ff_hot: the held VOUT read ~0.4 mV high, kicks
   0.13 mV in all** (blk_hold on the files of 458fa23: the decision turns at
   V_N - V_P = -0.44 mV with either SWAP while the held error is -0.08 mV;
-  hold kick -0.072, strobe kick -0.043, droop +0.015 mV; tt and ss_cold
-  within a 0.2 mV step and under 0.1 mV in all). Likely cause, not yet
-  shown: at the strobe the comparator's kickback moves VREC (R2 with ~0.1 pF)
-  by mV and the held VOUT (~15 pF) hardly, so its inputs are not matched
-  during the decision (R6); the faster devices kick harder. Open. Next:
-  equal capacitors on CP and CN with Cf smaller by as much (tau holds), then
-  the same bench at the three corners.
-- **The hold gate moves normal-use figures** (blk_itov at tt, c50f5d4 against
-  1190afc: tau 13.87 against 13.80 us, ripple 47.5 against 49.3 mV, VOUT's
-  mean 0.2 mV lower). Cause: at VOUT ~0.95 V both devices of the 0.42 x 0.15
-  transmission gate are weak (~6 kOhm, and not linear with the ripple). Open.
-  Next: a wider pfet in the gate: it conducts little at V_N ~0.42 V, so it
-  adds little charge to the hold kick (its overlap's step opposes the nfet's).
+  hold kick -0.072, strobe kick -0.043, droop +0.015 mV). Cause, shown on a
+  diagnostic deck (one short search, 11 trials at 0.18 mV steps on
+  blk_hold's schedule, `signoff sim` at ff_hot on the cell of 9b2f0ea; the
+  deck is not kept): the comparator's strobe kicks both of its inputs up,
+  CN (on VREC: R2 and ~0.5 pF) by 17.7 mV and CP (on the held VOUT, 13 pF
+  behind the mux's 4 kOhm) by 5.3 mV, so CP - CN swings -13 mV during the
+  decision, the same way with either SWAP; the decision turned at -0.45 mV.
+  With 4 pF added on CP and on CN (same deck) the swing fell to -2.9 mV and
+  the decision turned at +0.07 mV, within one step of the held error. Fix:
+  CXP and CXN, 3 MIM units (4.1 pF) each on CP and CN (bottom on VREF), Cf
+  8 -> 5 units so that VOUT's capacitance in normal use (Cf + CXP through
+  CP's switch) holds at 11.0 pF; VOUT's two mux switches made transmission
+  gates, so that CXP follows VOUT over its whole range (an nfet alone stops
+  at ~0.9 V at 1.62 V). Figures after the fix in the blocks notes (itov).
+- **Balance trim: a wider hold pfet did not cut the hold kick** (the
+  proposal: its overlap step opposes the nfet's charge). With the hold
+  gate's pfet at pfet_01v8_lvt 2 x 0.35 the kick at ff_hot was -0.061 mV on
+  13 pF (diagnostic deck as above), about -0.8 fC, as before. Cause: the
+  BYP and HOLD nfets each leave half their channel and their overlap step on
+  VOUT (~0.4 fC each at ff_hot), and the pfet, barely on at V_N ~0.41 V,
+  brings back only its overlap. Fix: MHD, a dummy nfet 0.42 x 0.15 with
+  source and drain on VOUT, gated by ho (the hold's rising edge, one gate
+  after the nfets' gates fall): a full channel and two overlaps, the sum of
+  the two halves, tracking them over corners. Kick +0.004 mV at ff_hot,
+  +0.007 mV at tt (same deck).
+- **The hold gate in normal use: ~820 kOhm at ss_cold** (found on a DC
+  scratch run of the gate alone, `signoff sim` at tt and ss_cold: the
+  0.42 x 0.15 transmission gate of regular devices is 26 kOhm at VOUT
+  0.9 V at tt, and 820 kOhm at 0.8 V at ss_cold, 1.62 V, -40 C, where
+  neither device conducts; against Rf's 1 MOhm). Cause: a regular pfet
+  needs ~1 V of VSG, and the nfet's VGS with its body effect falls to its
+  threshold from ~0.7 V. blk_itov ran at tt only, where it showed as tau
+  +0.5 %, ripple -3.5 %, VOUT's mean -0.2 mV (c50f5d4 against 1190afc).
+  Fix: the pfet pfet_01v8_lvt 2 x 0.35: <= 7 kOhm at tt, <= 40 kOhm at
+  ss_cold over 0.3-1.1 V; Rf less the gate's ~6 kOhm at tt (pieces L 306.7
+  -> 304.85). Figures after the fix in the blocks notes (itov).
 
 ## model (model/, scripts/model_bench.py)
 
