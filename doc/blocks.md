@@ -124,80 +124,87 @@ The balance trim (architecture, "Balance trim"; design review R24) reads
 state N's VREC level V_N on Cf through an Rf bypass, holds it, and compares
 it with state P's level V_P on the offset comparator. In itov (schematic):
 
-| switch | device | why |
+| part | device | why |
 |---|---|---|
-| BYP, VREC to VOUT | nfet 0.42 x 0.15 | used at VREC 0.3-0.45 V only (VGS >= 1.17 V); ~4 kOhm < 0.1 R2, so VOUT follows VREC with (R2 + Ron)(Cf + 2 pF + the comparator's input) ~0.85 us |
-| HOLD, in series with Rf at its VOUT end | transmission gate, nfet and pfet 0.42 x 0.15, closed while HOLD = 0 | the VOUT end: the half of its opening charge on Rf's side drains through Rf to the driven VREC, only the other half lands on the held VOUT; a gate of both types for VOUT's 0.3-1.05 V in normal use (< 10 kOhm against Rf's 1 MOhm); minimum size, as at V_N only the nfet conducts (W 1 kicked 0.076 mV, failure notes) |
-| CP, CN input mux | six nfets 0.42 x 0.15, one level each: CP from VOUT / VREF / VREC, CN from VREF / VREC / VOUT | each comparator input sees one equal switch and the same three junctions (R6); gates, no DC, settle in ns |
-| decode | minimum inverters and NOR2s | every control buffered twice, so both polarities and all six mux gates come one gate apart |
+| BYP, VREC to VOUT | nfet 0.42 x 0.15 | used at VREC 0.3-0.45 V only (VGS >= 1.17 V); ~4 kOhm < 0.1 R2; VOUT and VREC settle together with R2 x ~18 pF (Cf, CXP, CXN, the 2 pF load, the comparator's input) ~0.9-1.1 us |
+| HOLD, in series with Rf at its VOUT end | transmission gate: nfet 0.42 x 0.15, pfet_01v8_lvt 2 x 0.35; closed while HOLD = 0 | the VOUT end: the half of its opening charge on Rf's side drains through Rf to the driven VREC; over VOUT's 0.3-1.1 V in normal use <= 7 kOhm at tt and <= 40 kOhm at ss_cold (a regular 0.42 pfet: 820 kOhm at 0.8 V at ss_cold, failure notes); Rf is made shorter by the gate's ~6 kOhm at tt |
+| MHD, dummy on VOUT | nfet 0.42 x 0.15, source and drain on VOUT, gate ho (HOLD's buffered edge) | takes back the half channels and the overlap steps that MHN and MBY leave on the held VOUT: a full channel and two overlaps, tracking them over corners |
+| CP, CN input mux | one switch level on each input, the same set on both: VOUT by a transmission gate (nfet 0.42 x 0.15 and pfet_01v8_lvt 2 x 0.35), VREF and VREC by nfets 0.42 x 0.15 | each comparator input sees the same devices (R6); the inputs are gates (no DC) |
+| CXP, CXN | cap_mim_m3_1 3 x 26 x 26 um (4.1 pF) on CP and on CN, bottom plates on VREF | the comparator's strobe kicks both inputs up; without them it landed on VREC's ~0.5 pF and the held VOUT's 13 pF, so CP - CN swung -13 mV through the decision, the same way with either SWAP (failure notes); Cf is 5 units in place of 8, so that VOUT keeps its 11.0 pF in normal use (Cf + CXP through CP's gate, which conducts over VOUT's whole range) |
+| decode | minimum inverters and NOR2s | every control buffered twice, so both polarities and all mux gates come one gate apart |
 
 Normal use (BYP = HOLD = CREF = SWAP = 0), `signoff sim
-signoff/rectifier.toml blk_itov --corner tt` (schematic), before the switches
-(1190afc) / with HOLD at W 1 (the cell before c50f5d4) / as committed
-(c50f5d4, HOLD at 0.42): tau_us 13.796 / 13.834 / 13.870, ripple_v 0.04925 /
-0.04850 / 0.04752, vout_mean_v 0.64677 / 0.64671 / 0.64657; r2_kohm, the DAC's
-currents, DNL, compliance and ihalf_na equal to the fourth digit (idac_c0_na
-0.003 / 0.006 / 0.006 nA: leakage). So the hold gate's on-resistance (~6 kOhm
-at VOUT ~0.95 V, where both of its devices are weak) lengthens tau by 0.5 %,
-lowers the ripple by 3.5 % and VOUT's mean by 0.2 mV (0.03 % of full scale):
-not yet mended (see below).
+signoff/rectifier.toml blk_itov --corner tt` (schematic): before the switches
+(1190afc) / the first cut of the switches (c50f5d4) / this cut (a100b52):
+tau_us 13.796 / 13.870 / 13.793, ripple_v 0.04925 / 0.04752 / 0.04910,
+vout_mean_v 0.64677 / 0.64657 / 0.64677; r2_kohm, the DAC's currents, DNL,
+compliance and ihalf_na equal to the fourth digit (idac_c0_na 0.001 nA:
+leakage). The first cut's 0.5 % of tau, 3.5 % of ripple and 0.2 mV of mean
+came from the hold gate (26 kOhm at tt near VOUT 0.9 V, and worse at
+ss_cold); this cut's gate and the shorter Rf put all three back to within
+0.3 %. The same bench on a100b52 at ss_cold / ff_hot: tau_us 17.07 / 10.96
+(R3: <= 20 at ss_cold, >= 10 at ff_hot), ripple_v 0.0446 / 0.0545,
+vout_mean_v 0.7191 / 0.5708 (no run of the earlier cuts at these corners to
+set them against).
 
-The comparator_offset row through the mux (cmp: CP = VOUT, CN = VREF),
-`signoff sim signoff/rectifier.toml cmp --corner tt` on the files of
-458fa23 (itov and comparator schematics): met, sigma 0.869 mV over 30
-samples (-1.594 .. +2.282, mean +0.14 mV; limit 1.5 mV), nominal +0.043 mV
-(`--samples 0`). The earlier 0.64 mV came from other draws (the added
-devices move the fixed-seed sequence); how much of the rise the mux's
-4 kOhm in front of VREF's input (its kickback no longer lands on a 10 Ohm
-source) adds is not apportioned.
+The comparator_offset row through the mux (cmp: CP = VOUT, CN = VREF, with
+CXP and CXN), `signoff sim signoff/rectifier.toml cmp --corner tt --samples
+30` on the files of 89e6e2b (itov and comparator schematics): met, sigma
+0.606 mV over 30 samples (-1.379 .. +1.060 mV; limit 1.5 mV), against
+0.869 mV on 458fa23 with the mux and no capacitors (same bench, same seed;
+the added devices move the fixed-seed draws, so the change is not all the
+capacitors' doing). The nominal figure (`--samples 0`) was not run.
 
 The balance decision, `signoff sim signoff/rectifier.toml blk_hold --corner
-C` on the files of 458fa23 (itov and comparator schematics; the Z current
-from a bench stand-in, so the conveyors' own settling is not in it), nominal,
-waits N_BN = 6, N_BH = 1, N_BP = 2, V_N - V_P swept -2.0 to +2.0 mV by
-0.2 mV in each search; mV unless marked:
+tt,ss_cold,ff_hot` on the files of a100b52 (itov and comparator schematics;
+the Z current from a bench stand-in, so the conveyors' own settling is not
+in it), nominal, waits N_BN = 8, N_BH = 1, N_BP = 3 (14 us trials), V_N -
+V_P swept -2.0 to +2.0 mV by 0.2 mV in each search; mV unless marked; the
+first cut's figures (458fa23, waits 6, 1, 2) in brackets:
 
 | figure | tt | ss_cold | ff_hot | budget |
 |---|---|---|---|---|
 | V_N (V) | 0.4194 | 0.4328 | 0.4053 | |
-| hold_kick: BYP and HOLD opening, on the held VOUT | -0.050 | -0.031 | -0.072 | < 0.1 in all |
-| strobe_kick: the comparator's kickback, 0.5 us after the strobe | -0.021 | -0.009 | -0.043 | |
-| droop over an 11 us trial (long trial's P state) | +0.021 | +0.026 | +0.015 | |
-| held_err: held V_N at the strobe less V_N (trial at V_N = V_P) | -0.058 | -0.049 | -0.076 | |
-| held_drift: worst over the sweep, strobe less hold (+0.5 us); mostly VREC's step coupled through the comparator's input, ~5 % of V_N - V_P | -0.106 | -0.103 | -0.110 | |
-| vout_settle_us: VOUT within 0.05 mV of V_N, from a trial's start | 3.88 | 4.90 | 3.15 | sets N_BN |
-| first_trial_settle_us: a search's first trial (16 us of zero state before) | 5.74 | > 6 (-0.150 at 6 us) | 4.64 | |
-| first_settle_us: from the zero state's level | 5.99 | 7.60 | 4.78 | |
-| vrec_settle_us: VREC within 0.05 mV of V_P, from state P's start | 0.94 | 1.17 | 0.74 | sets N_BP |
-| thr0_mv, thr1_mv: V_N - V_P where the decision turns (SWAP 0, 1; the grid's midpoints) | -0.10, -0.10 | +0.12, +0.12 | -0.44, -0.44 | |
-| resolve_mv: smallest +-V_N - V_P decided right both ways, both SWAP | 0.198 | 0.219 | 0.534 | the grid's step |
+| hold_kick: BYP and HOLD opening, on the held VOUT | +0.002 (-0.050) | +0.006 (-0.031) | +0.006 (-0.072) | < 0.1 each |
+| strobe_kick: the comparator's kickback, 0.5 us after the strobe (after the decision) | -0.033 (-0.021) | -0.014 (-0.009) | -0.087 (-0.043) | < 0.1 each |
+| droop over a 14 us trial (long trial's P state, from 3 us into it) | +0.002 | +0.001 | +0.003 | |
+| trial_sum: the held VOUT's whole move, hold edge to 0.5 us past the strobe (trial at V_N = V_P) | -0.030 | -0.010 | -0.079 | < 0.1 |
+| held_err: held V_N at the strobe less V_N (trial at V_N = V_P) | -0.006 (-0.058) | -0.038 (-0.049) | +0.004 (-0.076) | |
+| held_drift: worst over the sweep, strobe less hold (+0.5 us); VREC's step coupled through the comparator's input, ~5 % of V_N - V_P | +0.106 | +0.103 | +0.110 | |
+| vout_settle_us: VOUT within 0.05 mV of V_N, from a trial's start | 6.12 | 7.79 | 4.82 | sets N_BN |
+| first_trial_settle_us: a search's first trial (16 us of zero state before) | 7.21 | > 8 (-0.115 at 8 us) | 5.75 | sets N_BN0 |
+| first_settle_us: from the zero state's level (long trial) | 7.45 | 9.46 | 5.89 | |
+| vrec_settle_us: VREC within 0.05 mV of V_P, from state P's start | 2.01 | 2.48 | 1.63 | sets N_BP |
+| thr0_mv, thr1_mv: V_N - V_P where the decision turns (SWAP 0, 1; the grid's midpoints) | +0.106, +0.106 (-0.10) | +0.129, +0.129 (+0.12) | +0.092, +0.092 (-0.44) | +-0.1 |
+| resolve_mv: smallest +-V_N - V_P decided right both ways, both SWAP | 0.198 | 0.210 | 0.177 | the grid's step |
 | wrong decisions (out of order) | 0 | 0 | 0 | 0 |
-| cref_kick: CREF rising with Rf closed (the plan) | +0.89 | +0.89 | +0.88 | cleared by the next bypass |
-| cref_after_hold_kick: CREF rising on the held VOUT (R24's failing order) | +7.26 | +7.80 | +5.93 | for the record |
+| cref_kick: CREF rising with Rf closed (the plan) | +0.57 | +0.49 | +0.62 | cleared by the next bypass |
+| cref_after_hold_kick: CREF rising on the held VOUT (R24's failing order) | +6.18 | +6.19 | +5.17 | for the record |
 
-The kicks on the held VOUT in a trial (hold edge, strobe, droop) add to
-0.09 mV at tt, 0.07 mV at ss_cold and 0.13 mV at ff_hot: over the 0.1 mV
-budget at ff_hot. The decision's common error (the same
-with either SWAP, so the swapped search does not cancel it) is within one
-0.2 mV step of the held error at tt and ss_cold; at ff_hot the decision
-turns at -0.44 mV with the held error at -0.08 mV: the comparator reads the
-held VOUT ~0.4 mV high with either SWAP, about one step of B (0.5 mV at
-VREC). With a 1 ns step the simulator's own decision bias is ~0.05 mV
-(comparator notes). A likely cause, not yet shown: the comparator's kickback
-at the strobe moves VREC (R2 and ~0.1 pF) by mV while the held VOUT
-(~15 pF) hardly moves, so the two inputs are not matched during the decision
-(R6). Next steps: equal capacitors on CP and CN (Cf made smaller by as much,
-so that tau holds), and a wider hold pfet, which conducts little at V_N (its
-overlap charge opposes the nfet's) and lowers the gate's resistance at
-VOUT ~0.95 V.
+The decision turns within one 0.2 mV step above zero at all three corners,
+the same with either SWAP (at tt between V_N - V_P = +0.005 and +0.208 mV,
+with the held error -0.006 mV there): the ff_hot error of -0.44 mV is gone.
+The grid's midpoints, +0.09 to +0.13 mV, do not show the +-0.1 mV target
+met at tt and ss_cold; a finer step (0.1 mV) would, and has not been run.
+What remains in common is the comparator's own decision under the residual
+kick (CP - CN swings ~2.9 mV at ff_hot with the equal capacitors, against
+13 mV before) and the simulator's ~0.05 mV decision bias at a 1 ns step
+(comparator notes). Each kick on the held VOUT is under 0.1 mV, and so is
+the sum of kicks and droop in a trial, at all three corners. The strobe
+kick comes after the decision and is cleared by the next bypass.
 
-Waits (from these runs): N_BN = 5 (4.90 us at ss_cold), N_BH = 1, N_BP = 2
-(1.17 us at ss_cold, the itov's share; the conveyors' reversal of X comes on
-top at the analog top). A search's first trial starts from VOUT at the zero
-state's level and needs 6-8 us: the logic should give it a lead-in (TN = 1,
-BYP = 1 for the last 4 periods of N_BAL0 and of the wait after SWAP) or a
-longer first N_BN. Not run yet: blk_hold over 30 mismatch samples at tt (the
-comparator's offset in thr0 and thr1, and their mean), ~10 min a run.
+The cost is time: VREC carries CXN through the mux during the balance, so
+the bypass settles with R2 x ~18 pF (~0.9 us at tt, against ~0.7 us) and
+VREC after the reversal with R2 x ~5 pF. Waits from these runs: N_BN = 8
+(7.79 us at ss_cold), a search's first trial N_BN0 = 10 (-0.115 mV short at
+8 us at ss_cold; 9.46 us from the zero state's level in the long trial),
+N_BH = 1, N_BP = 3 (2.48 us at ss_cold, the itov's share; the conveyors'
+reversal of X comes on top at the analog top). Against the logic's 8, 4, 1,
+3 that is 4 us more a trial, 12 trials, and 2 us more on each search's
+first: ~52 us more than the balance's present time, an estimate from the
+schedule, not a logic run. Not run: blk_hold over 30 mismatch samples at
+tt (the comparator's offset in thr0 and thr1, and their mean), blk_hold
+with a 0.1 mV step.
 
 ## Comparator timing (trim_sar)
 

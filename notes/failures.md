@@ -527,6 +527,17 @@ met and mended before the cell passed DRC (KLayout and Magic) and LVS.
   (the period of zero state with Rf closed before it; a search's first trial
   starts ~100 mV off). Fix: the waits from the settling figures (N_BN = 5; the
   first trial of a search needs its own lead-in); the bench runs N_BN = 6.
+- **Balance trim: the equal capacitors on CP and CN outgrew the waits**
+  (blk_hold at N_BN 6, N_BP 2 on a08f927, tt and ss_cold: VOUT 0.054 / 0.20
+  mV short of V_N at the hold, VREC 0.053 / 0.17 mV short of V_P at the
+  strobe; the thresholds +-0.06 mV only because the two shortfalls lean the
+  same way). Cause: during the balance VREC carries CXN through the mux, so
+  the bypass settles with R2 x ~18 pF in place of ~14 pF, and VREC after the
+  reversal with R2 x ~5 pF. The long trial's droop read 0.28 mV at tt for the
+  same reason (it was read 0.5 us into state P, with VREC still settling and
+  the held VOUT following it through the comparator's input). Fix: waits
+  N_BN 8, N_BP 3 in the bench (first trial of a search: 10), the droop read
+  from 3 us into state P.
 - **Balance decisions out of order in simulation** (blk_hold at 10 ns and 3 ns
   maximum step: the trial at V_N - V_P = -0.2 mV, or at 0, read V_N above
   with the held VOUT 0.13 mV below V_N; the same deck at 1 ns put all 21 in
