@@ -31,10 +31,11 @@
 //    to 0, held N_BAL0 periods. Then bits 5 down to 0 of BCODE, one trial
 //    each: set the bit, TN = 1 (state N, current into X: the negative half)
 //    and BYP = 1 (Rf bypassed: VOUT follows VREC with R2 Cf), wait N_BN
-//    periods, N_BN0 in each search's first trial (VOUT settles on V_N: the
+//    periods, N_BN0 in each search's first trial (VOUT settles on V_N, with
+//    VREC loaded by Cf and the comparator mux's equal capacitors: within
+//    0.05 mV in 6.1 / 7.8 / 4.8 us at tt / ss_cold / ff_hot, blk_hold; the
 //    first trial's step is the whole test level, ~100 mV from the zero
-//    state, and 8 periods are 9.8 poles R2 (Cf + 2 pF) at ss_cold, 0.82 us;
-//    a later trial's step is at most half the last: 4 periods, 4.9 poles);
+//    state, 7.2 / > 8 / 5.8 us: N_BN 8, N_BN0 10);
 //    BYP = 0 and HOLD = 1 (Rf open, Cf holds V_N), wait N_BH; TN = 0 and
 //    TP = 1 (state P, current out of X: the positive half), wait N_BP (VREC
 //    settles on V_P); CMPCLK high for one period; at its fall keep the bit
@@ -87,12 +88,12 @@
 // Every wait is at least one period.
 //
 // Timing at CLK = 1 MHz with the defaults (N_NULL0 32, N_NULL 8, N_BAL0 16,
-// N_BN0 8, N_BN 4, N_BH 1, N_BP 3, N_BSW 4, N_SET 85):
+// N_BN0 10, N_BN 8, N_BH 1, N_BP 3, N_BSW 4, N_SET 85):
 // test null 32 + 6 x (8 + 1) = 86 periods; balance, each search 6 trials of
-// 4 + 1 + 3 + 1 = 9 periods, the first 4 longer (N_BN0): 16 + 58 + 4 + 58 =
-// 136; normal null 86; offset 7 x 85 + 6 = 601; 909 periods in all, plus 3 of
-// synchroniser and edge detection: 912 us from the TRIM_EN edge to TRIM_DONE
-// (inside the 1000 us of the trim-time row, 88 us spare).
+// 8 + 1 + 3 + 1 = 13 periods, the first 2 longer (N_BN0): 16 + 80 + 4 + 80 =
+// 180; normal null 86; offset 7 x 85 + 6 = 601; 953 periods in all, plus 3 of
+// synchroniser and edge detection: 956 us from the TRIM_EN edge to TRIM_DONE
+// (inside the 1000 us of the trim-time row, 44 us spare).
 `timescale 1ns / 1ps
 
 module trim_sar #(
@@ -100,8 +101,8 @@ module trim_sar #(
     parameter int unsigned N_NULL0 = 32,     // null search: first wait, NCODE cleared
     parameter int unsigned N_NULL  = 8,      // null search: periods per trial wait
     parameter int unsigned N_BAL0  = 16,     // balance: first wait, BCODE cleared, CREF = 1
-    parameter int unsigned N_BN0   = 8,      // balance, first trial of each search: state N, Rf bypassed
-    parameter int unsigned N_BN    = 4,      // balance trial: state N, Rf bypassed (VOUT on V_N)
+    parameter int unsigned N_BN0   = 10,     // balance, first trial of each search: state N, Rf bypassed
+    parameter int unsigned N_BN    = 8,      // balance trial: state N, Rf bypassed (VOUT on V_N)
     parameter int unsigned N_BH    = 1,      // balance trial: Rf open, VOUT held, still state N
     parameter int unsigned N_BP    = 3,      // balance trial: state P (VREC on V_P)
     parameter int unsigned N_BSW   = 4,      // balance: wait before the swapped search

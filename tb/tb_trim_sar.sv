@@ -24,10 +24,10 @@
 //            mean of the two codes rounded half up, BAL, CREF and SWAP low,
 //            NULLPH high, NCODE cleared (normal null); the null search again;
 //            the offset search on CODE with N_SET and CMPCLK/CMPOUT; TRIM_DONE
-//            rises and SHORT falls at edge 912; CODE held until the offset
+//            rises and SHORT falls at edge 956; CODE held until the offset
 //            phase at its value before the search. TN and TP never both high,
 //            and the balance outputs high only with SHORT, at every CLK edge.
-//   periods  912 CLK periods from the TRIM_EN edge to TRIM_DONE.
+//   periods  956 CLK periods from the TRIM_EN edge to TRIM_DONE.
 //   targets  the model's offsets and half-wave gain difference put each
 //            search's flip at a target in codes (tb/model_targets.svh): the
 //            test null's, each balance search's (the comparator's offset
@@ -67,8 +67,8 @@ module tb_trim_sar;
   localparam int unsigned N_NULL0 = 32;
   localparam int unsigned N_NULL  = 8;
   localparam int unsigned N_BAL0  = 16;
-  localparam int unsigned N_BN0   = 8;
-  localparam int unsigned N_BN    = 4;
+  localparam int unsigned N_BN0   = 10;
+  localparam int unsigned N_BN    = 8;
   localparam int unsigned N_BH    = 1;
   localparam int unsigned N_BP    = 3;
   localparam int unsigned N_BSW   = 4;
@@ -86,15 +86,15 @@ module tb_trim_sar;
   localparam int BSTEP   = N_BN + N_BH + N_BP + 1;  // a later balance trial
   localparam int BSRCH   = BSTEP0 + 5 * BSTEP;      // a balance search's trials
   localparam int E_B1    = E_BAL + N_BAL0;          // 105: first search, BCODE bit 5 set
-  localparam int E_B1END = E_B1 + BSRCH;            // 163: first search decided
-  localparam int E_B2    = E_B1END + N_BSW;         // 167: swapped search, bit 5 set
-  localparam int E_NN    = E_B2 + BSRCH;            // 225: balance decided, normal null starts
-  localparam int E_N2    = E_NN + N_NULL0;          // 257: normal null, NCODE bit 5 set
-  localparam int E_OFF   = E_N2 + 6 * NSTEP;        // 311: null decided, CODE cleared
-  localparam int E_OSET0 = E_OFF + N_SET;           // 396: CODE bit 5 set
+  localparam int E_B1END = E_B1 + BSRCH;            // 185: first search decided
+  localparam int E_B2    = E_B1END + N_BSW;         // 189: swapped search, bit 5 set
+  localparam int E_NN    = E_B2 + BSRCH;            // 269: balance decided, normal null starts
+  localparam int E_N2    = E_NN + N_NULL0;          // 301: normal null, NCODE bit 5 set
+  localparam int E_OFF   = E_N2 + 6 * NSTEP;        // 355: null decided, CODE cleared
+  localparam int E_OSET0 = E_OFF + N_SET;           // 440: CODE bit 5 set
   localparam int OSTEP   = N_SET + 1;               // an offset trial: wait + strobe
-  localparam int E_DONE  = E_OSET0 + 6 * OSTEP;     // 912: TRIM_DONE
-  localparam int PERIODS = 912;                     // the specified figure
+  localparam int E_DONE  = E_OSET0 + 6 * OSTEP;     // 956: TRIM_DONE
+  localparam int PERIODS = 956;                     // the specified figure
   localparam int N_HOLD  = 1000;                    // periods watched after a release: > a search
 
   // ---- the design, the model, and the bench's own drive of the model -------
@@ -520,7 +520,7 @@ module tb_trim_sar;
   // the comparator offset (mV) and I_ZB (A per unit e), and what TRIM_EN and
   // RST_N do: plain: TRIM_EN pulse of 5 periods; again: then a second search
   // after TRIM_DONE; rep*: TRIM_EN raised again at edge 50 (test null), 130
-  // (balance), 260 (normal null) or 500 (offset); held: TRIM_EN high through
+  // (balance), 300 (normal null) or 500 (offset); held: TRIM_EN high through
   // the search; rst*: reset at edge 60 (test null), 170 (balance) or 400
   // (offset), then a whole search after it.
   typedef enum {PLAIN, AGAIN, REPTNULL, REPBAL, REPNNULL, REPOFF, HELD, RSTTNULL, RSTBAL, RSTOFF} how_t;
@@ -533,7 +533,7 @@ module tb_trim_sar;
     case (how)
       REPTNULL: search(0, 50, 0, ok);
       REPBAL:   search(0, 130, 0, ok);
-      REPNNULL: search(0, 260, 0, ok);
+      REPNNULL: search(0, 300, 0, ok);
       REPOFF:   search(0, 500, 0, ok);
       HELD:     search(0, 0, 0, ok);
       RSTTNULL: begin search(5, 0, 60, ok); check(!ok, "search ended by reset"); search(5, 0, 0, ok); end
