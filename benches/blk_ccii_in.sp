@@ -3,8 +3,9 @@ ccii_in block bench: offset, rest currents, null DAC, half-wave gains, Z headroo
 * VIN through 1 kOhm, VCM through 10 Ohm, IBIAS 1.0 uA sunk by a bench source
 * with real compliance (sources.sp, the bias cell's place), SHORT low through
 * 1 kOhm, N5..N0 through 1 kOhm at code 32 (null zero) unless a figure says
-* otherwise. ZP and ZN are held by voltage sources: 0.75 V (their rest level
-* in the bridge) for the rest and gain figures, 0.25, 0.7 and 1.1 V for the
+* otherwise; the balance inputs at normal use (VREF 0.30 V, BAL, TN, TP low,
+* B = 32). ZP and ZN are held by voltage sources: 0.75 V (their rest level in
+* the bridge) for the rest and gain figures, 0.25, 0.7 and 1.1 V for the
 * copy sweeps, the full-scale bridge levels for the headroom figures.
 * Currents are counted positive out of the cell; I_X is the current out of X
 * into R1 (into VCM's source).
@@ -94,7 +95,26 @@ rn2 n2s n2 1k
 rn3 n3s n3 1k
 rn4 n4s n4 1k
 rn5 n5s n5 1k
-xdut vdd 0 vin vcm short x x zp zn ibias n0 n1 n2 n3 n4 n5 ccii_in
+* the balance phase's inputs at normal use: VREF 0.30 V through 10 Ohm, BAL, TN,
+* TP low, the balance code B5..B0 at 32 (B5 high) through 1 kOhm
+vref vref0 0 0.3
+rref vref0 vref 10
+vbal bal 0 0
+vtn tn 0 0
+vtp tp 0 0
+vb0 b0s 0 0
+vb1 b1s 0 0
+vb2 b2s 0 0
+vb3 b3s 0 0
+vb4 b4s 0 0
+vb5 b5s 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+rb0 b0s b0 1k
+rb1 b1s b1 1k
+rb2 b2s b2 1k
+rb3 b3s b3 1k
+rb4 b4s b4 1k
+rb5 b5s b5 1k
+xdut vdd 0 vin vcm short x x zp zn ibias n0 n1 n2 n3 n4 n5 vref bal tn tp b0 b1 b2 b3 b4 b5 ccii_in
 
 .control
 set num_threads=1
@@ -505,6 +525,7 @@ alter @vin[sin] = [ 0.6 0 50e3 ]
 * ======== start-up: VDD (and N5, code 32) ramped from 0 in 1 ms, no .nodeset or .ic
 alter @vdd[pwl] = [ 0 0 1e-3 $vddval 1 $vddval ]
 alter @vn5[pwl] = [ 0 0 1e-3 $vddval 1 $vddval ]
+alter @vb5[pwl] = [ 0 0 1e-3 $vddval 1 $vddval ]
 tran 0.5u 2m 0 1u
 let izps = i(vzp)
 let izns = i(vzn)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""errand-bridge: the figures of the lin, xover, halves, main and startup benches.
+"""errand-bridge: the figures of the lin, xover, halves, main, startup and blk_balance benches.
 
 Each bench's deck writes its waveforms with ngspice's `wrdata` (one time
 column, a header of vector names) into its run folder; this script reads that
@@ -15,6 +15,8 @@ prints no figure.
     python3 scripts/measure.py halves FILE    half-wave balance: imb_dc_pct, imb_500k_pct, dyn_pct, ...
     python3 scripts/measure.py main  FILE     main: trim_us, code_margin_lsb, imbalance_pct, ...
     python3 scripts/measure.py startup FILE   startup: ready_us
+    python3 scripts/measure.py balance FILE   blk_balance: the balance code's step, range and
+                                              monotonicity, the search's pick, the test's asymmetry
 
 The schedules (segment length, settling time, averaging window) are those of
 the decks; they are written once below and the decks follow them.
@@ -451,7 +453,120 @@ def startup(columns):
     }
 
 
-BENCHES = {"lin": lin, "xover": xover, "halves": halves, "main": main, "startup": startup}
+# --- the input conveyor's balance code and balance test (blk_balance) --------------
+
+BAL_CODES = 64
+BAL_MID = 32   # the reset code: e = (B - 32) x step
+
+BALANCE_VECTORS = ("gpos", "gneg", "zp_rest", "zn_rest", "zp_0", "zn_0", "zp_n", "zn_n", "zp_p", "zn_p",
+                   "it_0", "it_n", "it_p", "vm_0", "vm_n", "vm_p", "vx_0", "vx_n", "vx_p",
+                   "vcm_0", "vcm_n", "vcm_p", "vref_0", "vref_n", "vref_p",
+                   "vrtx_0", "vrtx_n", "vrtx_p", "vrtf_0", "vrtf_n", "vrtf_p")
+
+
+def read_balance(path):
+    """{vector name: [64 floats]} of balance.dat: one row a balance code, scale `code` = 0 .. 63 in order."""
+    rows = _rows(path)
+    if len(rows) != BAL_CODES + 1:
+        raise MeasureError(f"{path} holds {len(rows) - 1 if rows else 0} rows, not one for each of the {BAL_CODES} codes")
+    columns = _table(path, rows, "code")
+    if [round(c) for c in columns["code"]] != list(range(BAL_CODES)) or any(
+            abs(c - round(c)) > 1e-6 for c in columns["code"]):
+        raise MeasureError(f"{path}: the codes are not 0 .. {BAL_CODES - 1} in order")
+    return columns
+
+
+def rt_current(size, v_x_end, v_far_end):
+    """The current out of X through Rt: the simulator gives its switch's drain current as a size
+    (`size`), the direction is Rt's voltage's (X's end against the far end)."""
+    return math.copysign(abs(size), v_x_end - v_far_end)
+
+
+def test_currents(c, k):
+    """The balance test's two currents about the zero state at code k, both positive when right:
+    state N's into X, state P's out of X."""
+    it_0, it_n, it_p = (rt_current(c["it_" + s][k], c["vrtx_" + s][k], c["vrtf_" + s][k]) for s in "0np")
+    i_n, i_p = it_0 - it_n, it_p - it_0
+    if i_n <= 0 or i_p <= 0:
+        raise MeasureError(f"the test currents are {i_n:g} A (N, into X) and {i_p:g} A (P, out of X): "
+                           "one has the wrong sign or none flows")
+    return i_n, i_p
+
+
+def asymmetry_terms(c, k):
+    """The test currents' asymmetry 100 (I_P - I_N) / mean at code k, and its terms, % of the mean
+    drive (VCM - VREF)/2 in the zero state: the divider's ratio (M off the pins' midpoint), the pins'
+    source resistance (VCM and VREF moving between the states), M's load change between the states
+    (the divider's Thevenin resistance), the conveyor's offset change between the states (X moving
+    against M), and the rest (the switches' on-resistance and Rt's voltage coefficient)."""
+    i_n, i_p = test_currents(c, k)
+    asym = 100 * (i_p - i_n) / ((i_p + i_n) / 2)
+    drive = (c["vcm_0"][k] - c["vref_0"][k]) / 2
+    if drive <= 0:
+        raise MeasureError(f"VCM - VREF is {2 * drive:g} V in the zero state")
+    m0, mn, mp = c["vm_0"][k], c["vm_n"][k], c["vm_p"][k]
+    off0, offn, offp = c["vx_0"][k] - m0, c["vx_n"][k] - mn, c["vx_p"][k] - mp
+    terms = {
+        "div_pct": 100 * (2 * m0 - c["vcm_0"][k] - c["vref_0"][k]) / drive,
+        "pins_pct": 100 * ((c["vcm_0"][k] - c["vcm_n"][k]) + (c["vref_0"][k] - c["vref_p"][k])) / drive,
+        "mload_pct": 100 * ((mn - m0) + (mp - m0)) / drive,
+        "xmove_pct": 100 * ((offn - off0) + (offp - off0)) / drive,
+    }
+    terms["rest_pct"] = asym - sum(terms.values())
+    return asym, terms
+
+
+def search_pick(reading):
+    """The code a search settles on: the least |reading| (the test's G+ - G- by code); the lower code
+    of a tie."""
+    return min(range(len(reading)), key=lambda k: (abs(reading[k]), k))
+
+
+def balance_figures(c):
+    need(c, *BALANCE_VECTORS)
+    gdiff = [100 * (p - n) for p, n in zip(c["gpos"], c["gneg"])]
+    steps = [b - a for a, b in zip(gdiff, gdiff[1:])]
+    gavg = [(p + n) / 2 for p, n in zip(c["gpos"], c["gneg"])]
+    d_na = [1e9 * (p - n) / 2 for p, n in zip(c["zp_rest"], c["zn_rest"])]
+    reading, gpos_t, gneg_t = [], [], []
+    for k in range(BAL_CODES):
+        i_n, i_p = test_currents(c, k)
+        s_n = c["zp_0"][k] - c["zp_n"][k]     # ZP's sink rise in state N
+        s_p = c["zn_0"][k] - c["zn_p"][k]     # ZN's sink rise in state P
+        if s_n <= 0 or s_p <= 0:
+            raise MeasureError(f"code {k}: the Z sinks move {s_n:g} A (ZP, state N) and {s_p:g} A (ZN, state P)")
+        gneg_t.append(s_n / i_n)
+        gpos_t.append(s_p / i_p)
+        reading.append(100 * (s_p - s_n) / ((s_p + s_n) / 2))
+    pick = search_pick(reading)
+    asym, terms = asymmetry_terms(c, BAL_MID)
+    asyms = [asymmetry_terms(c, k)[0] for k in range(BAL_CODES)]
+    figures = {
+        "gpos_32": c["gpos"][BAL_MID], "gneg_32": c["gneg"][BAL_MID], "gdiff_32_pct": gdiff[BAL_MID],
+        "step_mean_pct": (gdiff[-1] - gdiff[0]) / (BAL_CODES - 1),
+        "step_min_pct": min(steps), "step_max_pct": max(steps),
+        "side_step_max_pct": max(steps) / 2,
+        "nonmono_steps": sum(1 for s in steps if s <= 0),
+        "range_down_pct": gdiff[BAL_MID] - gdiff[0], "range_up_pct": gdiff[-1] - gdiff[BAL_MID],
+        "side_range_pct": min(gdiff[BAL_MID] - gdiff[0], gdiff[-1] - gdiff[BAL_MID]) / 2,
+        "gavg_span_pct": 100 * max(abs(g - gavg[BAL_MID]) for g in gavg),
+        "d32_na": d_na[BAL_MID], "d_span_na": max(abs(d - d_na[BAL_MID]) for d in d_na),
+        "gpos_t_32": gpos_t[BAL_MID], "gneg_t_32": gneg_t[BAL_MID],
+        "reading_32_pct": reading[BAL_MID],
+        "test_err_32_pct": reading[BAL_MID] - gdiff[BAL_MID],
+        "pick_code": pick, "pick_margin": min(pick, BAL_CODES - 1 - pick),
+        "resid_pct": gdiff[pick], "resid_abs_pct": abs(gdiff[pick]),
+        "asym_pct": asym, "asym_max_pct": max(asyms, key=abs),
+    }
+    figures.update(terms)
+    return figures
+
+
+def balance_bench(path):
+    return balance_figures(read_balance(path))
+
+
+BENCHES = {"lin": lin, "xover": xover, "halves": halves, "main": main, "startup": startup, "balance": balance_bench}
 # the benches whose file holds the operating points' table before the transient's
 WITH_OP = ("xover", "halves")
 
@@ -464,6 +579,8 @@ def run(argv):
         if argv[1] == "halves":
             # signoff passes a row's `at` parameter to the post script as SIGNOFF_NCODE
             figures = halves(*read_op_and_tran(argv[2]), os.environ.get("SIGNOFF_NCODE"))
+        elif argv[1] == "balance":
+            figures = balance_bench(argv[2])
         elif argv[1] in WITH_OP:
             figures = BENCHES[argv[1]](*read_op_and_tran(argv[2]))
         else:

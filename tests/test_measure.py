@@ -531,5 +531,126 @@ class Startup(unittest.TestCase):
         self.assertNotIn("ready_us", out)
 
 
+def balance_record(step=0.4, offset=1.0, mean=1.0, i_test=2e-6, asym=0.0, swap_at=None, m_shift=0.0):
+    """A synthetic balance.dat: G+ - G- = offset + (B - 32) step (%), both gains about `mean`; the
+    test reads the same gains with test currents I_P = i_test (1 + asym/200), I_N = i_test (1 - asym/200);
+    M sits m_shift above the pins' midpoint; swap_at = k exchanges codes k and k + 1's gains."""
+    c = {name: [] for name in ("code",) + m.BALANCE_VECTORS}
+    for k in range(64):
+        diff = (offset + (k - 32) * step) / 100
+        c["code"].append(k)
+        c["gpos"].append(mean + diff / 2)
+        c["gneg"].append(mean - diff / 2)
+        c["zp_rest"].append(10e-9 + 1e-10 * k)
+        c["zn_rest"].append(-10e-9)
+    if swap_at is not None:
+        for name in ("gpos", "gneg"):
+            c[name][swap_at], c[name][swap_at + 1] = c[name][swap_at + 1], c[name][swap_at]
+    for k in range(64):
+        i_n, i_p = i_test * (1 - asym / 200), i_test * (1 + asym / 200)
+        c["it_0"].append(1e-9)
+        c["it_n"].append(1e-9 - i_n)
+        c["it_p"].append(1e-9 + i_p)
+        c["zp_0"].append(5e-9)
+        c["zn_0"].append(-5e-9)
+        c["zp_n"].append(5e-9 - c["gneg"][k] * i_n)
+        c["zn_n"].append(-5e-9)
+        c["zp_p"].append(5e-9)
+        c["zn_p"].append(-5e-9 - c["gpos"][k] * i_p)
+        # the simulator's drain current is a size; Rt's voltage gives its direction
+        c["it_n"][k] = abs(c["it_n"][k])
+        for s, v_far in (("0", 0.45 + m_shift), ("n", 0.6), ("p", 0.3)):
+            c["vrtx_" + s].append(0.45 + m_shift + 1e-4)
+            c["vrtf_" + s].append(v_far)
+        for s in ("0", "n", "p"):
+            c["vm_" + s].append(0.45 + m_shift)
+            c["vx_" + s].append(0.45 + m_shift + 1e-4)
+            c["vcm_" + s].append(0.6)
+            c["vref_" + s].append(0.3)
+    return c
+
+
+class Balance(unittest.TestCase):
+    def test_known(self):
+        f = m.balance_figures(balance_record())
+        self.assertAlmostEqual(f["gdiff_32_pct"], 1.0, places=9)
+        self.assertAlmostEqual(f["step_min_pct"], 0.4, places=9)
+        self.assertAlmostEqual(f["step_max_pct"], 0.4, places=9)
+        self.assertAlmostEqual(f["side_step_max_pct"], 0.2, places=9)
+        self.assertEqual(f["nonmono_steps"], 0)
+        self.assertAlmostEqual(f["range_down_pct"], 12.8, places=9)
+        self.assertAlmostEqual(f["range_up_pct"], 12.4, places=9)
+        self.assertAlmostEqual(f["side_range_pct"], 6.2, places=9)
+        self.assertAlmostEqual(f["gavg_span_pct"], 0.0, places=9)
+        self.assertAlmostEqual(f["d32_na"], 1e9 * (10e-9 + 32e-10 + 10e-9) / 2, places=6)
+        self.assertAlmostEqual(f["d_span_na"], 3.2 / 2, places=6)   # 0.1 nA a code on ZP, halved, over 32 codes
+        # the test reads G+ - G- itself: the search picks B = 32 - 1.0/0.4 -> 29.5: 29 and 30 tie, the lower wins
+        self.assertAlmostEqual(f["reading_32_pct"], 100 * (1.005 - 0.995) / 1.0, places=6)
+        self.assertEqual(f["pick_code"], 29)
+        self.assertAlmostEqual(f["resid_pct"], -0.2, places=9)
+        self.assertAlmostEqual(f["asym_pct"], 0.0, places=9)
+        self.assertAlmostEqual(f["gpos_t_32"], 1.005, places=9)
+        self.assertAlmostEqual(f["gneg_t_32"], 0.995, places=9)
+
+    def test_sign_of_offset_moves_the_pick_the_right_way(self):
+        up = m.balance_figures(balance_record(offset=-2.0))
+        down = m.balance_figures(balance_record(offset=+2.0))
+        self.assertEqual(up["pick_code"], 37)      # G- > G+: B rises
+        self.assertEqual(down["pick_code"], 27)
+        self.assertAlmostEqual(up["resid_pct"], 0.0, places=9)
+
+    def test_asymmetry_and_its_divider_term(self):
+        # M 0.15 mV above the midpoint: 2 x 0.15 mV over 0.15 V = 0.2 %
+        f = m.balance_figures(balance_record(asym=0.2, m_shift=0.15e-3))
+        self.assertAlmostEqual(f["asym_pct"], 0.2, places=6)
+        self.assertAlmostEqual(f["div_pct"], 0.2, places=6)
+        self.assertAlmostEqual(f["rest_pct"], 0.0, places=6)
+        neg = m.balance_figures(balance_record(asym=-0.3, m_shift=-0.15e-3))
+        self.assertAlmostEqual(neg["div_pct"], -0.2, places=6)
+        self.assertAlmostEqual(neg["asym_max_pct"], -0.3, places=6)
+        # the test's reading carries the asymmetry: the pick moves by it
+        self.assertAlmostEqual(f["test_err_32_pct"], 0.2, delta=1e-3)
+
+    def test_asymmetry_worst_both_orders(self):
+        c = balance_record()
+        c["it_p"][5] = c["it_0"][5] + 2e-6 * 1.01     # +1 % at code 5
+        c["it_n"][40] = c["it_0"][40] - 2e-6 * 1.02   # -2 % at code 40
+        self.assertAlmostEqual(m.balance_figures(c)["asym_max_pct"], -2.0, delta=0.02)
+        c["it_n"][40] = c["it_0"][40] - 2e-6
+        self.assertAlmostEqual(m.balance_figures(c)["asym_max_pct"], 1.0, delta=0.02)
+
+    def test_nonmonotonic_step_counted(self):
+        f = m.balance_figures(balance_record(swap_at=31))
+        self.assertEqual(f["nonmono_steps"], 1)
+        self.assertAlmostEqual(f["step_min_pct"], -0.4, places=9)
+        self.assertAlmostEqual(f["step_max_pct"], 0.8, places=9)
+
+    def test_wrong_test_current_sign_fails(self):
+        c = balance_record()
+        c["vrtf_n"][3] = 0.3     # state N's far end below X: current out of X, as in state P
+        with self.assertRaises(m.MeasureError):
+            m.balance_figures(c)
+
+    def test_file_round_trip_and_bad_files(self):
+        c = balance_record()
+        code, out = cli("balance", write(c))
+        self.assertEqual(code, 0, out)
+        self.assertIn("pick_code = 29", out)
+        short = {name: values[:63] for name, values in c.items()}
+        code, out = cli("balance", write(short))
+        self.assertEqual(code, 1)
+        self.assertNotIn("pick_code", out)
+        shuffled = {name: list(values) for name, values in c.items()}
+        shuffled["code"][3], shuffled["code"][4] = 4, 3
+        self.assertEqual(cli("balance", write(shuffled))[0], 1)
+        missing = {name: values for name, values in c.items() if name != "it_p"}
+        self.assertEqual(cli("balance", write(missing))[0], 1)
+        with open(write(c)) as handle:
+            text = handle.read().replace("\n1.000000000000e+00 ", "\n1.000000000000e+00 x", 1)
+        code, out = cli("balance", write(None, text=text))
+        self.assertEqual(code, 1)
+        self.assertEqual(cli("balance", "/nonexistent/balance.dat")[0], 1)
+
+
 if __name__ == "__main__":
     unittest.main()
