@@ -15,7 +15,7 @@ inputs are 0 and VDD; its digital output swings 0 to VDD.
 
 | quantity | value | note |
 |---|---|---|
-| R1 | 10.0 kOhm, res_high_po, W = 1 um | inside ccii_in, X to VCM |
+| R1 | 10.0 kOhm, res_high_po, W = 1 um | inside ccii_in, X to VCM through the return switch MRC (~17 Ohm, inside the 10.0 kOhm) |
 | I_FS | 20 uA peak at 200 mV | 23 uA at ff_hot (res low) |
 | IB | 143 nA | bridge rest current, two branches of IB/2 = 71 nA (one bias unit) |
 | I_REP | 71 nA | IB/2 into the replica stack; 4.6 nA in the null phase (the bridge at IB/16) |
@@ -63,7 +63,7 @@ on blk_core but was taken out at the top (imbalance at 500 kHz, ff_hot).
 | cell | ports, in order | job |
 |---|---|---|
 | bias | VDD VSS IREF NULLPH IB_CIN IB_COUT IB_CMP IB_NCMP IS_X IS_REC I_REP I_TR IS_F I_DAC I_OFS | cascoded mirrors from IREF; the replica's bias drops to about 1/16 while NULLPH = 1 |
-| ccii_in | VDD VSS VIN VCM SHORT X XS ZP ZN IBIAS N0 N1 N2 N3 N4 N5 | input class-AB CCII, SHORT mux at Y, R1 from X to VCM, 6-bit null DAC into X |
+| ccii_in | VDD VSS VIN VCM SHORT X XS ZP ZN IBIAS N0 N1 N2 N3 N4 N5 VREF BAL TN TP B0 B1 B2 B3 B4 B5 | input class-AB CCII, SHORT mux at Y (VIN, VCM, or M with BAL), R1 from X to VCM (to M with BAL), 6-bit null DAC into X; balance code B5..B0 (offset binary, 32 = nominal) scaling Z-; the balance test (BAL: divider VCM-VREF to M, Rt from X to M; TN: Rt to VCM; TP: Rt to VREF) |
 | bridge | VDD VSS T C D BT REP TR VREF NULLPH CS DS | Da T->C, Db T->D, Dc C->BT, Dd D->BT; replica REP->MID->BT; TR diode TR->VREF; sense switches C->CS, D->DS while NULLPH = 1 |
 | ccii_out | VDD VSS Y X XS Z IBIAS TR FS BT | output CCII: PMOS X stage into T, Z a cascoded 1:1 copy; foot driver: FS against TR, an NMOS sink on BT |
 | itov | VDD VSS VREC VOUT VREF IDAC D0 D1 D2 D3 D4 D5 | R2, Rf, Cf, 6-bit steered DAC sinking from VREC |
