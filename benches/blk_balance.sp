@@ -2,11 +2,13 @@ ccii_in balance bench: the balance code B (the knob) and the balance test (BAL, 
 * The cell as the level above wires it (XS tied to X), fed from {vdd}: VIN
 * through 1 kOhm, VCM and VREF through 10 Ohm each, IBIAS 1.0 uA sunk by a bench
 * source with real compliance (sources.sp), SHORT, BAL, TN, TP, N5..N0 and
-* B5..B0 through 1 kOhm, the null code at 32. ZP and ZN are held at 0.75 V
+* B5..B0 through 1 kOhm. ZP and ZN are held at 0.75 V
 * (their rest level in the bridge). Currents are counted positive out of the
 * cell; I_X is the current out of X into R1 (into VCM's source).
-* For each balance code B = 0 .. 63 the deck takes six operating points (three
-* DC sweeps):
+* First the test null: NCODE searched in the test's zero state at B = 32 (the
+* trim's first phase; the deck prints ncode). Then, at that NCODE, for each
+* balance code B = 0 .. 63 the deck takes six operating points (three DC
+* sweeps):
 *   normal use (SHORT, BAL low): VIN at VCM - 20 mV, VCM, VCM + 20 mV, so
 *     I_X about -2, 0, +2 uA: the half-wave gains as blk_ccii_in counts them,
 *     gpos = ZN's sink change over I_X's change in the positive half, gneg =
@@ -41,11 +43,16 @@ vtn tn0 0 0
 rtn tn0 tn 1k
 vtp tp0 0 0
 rtp tp0 tp 1k
-vn0 n0 0 0
-vn1 n1 0 0
-vn2 n2 0 0
-vn3 n3 0 0
-vn4 n4 0 0
+vn0 n0s 0 0
+rn0 n0s n0 1k
+vn1 n1s 0 0
+rn1 n1s n1 1k
+vn2 n2s 0 0
+rn2 n2s n2 1k
+vn3 n3s 0 0
+rn3 n3s n3 1k
+vn4 n4s 0 0
+rn4 n4s n4 1k
 vn5 n5s 0 dc {vdd}
 rn5 n5s n5 1k
 vb0 b0s 0 0
@@ -107,6 +114,74 @@ let vrtf_0 = vector(64)
 let vrtf_n = vector(64)
 let vrtf_p = vector(64)
 let icm_n = 0
+* ======== the test null: in the test's zero state (SHORT, BAL high, B = 32),
+* NCODE by successive approximation on the sign of the input-side offset
+* current (I_ZP - I_ZN)/2, as the search's first phase does on V(C) - V(D):
+* a trial bit is kept while the offset current stays positive (each step of
+* NCODE lowers it by I_NLSB). The codes below all run at this NCODE.
+alter vsh dc = $vddval
+alter vbal dc = $vddval
+let ncode = 0
+let nb = 5
+while nb >= 0
+  let trial = ncode + 2^nb
+  let r = trial
+  let nn5 = floor(r/32)
+  let r = r - 32*nn5
+  let nn4 = floor(r/16)
+  let r = r - 16*nn4
+  let nn3 = floor(r/8)
+  let r = r - 8*nn3
+  let nn2 = floor(r/4)
+  let r = r - 4*nn2
+  let nn1 = floor(r/2)
+  let nn0 = r - 2*nn1
+  let w0 = $vddval*nn0
+  let w1 = $vddval*nn1
+  let w2 = $vddval*nn2
+  let w3 = $vddval*nn3
+  let w4 = $vddval*nn4
+  let w5 = $vddval*nn5
+  alter vn0 dc = $&w0
+  alter vn1 dc = $&w1
+  alter vn2 dc = $&w2
+  alter vn3 dc = $&w3
+  alter vn4 dc = $&w4
+  alter vn5 dc = $&w5
+  op
+  if i(vzp) - i(vzn) > 0
+    let const.ncode = const.trial
+  end
+  destroy
+  setplot const
+  let nb = nb - 1
+end
+let r = ncode
+let nn5 = floor(r/32)
+let r = r - 32*nn5
+let nn4 = floor(r/16)
+let r = r - 16*nn4
+let nn3 = floor(r/8)
+let r = r - 8*nn3
+let nn2 = floor(r/4)
+let r = r - 4*nn2
+let nn1 = floor(r/2)
+let nn0 = r - 2*nn1
+let w0 = $vddval*nn0
+let w1 = $vddval*nn1
+let w2 = $vddval*nn2
+let w3 = $vddval*nn3
+let w4 = $vddval*nn4
+let w5 = $vddval*nn5
+alter vn0 dc = $&w0
+alter vn1 dc = $&w1
+alter vn2 dc = $&w2
+alter vn3 dc = $&w3
+alter vn4 dc = $&w4
+alter vn5 dc = $&w5
+echo "ncode = $&ncode"
+alter vsh dc = 0
+alter vbal dc = 0
 let k = 0
 while k < 64
   let r = k
