@@ -46,11 +46,15 @@ the cells named; the architecture's budgets in brackets.
 | ccii_in fifth cut, blk_ccii_in | their mean, gavg_fs_pct (the function row's share) | 1.06 % (-2.31 .. +2.75); third cut 1.14 % | |
 | ccii_in fifth cut, blk_ccii_in | the cell's share of the dynamic term, half_dyn_pct | 0.22 % (-0.10 .. +0.78), mean +0.26 % | |
 | ccii_in fifth cut, blk_ccii_in | Y - X offset, vos_mv | 0.54 mV | 0.5 mV |
+| ccii_in sixth cut, blk_balance | G+ - G- at the balance code a search settles on (the test's least reading), resid_pct | 0.21 % (-0.51 .. +0.31), 21 samples; untrimmed (B = 32) 3.04 % (-4.78 .. +7.12) | 0.5 % |
+| ccii_in sixth cut, blk_balance | the balance test's reading less the true G+ - G- at B = 32, test_err_32_pct | 0.15 % (-0.28 .. +0.28), 21 samples | 0.2 % a term |
 | ccii_out second cut (lvt 100/1), blk_core | Z copy gain, copy_gain_pct | 1.17 % (-3.46 .. +2.04) | 0.5 % |
 | ccii_out fourth cut (lvt 140/1.4), drawn and extracted, core_dc | Z copy gain, copy_gain_pct | 1.06 % (-1.67 .. +2.55); 1.40 % with 100/1 drawn | 0.5 % |
 | comparator (400 kOhm loads), cmp | offset_mv (the comparator_offset row) | 0.64 mV | 1.0 mV (row 1.5) |
 
-The ccii_in fifth cut's figures come from `signoff sim signoff/rectifier.toml
+The ccii_in sixth cut's from `signoff sim signoff/rectifier.toml blk_balance
+--corner tt --samples 30` on commit cc6ae7f, stopped after 21 samples (see
+the balance code's section). The ccii_in fifth cut's figures come from `signoff sim signoff/rectifier.toml
 blk_ccii_in --corner tt --samples 30` on commit ad87709; the third cut's and
 the ccii_out figures from block bench runs on the cells committed as 2d737be
 (ccii_in) and the second-cut ccii_out; the comparator's
@@ -295,3 +299,115 @@ blk_ccii_in --corner tt,ss_cold,ff_hot`, commit ad87709): half_dyn_pct +0.20
 / +0.33 / -0.20 %, the follower's part +0.08 / +0.30 / -0.26 %, the Z-
 chain's +0.12 / +0.03 / +0.06 %.
 
+## Half-wave balance: the balance code and the balance test (ccii_in sixth cut)
+
+The static part of the imbalance row, the difference of the two half-waves'
+mirror chains (gdiff_pct, 2.67 % sigma over 30 samples on the fifth cut),
+is trimmed by a 6-bit balance code B (B5..B0, offset binary, 32 nominal)
+that the trim logic finds in a balance phase, with a test inside the input
+conveyor. Reasons and the attempts not kept: failure notes, ccii_in sixth
+cut.
+
+The knob. B scales Z- alone (the positive half's top current, ZN's sink, and
+ZN's source alike), so B up raises G+ and leaves G-:
+- sink side: the HN diode's cascode is four fingers of 7.5/1 (W 7.05 for the
+  fourth, MKHDA); the fourth finger's quarter of the diode's current goes
+  through 64 identical units (lvt nfet 2/8) either from HN (bit low) or
+  from VDD (bit high; the 64th unit always from HN): the diode carries
+  I_HN / (1 - B/256), MNZN is 7/8 of MNHD;
+- source side: the same under MNH's cascode (MKHPA): units to the HP diode
+  (bit high; the 64th always dumped) or to VDD: HP gets (3/4 + B/256) of
+  MNH's current, MPZN is 8/7 of MPHD;
+- both sides are 1 at B = 32 and rise ~0.45 % a code; the units' gate lines
+  are inverters on VCN2K (a copy of the cascode bias VCN2) and VSS, no DC
+  current; nothing is added on ZP, ZN, X or the gate nodes A and B.
+
+The test (BAL = 1, with SHORT = 1). The divider RDA-RDB (2 x 2.8 kOhm,
+res_high_po W 10 L 86, switches MDA, MDB at M's level) from VCM to VREF puts
+M at 0.45 V, 1.4 kOhm Thevenin, ~52 uA from VCM while BAL = 1 only; Y's mux
+takes M (MTN3, MTP3), R1's return moves from VCM (MRC, W 100, ~17 Ohm at
+tt, inside R1's 10.0 kOhm) to M (MRM); Rt (three res_high_po W 1 L 76.6,
+75.8 kOhm) joins X through MRTX and its far end goes to M (zero state), to
+VCM (TN: ~2 uA into X, the negative half's direction) or to VREF (TP: out of
+X, the positive half's). The test currents about the zero state are
+(VCM - M)/Rt and (M - VREF)/Rt, whatever the follower's offset; what parts
+them (blk_balance prints each term, % of the mean drive): the divider's
+ratio (div_pct), the pins' source resistance (pins_pct), M's load change
+between the states (mload_pct), the follower's offset change (xmove_pct),
+and the rest (rest_pct: the switches' on-resistance and Rt's voltage
+coefficient).
+
+The bench. `blk_balance` (benches/blk_balance.sp, the cell alone, ZP and ZN
+held at 0.75 V) takes for each code: VIN at VCM and VCM +- 20 mV (normal use,
+SHORT and BAL low: gpos, gneg as blk_ccii_in counts them, Z rest currents),
+then the test's zero state, state N and state P (ZP's sink rise in state N,
+ZN's in state P, the test currents); scripts/measure.py balance prints:
+step_min/mean/max_pct (G+ - G- per code), nonmono_steps, range_down/up_pct
+(G+ - G- from B = 32 to 0 and to 63), gavg_span_pct (the mean's largest move
+from B = 32), d_span_na (the input-side offset current's largest move from
+B = 32), reading_32_pct (the test's reading 100 (S_P - S_N) / mean at
+B = 32) and test_err_32_pct (less the true G+ - G-), pick_code (the least
+|reading|: what a search settles on), resid_pct (the true G+ - G- there),
+asym_pct and its terms at B = 32.
+
+Figures, schematic (the cell alone), `signoff sim signoff/rectifier.toml
+blk_balance --corner C` on commit cc6ae7f, nominal:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| G+ - G- step per code, least / mean / greatest (%), step_min/mean/max_pct | 0.365 / 0.402 / 0.445 | 0.346 / 0.400 / 0.468 | 0.353 / 0.403 / 0.454 |
+| steps not rising, nonmono_steps | 0 | 0 | 0 |
+| range from B = 32 to 0 / to 63, on G+ - G- (%), range_down/up_pct | 12.22 / 13.10 | 12.06 / 13.16 | 12.27 / 13.14 |
+| G+ / G- at B = 32, gpos_32 / gneg_32 | 1.0015 / 1.0005 | 0.9996 / 1.0004 | 1.0044 / 1.0005 |
+| the mean's largest move over B (%), gavg_span_pct | 6.55 | 6.58 | 6.57 |
+| test null code, ncode | 31 | 31 | 30 |
+| d at B = 32 after the test null / its largest move over B (nA) | 1.5 / 26.8 | 8.1 / 15.3 | 7.2 / 37.7 |
+| test: G+ / G- read in states P / N at B = 32, gpos_t_32 / gneg_t_32 | 1.0012 / 1.0002 | 0.9992 / 1.0001 | 1.0041 / 1.0004 |
+| test's reading less the true G+ - G- at B = 32 (%), test_err_32_pct | -0.007 | 0.044 | -0.019 |
+| test currents' asymmetry (%), asym_pct | 0.006 | 0.054 | -0.006 |
+| its terms (%): divider / pins / M's load / follower / rest | -0.022 / 0.000 / 0.001 / -0.000 / 0.027 | -0.048 / -0.000 / 0.001 / -0.000 / 0.101 | -0.021 / 0.000 / 0.002 / -0.000 / 0.014 |
+| the search's pick (least reading), pick_code | 32 | 32 | 31 |
+| true G+ - G- there (%), resid_pct | 0.110 | -0.073 | 0.026 |
+| divider current while BAL = 1 (uA), idiv_ua | 51.6 | 45.6 | 58.9 |
+| VDD current at rest, B = 32 (uA), iq_ua | 31.0 | 24.0 | 36.4 |
+
+Over mismatch, 21 fixed-seed samples at tt (`--samples 30`, stopped
+after 21 of the 30; the others were not run), same commit:
+
+| figure | mean | sigma (n - 1) | least .. greatest |
+|---|---|---|---|
+| true G+ - G- at B = 32, the untrimmed difference (%), gdiff_32_pct | 0.57 | 3.04 | -4.78 .. 7.12 |
+| true G+ - G- at the search's pick, the residual (%), resid_pct | -0.095 | 0.209 | -0.506 .. 0.306 |
+| the search's pick, pick_code | 30 | 8 | 14 .. 44 |
+| least step over the 63 (%), step_min_pct | 0.330 | 0.031 | 0.265 .. 0.372 |
+| greatest step (%), step_max_pct | 0.473 | 0.023 | 0.436 .. 0.514 |
+| range to B = 0 (%), range_down_pct | 12.25 | 0.33 | 11.66 .. 12.78 |
+| range to 63 (%), range_up_pct | 13.16 | 0.38 | 12.45 .. 13.78 |
+| test's reading less the truth at B = 32 (%), test_err_32_pct | 0.006 | 0.146 | -0.281 .. 0.283 |
+| test currents' asymmetry (%), asym_pct | 0.024 | 0.157 | -0.313 .. 0.272 |
+| its divider term (%), div_pct | -0.003 | 0.163 | -0.348 .. 0.250 |
+| its rest term (%), rest_pct | 0.028 | 0.006 | 0.017 .. 0.040 |
+| the mean's largest move over B (%), gavg_span_pct | 6.58 | 0.19 | 6.22 .. 6.89 |
+| d's largest move over B (nA), d_span_na | 32.2 | 9.5 | 20.8 .. 50.8 |
+| VDD current at rest (uA), iq_ua | 32.2 | 2.2 | 29.1 .. 36.8 |
+
+Samples with a step not rising: 0 of 21.
+
+Normal use at B = 32 (BAL, TN, TP low), against the fifth cut, at tt,
+nominal: blk_ccii_in (`signoff sim signoff/rectifier.toml blk_ccii_in
+--corner tt`), on the cell of commit 19b4dcc but for Rt's far-end switches
+(W 8 then; off in normal use), against the same bench on 1190afc: gpos 1.0014
+(1.0004), gneg 1.0003 (1.0003), gdiff_pct 0.11 (0.01), gavg_fs_pct 0.27
+(0.15), d_na -11.6 (-13.6), vos_mv 0.056 (0.056), inlsb_na 14.12 (14.11),
+nhalf_lsb 0.495 (0.495), zp/zn_cout_ff 29.7 / 27.5 (29.7 / 27.5), zp/zn
+rout 90 / 108 MOhm (90 / 109), ZN's linearity zn_lin_pct_v070 / v110 0.16 /
+0.24 (0.09 / 0.07), hr_min_mv 37.3 (39.7), bw_mhz 5.26 (5.24), ready_us 112.8
+(112.8), iq_ua 31.0 (30.3: VCN2K's 0.25 uA and the units' share from VDD),
+half_dyn_pct 0.37 (0.20; the follower's part 0.077, the Z- chain's 0.29
+against 0.12: failure notes). In the analog top (a scratch copy of
+blocks/rectifier.spice and loop_in's deck with the new ports at normal use,
+`signoff sim` on a scratch configuration, the same cell, tt): loop_in
+pm_deg 56.5 (56.5 in CI on 18feef0), xover err_pct 0.060, imbalance_pct
+(imbalance_reset) 0.64, dyn_abs_pct (imbalance_dynamic) 0.465 (0.30 in CI,
+limit 0.5). Not run: blk_ccii_in over samples, xover and loop_in at ss_cold
+and ff_hot, the main bench (the top and the logic are not wired yet).

@@ -222,6 +222,78 @@ within 0.1 to 0.4 % of it). blk_ccii_in now prints the same figures
   At the reset codes it shifts the half-waves by half a step:
   imbalance_reset 1.11 / 1.08 / 1.52 % (xover; 0.40 / 0.33 / 0.86 % before).
 
+Sixth cut (the balance code B and the balance test, review R20-R25). "Block
+scratch" as above; blk_balance is the new bench (the knob over the 64 codes
+and the test's three states, the cell alone). Figures at tt, nominal, unless
+a line says otherwise.
+
+- **Scheme chosen: 64 steered units under a fourth cascode finger of each H
+  diode, Z- alone.** The sink side: the HN diode's cascode MNHDC keeps three
+  fingers of 7.5/1, a fourth (MKHDA, W 7.05) carries a quarter of the diode's
+  current into SHD, where 64 lvt 2/8 units take it either from HN or from VDD
+  (bits high: VDD); the diode carries I_HN / (1 - B/256) and MNZN, 7 of
+  MNHD's 8 fingers, copies it. The source side: the same under MNHC (MKHPA,
+  SHP), units to the HP diode (bits high) or dumped to VDD: HP gets
+  (3/4 + B/256) of MNH's current, MPZN is 8/7 of MPHD. Both sides are 1 at
+  B = 32 and rise ~0.45 % a code. Nothing is added on ZP, ZN, X, A or B;
+  HN and HP carry the units' drains (zn_cout 28.3 against 27.5 fF). The
+  units' gate lines come from inverters on VCN2K, a copy of the cascode bias.
+- **Attempt 1, dump slices beside the Z outputs' own cascodes and X's**
+  (units 1/8 nfet and 1/6 lvt pfet, 31 always on to keep the gains at B = 32;
+  not kept). The Z outputs' resistance fell from 90 / 109 to 4.4 / 10.8 MOhm:
+  a slice at a cascode's source takes a share that follows the source's
+  voltage, so the cascode no longer multiplies the copy's output resistance
+  (rout ~ ro_casc / f). The lvt pfet units against the nfet ones left gpos
+  at 0.953 at B = 32, zn_rest 339 nA.
+- **Attempt 2, slices at the H mirrors and X's cascodes, units of another
+  length than the cascode** (nfet 1/8 beside 30/1; not kept): gpos 1.053,
+  gneg 1.039 at B = 32 and ZN's linearity 3.3-3.7 % of 20 uA (0.07-0.27 %
+  before). Cause: a unit of L 8 beside a finger of L 1 differs in threshold,
+  so the share is exp(dVt / n UT) times the W/L ratio in weak inversion and
+  moves toward W/L as the current rises: 1.06 % at 0.5 uA to 0.68 % at 25 uA
+  against 0.415 % by W/L (block scratch, one unit beside 30/1). A stack of
+  eight 1/1 units: 0.50 to 0.37 % (body effect). Fix (kept): a fourth finger
+  of the cascode itself (same L and density, so its quarter holds at every
+  level) and the fine division among 64 identical units below it: 13.1 to
+  12.6 % of the diode's current over 0.5 to 25 uA for 12.5 % nominal.
+- **The units' charge on the cascode bias**: with the gate lines' inverters
+  on VCN2 the follower's 500 kHz half-wave difference (half_x_dyn_pct) rose
+  from 0.075 to 0.108 % (block scratch with VCN2K ideal: 0.080 %). Fix: VCN2K,
+  a copy of VCN2's pair (0.25 uA), for the gate lines and the fixed units.
+- **Open: the Z- chain's share of the dynamic term rose** (half_copy_dyn_pct
+  0.12 % before, 0.26-0.29 % with the units): the quarter of the diode's
+  current that passes SHD (64 units of 16 um2 for matching) is slower than
+  the cascode; sending all the sink units to HN raised it to 1.3 %, all the
+  source units to HP lowered it to 0.0 % (block scratch). Smaller units (1/8,
+  8 um2) made it worse (half_dyn 0.46 against 0.40 %), so it is not SHD's
+  capacitance alone. At the top (xover at tt on a scratch copy of the top
+  with the new ports at normal use): imbalance_dynamic 0.465 % against 0.30 %
+  on the fifth cut (limit 0.5 %), crossover 0.06 %, imbalance_reset 0.64 %.
+  Not mended in this cut; a way to try: the source side's share through SHP
+  raised so that its lag (which lowers ZN's 500 kHz peak) cancels the sink
+  side's (which raises it).
+- **Not done: the mean of G+ and G- does not hold.** B moves Z- alone, so
+  the mean moves by half the correction (gavg_span_pct 6.6 % over the 64
+  codes; R22). Steering X's own cascodes (every copy by 1/(1 - f_x)) needs a
+  standing share at B = 32, hence the Z+ copies at (1 - f_x0) and the Z-
+  mirrors adjusted again, with units of the cascodes' own finger as above;
+  X's drains would carry the steered units. Next cut.
+- **R1's return switch at 28 Ohm** (MRC W 60: 0.28 % of R1, over the
+  0.2 % asked). Fix: W 100 (~17 Ohm at tt), R1's length 29.6 -> 29.55.
+- **The test's asymmetry at ss_cold, 0.32 %** (blk_balance nominal, Rt's
+  far-end switches W 8; 0.09 % at tt, 0.03 % at ff_hot): almost all in the
+  rest term (0.36 %), the two switches' on-resistances over Rt: MRTN's source
+  at VCM has 0.3 V less gate drive than MRTP's at VREF, more so at 1.62 V.
+  Fix: W 40 each.
+- **The divider's term over mismatch** (div_pct, M off the pins' midpoint
+  in the zero state): M's Thevenin resistance (1.4 kOhm) carries the zero
+  state's current back through R1 and Rt, the follower's offset over them
+  (0.54 mV sigma: ~0.1 %), and the divider's own ratio (2 x 2.8 kOhm at 860
+  um2, ~0.1 %): div_pct 0.16 % sigma over 21 samples at tt (-0.35 .. +0.25 %),
+  inside the 0.2 % asked per term, with no margin. The bench nulls first, as the trim's first phase
+  does (NCODE by successive approximation in the zero state at B = 32), so
+  that the input-side offset current is not in the term.
+
 ## bridge and ccii_out (the core)
 
 - **Z copy depended on VREC (3% copy error at 0.3 V and 1.35 V).** Cause:
