@@ -67,7 +67,7 @@ on blk_core but was taken out at the top (imbalance at 500 kHz, ff_hot).
 | cell | ports, in order | job |
 |---|---|---|
 | bias | VDD VSS IREF NULLPH IB_CIN IB_COUT IB_CMP IB_NCMP IS_X IS_REC I_REP I_TR IS_F I_DAC I_OFS | cascoded mirrors from IREF; the replica's bias drops to about 1/16 while NULLPH = 1 |
-| ccii_in | VDD VSS VIN VCM SHORT X XS ZP ZN IBIAS N0 N1 N2 N3 N4 N5 VREF BAL TN TP B0 B1 B2 B3 B4 B5 | input class-AB CCII, SHORT mux at Y (VIN, VCM, or M with BAL), R1 from X to VCM (to M with BAL), 6-bit null DAC into X; balance code B5..B0 (offset binary, 32 = nominal) scaling Z-; the balance test (BAL: divider VCM-VREF to M, Rt from X to M; TN: Rt to VCM; TP: Rt to VREF) |
+| ccii_in | VDD VSS VIN VCM SHORT X XS ZP ZN IBIAS N0 N1 N2 N3 N4 N5 VREF BAL TN TP B0 B1 B2 B3 B4 B5 | input class-AB CCII, SHORT mux at Y (VIN, VCM, or M with BAL), R1 from X to VCM (to M with BAL), 6-bit null DAC into X; balance code B5..B0 (offset binary, 32 = nominal) scaling Z- up and X's copies down by half as much (the mean of the half-wave gains holds); the balance test (BAL: divider VCM-VREF to M, Rt from X to M; TN: Rt to VCM; TP: Rt to VREF) |
 | bridge | VDD VSS T C D BT REP TR VREF NULLPH CS DS | Da T->C, Db T->D, Dc C->BT, Dd D->BT; replica REP->MID->BT; TR diode TR->VREF; sense switches C->CS, D->DS while NULLPH = 1 |
 | ccii_out | VDD VSS Y X XS Z IBIAS TR FS BT | output CCII: PMOS X stage into T, Z a cascoded 1:1 copy; foot driver: FS against TR, an NMOS sink on BT |
 | itov | VDD VSS VREC VOUT VREF IDAC D0 D1 D2 D3 D4 D5 SHORT BYP HOLD CREF SWAP CP CN | R2, Rf, Cf, 6-bit steered DAC sinking from VREC, the half-LSB centring unit (SHORT); the balance trim's Rf bypass (BYP) and hold (HOLD); the offset comparator's input mux: CP = SWAP ? REFSEL : VOUT, CN = SWAP ? VOUT : REFSEL, REFSEL = CREF ? VREC : VREF |
@@ -413,6 +413,18 @@ ZN's source alike), so B up raises G+ and leaves G-:
 - both sides are 1 at B = 32 and rise ~0.45 % a code; the units' gate lines
   are inverters on VCN2K (a copy of the cascode bias VCN2) and VSS, no DC
   current; nothing is added on ZP, ZN, X or the gate nodes A and B.
+- the mean (seventh cut): a fifth finger beside each X cascode (MKXPA 5.85/1
+  beside MPXC, MKXNA 4.385/1 beside MNXC) takes ~12.5 % of X's stage
+  current through 64 units (lvt 1/8) to X (bits high) or to a dump (P side
+  to VSS, N side from VDD; the 64th always dumped): X receives
+  (1 - f (64 - B)/64) of the stage current, so every copy of X (Z+ directly,
+  Z- through the H diodes) falls ~0.2 % a code. The copies MPZP, MPH (W
+  37.315, RSZP and RSH L 20.37) and MNZP, MNH (W 26.402) are 0.933 and
+  0.943 of MPX and MNX for the standing share at B = 32. G+ and G- then move
+  by about +- half of the ~0.40 % step and their mean holds (gavg_span_pct).
+  The N units share the H units' gate lines GN, GM; the P units' lines
+  (GPX, GPD) are inverters on VDD and VCPX, their own bias 0.35 V below
+  VCP2 so that MKXPA stays saturated. X carries the passed units' drains.
 
 The test (BAL = 1, with SHORT = 1). The divider RDA-RDB (2 x 2.8 kOhm,
 res_high_po W 10 L 86, switches MDA, MDB at M's level) from VCM to VREF puts
@@ -503,3 +515,54 @@ pm_deg 56.5 (56.5 in CI on 18feef0), xover err_pct 0.060, imbalance_pct
 (imbalance_reset) 0.64, dyn_abs_pct (imbalance_dynamic) 0.465 (0.30 in CI,
 limit 0.5). Not run: blk_ccii_in over samples, xover and loop_in at ss_cold
 and ff_hot, the main bench (the top and the logic are not wired yet).
+
+### The mean over the balance code (ccii_in seventh cut)
+
+X's balance units (the knob's text above, "the mean") hold the mean of G+
+and G- over the 64 codes; G+ - G- still steps ~0.40 % a code. Reasons and
+the attempts not kept: failure notes, ccii_in seventh cut.
+
+Figures, schematic (the cell alone), `signoff sim signoff/rectifier.toml
+blk_balance --corner C -j 1` on commit 1d4e502, nominal (the mean's span
+over the 64 codes from balance.dat, (max - min) / mean at B = 32):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| the mean's largest move from B = 32 (%), gavg_span_pct | 0.104 (6.55) | 0.037 (6.58) | 0.225 (6.57) |
+| the mean's span over the 64 codes (%) | 0.105 | 0.067 | 0.223 |
+| G+ - G- step per code, least / mean / greatest (%) | 0.397 / 0.398 / 0.399 | 0.377 / 0.393 / 0.435 | 0.364 / 0.402 / 0.414 |
+| steps not rising, nonmono_steps | 0 | 0 | 0 |
+| range from B = 32 to 0 / to 63 on G+ - G- (%) | 12.72 / 12.34 | 12.47 / 12.30 | 12.89 / 12.42 |
+| G+ from B = 0 to 63 | 0.939 .. 1.064 | 0.937 .. 1.062 | 0.943 .. 1.068 |
+| G- from B = 0 to 63 | 1.065 .. 0.939 | 1.061 .. 0.938 | 1.069 .. 0.941 |
+| G+ / G- at B = 32, gpos_32 / gneg_32 | 1.0031 / 1.0022 (1.0015 / 1.0005) | 0.9998 / 0.9990 (0.9996 / 1.0004) | 1.0082 / 1.0057 (1.0044 / 1.0005) |
+| test null code, ncode | 28 | 31 | 26 |
+| d at B = 32 after the test null / its largest move over B (nA) | 31.0 / 6.8 | 12.0 / 7.2 | 28.9 / 26.6 |
+| test's reading less the true G+ - G- at B = 32 (%), test_err_32_pct | -0.113 | -0.064 | -0.085 |
+| test currents' asymmetry (%), asym_pct | 0.006 | 0.054 | -0.006 |
+| the search's pick / true G+ - G- there (%) | 32 / 0.094 | 32 / 0.080 | 32 / 0.254 |
+| VDD current at rest, B = 32 (uA), iq_ua | 31.3 | 24.5 | 36.4 |
+
+In brackets: the sixth cut (cc6ae7f, above). Normal use at B = 32, tt,
+nominal: `signoff sim signoff/rectifier.toml blk_ccii_in --corner tt -j 1`
+on 1d4e502, against the sixth cut: gpos 1.0030 (1.0014), gneg 1.0020
+(1.0003), gdiff_pct 0.10 (0.11), gpos_fs / gneg_fs 1.0034 / 1.0021,
+gavg_fs_pct 0.28 (0.27), d_na -24.5 (-11.6), vos_mv 0.056 (0.056), inlsb_na
+14.12 (14.12), nhalf_lsb 0.495 (0.495), zp/zn_cout_ff 29.4 / 27.6
+(29.7 / 27.5), zp/zn rout 98 / 116 MOhm (90 / 108), zn_lin_pct_v070 / v110
+0.13 / 0.21 (0.16 / 0.24), hr_min_mv 37.8 (37.3), bw_mhz 5.08 (5.26),
+ready_us 112.8 (112.8), iq_ua 31.25 (31.0), half_dyn_pct 0.41 (0.37; the
+follower's part 0.098 against 0.077, the copies' 0.31 against 0.29).
+
+In the analog top, the same commit, tt, nominal (the schematic of bias,
+ccii_in, itov, comparator; `signoff sim signoff/rectifier.toml BENCH
+--corner tt -j 1`): loop_in pm_deg 53.5 (least of three; 56.5 on the sixth
+cut), stability_in met; xover err_pct 0.66 (0.06), imbalance_pct
+(imbalance_reset) 1.89 (0.64), dyn_abs_pct (imbalance_dynamic) 0.589,
+missed (0.465; limit 0.5). The reset code's larger DC terms follow the rest
+offset d (-24.5 against -11.6 nA: the P and N copies now differ by 1 %,
+0.933 against 0.943), which the null search removes in the trim. A scratch
+run of the xover deck on the same netlist with X's units at lvt 0.5/4
+(4 x less gate area on SXP and SXN) read dyn_abs_pct 0.517, err_pct 0.12,
+imbalance_pct 1.33 (plain ngspice with signoff's .spiceinit; not committed).
+

@@ -294,6 +294,66 @@ a line says otherwise.
   does (NCODE by successive approximation in the zero state at B = 32), so
   that the input-side offset current is not in the term.
 
+Seventh cut (the mean of the half-wave gains over the balance code, review
+R22). "Block scratch" as above; figures nominal unless a line says
+otherwise.
+
+- **Scheme kept: X's every copy scaled against B by steered units under X's
+  own cascodes, the H units kept.** A fifth finger beside each X cascode
+  (MKXPA lvt pfet 5.85/1 beside MPXC's 4 x 10/1, MKXNA nfet 4.385/1 beside
+  MNXC's 4 x 7.5/1) takes ~12.5 % of X's stage current; 64 units under each
+  (lvt 1/8) pass it to X (bits high) or dump it (P side to VSS, N side from
+  VDD; the 64th always dumped). X receives (1 - f (64 - B)/64) of the stage
+  current, so each copy of it (Z+ directly, Z- through the H diodes) falls
+  ~0.2 % a code while the H units raise Z- ~0.4 %: G+ and G- move by about
+  +- half the step. The copies MPZP, MPH (0.933) and MNZP, MNH (0.943) carry
+  the standing share at B = 32. Why not the H units halved with a Z+ knob:
+  Z+ has no diode to steer (its copies come straight off A and B) and
+  slices at a copy's cascode source cost its output resistance (sixth cut,
+  attempt 1). blk_balance on 1d4e502, tt / ss_cold / ff_hot: gavg_span_pct
+  0.10 / 0.04 / 0.23 (6.55 / 6.58 / 6.57 on the sixth cut), steps 0.397 ..
+  0.399 / 0.377 .. 0.435 / 0.364 .. 0.414 %, none falling.
+- **Attempt 1: the P units' gates on VCP2's level** (a copy at VCP2's
+  sizes). SXP sat 0.11 V below PX: MKXPA near triode, took 10.3 % for the
+  13.3 % by W. Fix: VCPX, its own pair sunk by three MNBCP2s' worth (0.35 V
+  below VCP2), MKXPA keeps ~0.31 V at every corner.
+- **Attempt 2: units of L 2 and L 4.** The dumped share bent with B (X's
+  step -0.17 % a code at B = 0, -0.23 % at 62; mean span 0.86 %): the
+  dumped units' drains sit at the rails, the passed ones' at X, so length
+  modulation favours the dump. Fix: L 8 (mean span 0.09 % at tt, block
+  scratch).
+- **Attempt 3: the P copies narrowed without their source resistor.**
+  MPZP and MPH stand on RSZP and RSH (gm R ~0.9 at 20 uA): narrowing them
+  to 0.914 of MPX gave 0.964 of the current, the full-scale G+ 3 % high
+  against G- (the class-AB small-signal gains hid it: both sides conduct at
+  +-2 uA). Fix: RSZP, RSH scaled with the copies (L 19 -> 20.37), the P and
+  N factors set separately by the full-scale gains (gpf, gnf at +-20 uA,
+  block scratch: 1.0034 / 1.0021 against 1.0033 / 1.0022 on the sixth cut).
+- **Open: the gains at B = 32 at ff_hot rose ~0.4 %** (gpos_32 / gneg_32
+  1.0082 / 1.0057 against 1.0044 / 1.0005): the fifth fingers' share at
+  ff_hot is larger than at tt (one finger of 5.85 against four of 10).
+- **Open: the offset after the test null, d32_na, rose** to 31.0 / 12.0 /
+  28.9 nA (1.5 / 8.1 / 7.2 on the sixth cut; the null's step is 14 nA), and
+  the test's reading less the truth at B = 32 to -0.11 / -0.06 / -0.09 %
+  (-0.007 / 0.044 / -0.019): the units pass a share that depends on X's
+  level through their drains (X at M in the test, at VCM in normal use).
+  Not mended in this cut.
+- **Open: the 500 kHz dynamic term over its limit at the top**
+  (imbalance_dynamic 0.589 % at tt, xover on 1d4e502; 0.465 % on the sixth
+  cut, limit 0.5 %). Cause (estimate): the units' gate area on SXP and SXN
+  (64 x 8 um2 each side, a few pF against 12 uS of the units' gm at rest:
+  a pole near 1 MHz) delays the part of X's current that passes the units,
+  and the P side's delay is not the N side's. Attempt (scratch xover on the
+  same netlist, units lvt 0.5/4, a quarter of the area): 0.517 %. Not
+  mended in this cut; ways to try: smaller units with the dumped drains
+  held near X's level (so length modulation does not bend the step), or a
+  smaller standing share.
+- **The reset code's DC terms rose at the top** (xover at tt: err_pct 0.66,
+  imbalance_reset 1.89 % against 0.06 and 0.64, limit 3 %): the P and N
+  copies differ (0.933, 0.943), so X's rest current leaves -24.5 nA of
+  input-side offset (blk_ccii_in d_na, -11.6 before), which the null search
+  removes in the trim.
+
 ## bridge and ccii_out (the core)
 
 - **Z copy depended on VREC (3% copy error at 0.3 V and 1.35 V).** Cause:
