@@ -565,4 +565,11 @@ offset d (-24.5 against -11.6 nA: the P and N copies now differ by 1 %,
 run of the xover deck on the same netlist with X's units at lvt 0.5/4
 (4 x less gate area on SXP and SXN) read dyn_abs_pct 0.517, err_pct 0.12,
 imbalance_pct 1.33 (plain ngspice with signoff's .spiceinit; not committed).
+The whole top with the trim, `signoff sim signoff/rectifier.toml main
+--corner tt --samples 0 -j 1` on 1d4e502 (schematic of bias, ccii_in, itov,
+comparator): vout_fs_v 0.6393 (function_tt met), trim_us 955.4, idd_ua
+126.7, code 30, ncode 30, bcode 15, imbalance_pct 5.13: the balance search
+settles far from the code the block's test picks (failure notes, open).
+Not run on this cut: main over its 8 samples, blk_balance over samples,
+loop_in and xover at ss_cold and ff_hot.
 

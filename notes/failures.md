@@ -353,6 +353,15 @@ otherwise.
   copies differ (0.933, 0.943), so X's rest current leaves -24.5 nA of
   input-side offset (blk_ccii_in d_na, -11.6 before), which the null search
   removes in the trim.
+- **Open: the top's balance search settles far off** (main at tt, nominal,
+  on 1d4e502: bcode 15, imbalance_pct 5.13 %, against ~32 that blk_balance's
+  test picks at tt; vout_fs_v 0.639 V met). Cause not found in this cut.
+  Looked at (block scratch, B 32 -> 24 -> 32 at 5 us and 25 us): VCPX
+  kicks to 1.01 V and is back within 8 us; VCN2K falls to 0.28 V and ZP's
+  rest moves ~220 nA 8 us after the change, as on the sixth cut's cell
+  (~260 nA), so the kick alone does not tell the two cuts apart. Next: the
+  balance phase's waveforms in main (VCN2K, VCPX, SXP, SXN, the test's
+  readings per trial) against the sixth cut's.
 
 ## bridge and ccii_out (the core)
 
