@@ -708,7 +708,7 @@ def balance_figures(c):
         "test_err_32_pct": reading[BAL_MID] - gdiff[BAL_MID],
         "pick_code": pick, "pick_margin": min(pick, BAL_CODES - 1 - pick),
         "resid_pct": gdiff[pick], "resid_abs_pct": abs(gdiff[pick]),
-        "asym_pct": asym, "asym_max_pct": max(asyms, key=abs),
+        "asym_pct": asym, "asym_max_pct": max(asyms, key=abs), "asym_abs_max_pct": max(abs(a) for a in asyms),
     }
     figures.update(terms)
     return figures

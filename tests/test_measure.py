@@ -762,6 +762,7 @@ class Balance(unittest.TestCase):
         neg = m.balance_figures(balance_record(asym=-0.3, m_shift=-0.15e-3))
         self.assertAlmostEqual(neg["div_pct"], -0.2, places=6)
         self.assertAlmostEqual(neg["asym_max_pct"], -0.3, places=6)
+        self.assertAlmostEqual(neg["asym_abs_max_pct"], 0.3, places=6)
         # the test's reading carries the asymmetry: the pick moves by it
         self.assertAlmostEqual(f["test_err_32_pct"], 0.2, delta=1e-3)
 
