@@ -413,7 +413,8 @@ ZN's source alike), so B up raises G+ and leaves G-:
 - both sides are 1 at B = 32 and rise ~0.45 % a code; the units' gate lines
   are inverters on VCN2K (a copy of the cascode bias VCN2) and VSS, no DC
   current; nothing is added on ZP, ZN, X or the gate nodes A and B.
-- the mean (seventh cut): a fifth finger beside each X cascode (MKXPA 5.85/1
+- the mean (seventh cut, built and not kept: the product is the sixth cut;
+  see "The mean over the balance code" below): a fifth finger beside each X cascode (MKXPA 5.85/1
   beside MPXC, MKXNA 4.385/1 beside MNXC) takes ~12.5 % of X's stage
   current through 64 units (lvt 1/8) to X (bits high) or to a dump (P side
   to VSS, N side from VDD; the 64th always dumped): X receives
@@ -516,7 +517,20 @@ pm_deg 56.5 (56.5 in CI on 18feef0), xover err_pct 0.060, imbalance_pct
 limit 0.5). Not run: blk_ccii_in over samples, xover and loop_in at ss_cold
 and ff_hot, the main bench (the top and the logic are not wired yet).
 
-### The mean over the balance code (ccii_in seventh cut)
+### The mean over the balance code (ccii_in seventh cut, not kept)
+
+Not kept: the product's input conveyor is the sixth cut (the knob on Z-
+alone), so the mean of the half-wave gains moves with B (R22 open). At the
+analog top the seventh cut (with its gate rails VCN2K and VCPX raised to 2
+uA each, which brought the tt search from code 15 to 32) met the function
+row on the samples run but missed the imbalance row itself on sample 1
+(BCODE 58: 5.10 % at tt, 3.26 % at ss_cold), missed imbalance_reset at
+ff_hot (4.46 %) and imbalance_dynamic at tt (0.573 %): `signoff sim
+signoff/rectifier.toml main --corner tt,ss_cold,ff_hot -j 6` (stopped after
+12 of 27 runs) and `... xover --corner tt,ss_cold,ff_hot` on a scratch
+commit of 75975d6's netlist, schematic. The sixth cut met the imbalance
+row on all 24 samples (below, "Balance trim at the top"). The record of the
+attempt follows.
 
 X's balance units (the knob's text above, "the mean") hold the mean of G+
 and G- over the 64 codes; G+ - G- still steps ~0.40 % a code. Reasons and
