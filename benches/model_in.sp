@@ -52,8 +52,10 @@ rtp bal_s tp 1k
 rb0 bal_s b0 1k
 rb1 bal_s b1 1k
 rb2 bal_s b2 1k
-rb3 bal_s b3 1k
-rb4 bal_s b4 1k
+vb3 b3_s 0 0
+rb3 b3_s b3 1k
+vb4 b4_s 0 0
+rb4 b4_s b4 1k
 vb5 b5_s 0 {vdd}
 rb5 b5_s b5 1k
 xdut vdd 0 vin vcm short x x zp zn ibias n0 n1 n2 n3 n4 n5
@@ -140,6 +142,41 @@ echo "gpos_hi = $&gphi"
 echo "gneg_hi = $&gnhi"
 echo "gpos_lo = $&gplo"
 echo "gneg_lo = $&gnlo"
+* the balance knob: the half-wave gains at +-20 mV at BCODE 40 and 24 (B3 and
+* B5, then B3 and B4 high), each from its own rest point; bstep_pct is G+'s
+* step a code, bstep_neg_pct G-'s fall a code, over those 16 codes
+foreach bc 40 24
+  if $bc = 40
+    alter vb3 dc = $vddval
+  else
+    alter vb5 dc = 0
+    alter vb4 dc = $vddval
+  end
+  alter vin dc = 0.6
+  op
+  let t = i(vcm)
+  set kix0 = "$&t"
+  let t = i(vzp)
+  set kzp0 = "$&t"
+  let t = i(vzn)
+  set kzn0 = "$&t"
+  alter vin dc = 0.62
+  op
+  let t = -(i(vzn) - $kzn0)/(i(vcm) - $kix0)
+  set kgp$bc = "$&t"
+  alter vin dc = 0.58
+  op
+  let t = -(i(vzp) - $kzp0)/($kix0 - i(vcm))
+  set kgn$bc = "$&t"
+end
+alter vin dc = 0.6
+alter vb3 dc = 0
+alter vb4 dc = 0
+alter vb5 dc = $vddval
+let bstep = 100*($kgp40 - $kgp24)/16
+let bstepn = 100*($kgn24 - $kgn40)/16
+echo "bstep_pct = $&bstep"
+echo "bstep_neg_pct = $&bstepn"
 let ixhi = 1e6*($ixp200 - $ixm200)/2
 let ixlo = 1e6*($ixp20 - $ixm20)/2
 echo "ix_hi_ua = $&ixhi"

@@ -9,11 +9,13 @@
 //                    V_R  = BAL ? M : VCM                      R1's return
 //                    I_X  = (V(Y) - V_R) / R1 + BAL (V(Y) + VOS_X - V_far) / RT
 //                                                              current out of X
-//   balance knob     e    = (BCODE - 32) B_STEP                offset binary
+//   balance knob     e    = (BCODE - 32) B_STEP,  e_n = (BCODE - 32) B_STEP_NEG   offset binary
+//                           (B_STEP is G+'s step a code, B_STEP_NEG G-'s fall a code;
+//                           the input conveyor's sixth cut scales Z- alone: B_STEP_NEG 0)
 //   its Z outputs    I    = g(I_X) I_X + D_OS + e I_ZB - (NCODE - 32) I_NLSB
 //                           - (SHORT ? 0 : I_NHALF)
 //                    g    = G_POS(|I_X|) (1 + G_DIFF/2) (1 + e) for I_X > 0 (Z-'s sink),
-//                           G_NEG(|I_X|) (1 - G_DIFF/2) (1 - e) for I_X < 0 (Z+'s sink):
+//                           G_NEG(|I_X|) (1 - G_DIFF/2) (1 - e_n) for I_X < 0 (Z+'s sink):
 //                           the half-wave gains, linear in |I_X| between the small
 //                           (I_LO) and full-scale (I_HI) points, held outside them;
 //                           G_DIFF a difference G+ - G- beyond the measured gains
@@ -104,7 +106,8 @@ module rectifier_model (
   real C_LOAD  = 2.0e-12;   // VOUT's load at the top (benches/fixture.sp)
   real VOS_CMP = 0.0;       // comparator offset (the cmp bench's figure; 0 nominal)
   real RT      = 75.0e3;    // balance test resistor (the architecture's value)
-  real B_STEP  = 0.002;     // balance knob step, a side (the architecture's 0.2 %)
+  real B_STEP  = 0.002;     // balance knob: G+'s step a code (the architecture's 0.2 %; the model bench measures it)
+  real B_STEP_NEG = 0.002;  // balance knob: G-'s fall a code (the architecture's 0.2 %; the sixth cut's is 0)
   real G_DIFF  = 0.0;       // half-wave gain difference beyond G_POS, G_NEG (a draw)
   real VOS_X   = 0.0;       // input conveyor's follower offset (through Rt only)
   real I_ZB    = 0.0;       // offset current per unit e
@@ -141,6 +144,7 @@ module rectifier_model (
     void'($value$plusargs("VOS_CMP=%f", VOS_CMP));
     void'($value$plusargs("RT=%f", RT));
     void'($value$plusargs("B_STEP=%f", B_STEP));
+    void'($value$plusargs("B_STEP_NEG=%f", B_STEP_NEG));
     void'($value$plusargs("G_DIFF=%f", G_DIFF));
     void'($value$plusargs("VOS_X=%f", VOS_X));
     void'($value$plusargs("I_ZB=%f", I_ZB));
@@ -154,7 +158,7 @@ module rectifier_model (
     return g_lo + (g_hi - g_lo) * (a - I_LO) / (I_HI - I_LO);
   endfunction
 
-  real vm, vret, vfar, e, vy, ix, i_z_in, i_b, ib_now, i_t, i_rec, v_th, vc, tau, tau_x, v_t;
+  real vm, vret, vfar, e, e_n, vy, ix, i_z_in, i_b, ib_now, i_t, i_rec, v_th, vc, tau, tau_x, v_t;
   real refsel, cp, cn;
 
   initial begin
@@ -181,8 +185,9 @@ module rectifier_model (
     vret   = bal ? vm : VCM;
     ix     = (vy - vret) / R1 + (bal ? (vy + VOS_X - vfar) / RT : 0.0);
     e      = ($itor(bcode) - 32.0) * B_STEP;
+    e_n    = ($itor(bcode) - 32.0) * B_STEP_NEG;
     i_z_in = ((ix >= 0.0) ? gain(G_POS_LO, G_POS_HI, ix) * (1.0 + 0.5 * G_DIFF) * (1.0 + e)
-                          : gain(G_NEG_LO, G_NEG_HI, -ix) * (1.0 - 0.5 * G_DIFF) * (1.0 - e)) * ix
+                          : gain(G_NEG_LO, G_NEG_HI, -ix) * (1.0 - 0.5 * G_DIFF) * (1.0 - e_n)) * ix
              + D_OS + e * I_ZB - ($itor(ncode) - 32.0) * I_NLSB - (short_i ? 0.0 : I_NHALF);
     ib_now = nullph ? IB_NULL : IB;
     i_t    = $sqrt(i_b * i_b + ib_now * ib_now);

@@ -52,12 +52,18 @@ PARAMS = {
     "RF": ("model_out", "rf_kohm", 1e3),
     "CF": ("model_out", "cf_pf", 1e-12),
 }
-# The balance knob's step, a side per code of BCODE (the model's B_STEP): taken
-# from the input conveyor's deck once it prints it as `bstep_pct = N` (% a
-# side per code); until then the model runs on its default (the architecture's
-# 0.2 %) and the bench says so. The model row runs at the BCODE that the
-# transistor top's search (model_top) finds, so B_STEP scales its two gains.
+# The balance knob's step of G+ per code of BCODE (the model's B_STEP): taken
+# from the input conveyor's deck, which prints it as `bstep_pct = N` (% a
+# per code); a deck that prints none leaves the model's default (the
+# architecture's 0.2 %) and the bench says so. The model row runs at the BCODE
+# that the transistor top's search (model_top) finds, so the knob's steps
+# scale its two gains.
 KNOB = ("B_STEP", "model_in", "bstep_pct", 1e-2)
+# G-'s fall a code (the model's B_STEP_NEG), printed by the same deck as
+# `bstep_neg_pct = N`; near zero where the knob scales Z- alone, so its range
+# admits zero and small negative values
+KNOB_NEG = ("B_STEP_NEG", "model_in", "bstep_neg_pct", 1e-2)
+KNOB_NEG_RANGE_PCT = (-0.5, 2.0)
 # a step outside this range, % a side, is a misread figure, not a knob
 KNOB_RANGE_PCT = (0.01, 2.0)
 # figures each deck must print (model_core's idac_na feeds model_out)
@@ -144,15 +150,16 @@ def err_pct(model, transistor):
     return worst
 
 
-def knob_step(figures):
-    """The knob's step for the model (B_STEP, a fraction) from a deck's
-    figures, or None when the deck prints no step (the model's default
-    holds). A step that is not finite or outside KNOB_RANGE_PCT fails."""
-    _, _, figure, scale = KNOB
+def knob_step(figures, knob=KNOB, limits=None):
+    """The knob's step for the model (B_STEP, or B_STEP_NEG with knob=KNOB_NEG;
+    a fraction) from a deck's figures, or None when the deck prints no step
+    (the model's default holds). A step that is not finite or outside the
+    range (KNOB_RANGE_PCT, or KNOB_NEG_RANGE_PCT for KNOB_NEG) fails."""
+    _, _, figure, scale = knob
     if figure not in figures:
         return None
     value = figures[figure]
-    low, high = KNOB_RANGE_PCT
+    low, high = limits or (KNOB_NEG_RANGE_PCT if knob is KNOB_NEG else KNOB_RANGE_PCT)
     if not math.isfinite(value) or not low <= value <= high:
         raise BenchError(f"{figure} = {value}: not a knob step ({low} to {high} % a side)")
     return value * scale
@@ -200,12 +207,14 @@ def main():
     figures.update(run_deck("model_out", folder, f".param idac_bias={figures['idac_na'] * 1e-9:.9e}\n"))
     plusargs = {name: figures[fig] * scale for name, (deck, fig, scale) in PARAMS.items()}
     plusargs["TEMP_C"] = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    step = knob_step(parse_figures((folder / f"{KNOB[1]}.log").read_text()))
-    if step is None:
-        print(f"b_step: {KNOB[1]} prints no {KNOB[2]}; the model's default B_STEP holds")
-    else:
-        plusargs[KNOB[0]] = step
-        print(f"b_step = {step:.9g}")
+    in_figures = parse_figures((folder / f"{KNOB[1]}.log").read_text())
+    for knob, tag in ((KNOB, "b_step"), (KNOB_NEG, "b_step_neg")):
+        step = knob_step(in_figures, knob)
+        if step is None:
+            print(f"{tag}: {knob[1]} prints no {knob[2]}; the model's default {knob[0]} holds")
+        else:
+            plusargs[knob[0]] = step
+            print(f"{tag} = {step:.9g}")
     for name, value in sorted(figures.items()):
         print(f"{name} = {value:.9g}")
     top = run_deck("model_top", folder)

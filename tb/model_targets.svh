@@ -8,7 +8,7 @@
 // whether the comparators flip where these say.
 //
 // With SHORT = 1 (every search), code b of the balance knob (e = (b - 32)
-// B_STEP) and null code n, the Z outputs carry
+// B_STEP on G+, e_n = (b - 32) B_STEP_NEG on G-) and null code n, the Z outputs carry
 //     I(I_X, b, n) = g(I_X) I_X + D_OS + e I_ZB - (n - 32) I_NLSB
 // and I_X = (M + VOS_X - V_far) / RT with BAL = 1 (M the midpoint, V_far = M,
 // VCM or VREF in the zero state, state N or state P), I_X = 0 with BAL = 0.
@@ -38,12 +38,16 @@ function automatic real m_e(input real b);
   return (b - 32.0) * u_m.B_STEP;
 endfunction
 
+function automatic real m_en(input real b);
+  return (b - 32.0) * u_m.B_STEP_NEG;
+endfunction
+
 // I at the Z outputs, SHORT = 1
 function automatic real m_i(input real ix, input real b, input real n);
   real e, g;
   e = m_e(b);
   if (ix >= 0.0) g = m_gain(u_m.G_POS_LO, u_m.G_POS_HI, ix) * (1.0 + 0.5 * u_m.G_DIFF) * (1.0 + e);
-  else           g = m_gain(u_m.G_NEG_LO, u_m.G_NEG_HI, -ix) * (1.0 - 0.5 * u_m.G_DIFF) * (1.0 - e);
+  else           g = m_gain(u_m.G_NEG_LO, u_m.G_NEG_HI, -ix) * (1.0 - 0.5 * u_m.G_DIFF) * (1.0 - m_en(b));
   return g * ix + u_m.D_OS + e * u_m.I_ZB - (n - 32.0) * u_m.I_NLSB;
 endfunction
 

@@ -62,6 +62,19 @@ class KnobStep(unittest.TestCase):
             with self.assertRaises(mb.BenchError, msg=repr(bad)):
                 mb.knob_step({"bstep_pct": bad})
 
+    def test_neg_step_reads_its_own_figure(self):
+        # G-'s fall: zero (the knob on Z- alone) and a small negative value are readings, and the
+        # step of G+ is not taken for it
+        figures = {"bstep_pct": 0.4, "bstep_neg_pct": 0.0}
+        self.assertAlmostEqual(mb.knob_step(figures), 0.004, places=12)
+        self.assertEqual(mb.knob_step(figures, mb.KNOB_NEG), 0.0)
+        self.assertAlmostEqual(mb.knob_step({"bstep_neg_pct": -0.01}, mb.KNOB_NEG), -0.0001, places=12)
+        self.assertAlmostEqual(mb.knob_step({"bstep_neg_pct": 0.2}, mb.KNOB_NEG), 0.002, places=12)
+        self.assertIsNone(mb.knob_step({"bstep_pct": 0.4}, mb.KNOB_NEG))
+        for bad in (float("nan"), -0.9, 5.0):
+            with self.assertRaises(mb.BenchError, msg=repr(bad)):
+                mb.knob_step({"bstep_neg_pct": bad}, mb.KNOB_NEG)
+
 
 class DeckLog(unittest.TestCase):
     def test_figures_and_no_error(self):

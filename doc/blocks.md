@@ -220,15 +220,24 @@ it.
 ## Trim search (trim_sar)
 
 A rising edge of TRIM_EN seen after the reset (two-flop synchroniser) starts
-a search with SHORT = 1. Null phase: NULLPH = 1 (the bias cell drops the
-replica's current to about 1/16, so the bridge runs at IB/16), NCODE cleared, 32 periods of
-settling, then bits 5 to 0: the trial bit set, 8 periods, NCMPCLK high for
-one period, the bit kept when NCMPOUT = 1 (CS above DS). Then NULLPH = 0 and
-the offset phase: CODE cleared, 112 periods, then bits 5 to 0 with 112
-periods each, CMPCLK for one period, the bit kept when CMPOUT = 1 (VOUT above
-VREF). SHORT then falls (the half-LSB centring unit engages) and TRIM_DONE
-rises: 879 periods from TRIM_EN at 1 MHz. A TRIM_EN edge during a search is
-ignored. Reset: CODE = C0 = 30, NCODE = 32, SHORT = NULLPH = 0, and the
+a search with SHORT = 1 (rtl/trim_sar.sv's header is the full schedule).
+Test null: BAL = 1 (the balance test's zero state) and NULLPH = 1 (the bias
+cell drops the replica's current to about 1/16, so the bridge runs at
+IB/16), NCODE cleared, 32 periods of settling, then bits 5 to 0: the trial
+bit set, 8 periods, NCMPCLK high for one period, the bit kept when NCMPOUT
+= 1 (CS above DS). Balance: NULLPH = 0, CREF = 1, BCODE cleared, 16
+periods; two searches of bits 5 to 0, the second with SWAP = 1 and NCODE one
+step up (so the mean centres the null's residue as well as the comparator's
+offset); a trial: the bit set, state N with Rf bypassed (8 periods, 10 in a
+search's first trial), Rf opened (1), state P (3), CMPCLK (1), the bit kept
+when CMPOUT xor SWAP = 1; BCODE the two codes' mean, rounded half up. Normal
+null: BAL = 0, the null search again. Then NULLPH = 0 and the offset phase:
+CODE cleared, 85 periods, then bits 5 to 0 with 85 periods each, CMPCLK for
+one period, the bit kept when CMPOUT = 1 (VOUT above VREF). SHORT then falls
+(the half-LSB centring unit engages) and TRIM_DONE rises: 956 periods from
+TRIM_EN at 1 MHz. A TRIM_EN edge during a search is ignored. Reset: CODE =
+C0 = 30, NCODE = 32, BCODE = 32, SHORT = NULLPH = 0 and the balance outputs
+low, and the
 synchroniser and the edge register high, so that TRIM_EN high at the release
 of RST_N is not an edge: a TRIM_EN held high through the release (or rising
 in the CLK period of the release) starts nothing until it has been low for a
