@@ -25,7 +25,7 @@ inputs are 0 and VDD; its digital output swings 0 to VDD.
 | I_LSB | 21.4 nA | I_DAC / 10; C0 = 30 cancels IB + I_OFS at tt, mid-range |
 | I_OFS | 0.5 uA | standing current into VREC (7 bias units), so rest errors of either sign are in the trim range |
 | Is | 5.0 uA | standing sink on T, cancelled by a matched sink on VREC; keeps the X stage fast at rest |
-| R2 | 5.084 x R1 = 50.8 kOhm | G (1 + pi IB / (2 I_FS)), G = 5.027, with the Z outputs saturated (R15); 5 pieces of L 30.12 against R1's one of L 29.6, ends included |
+| R2 | 5.084 x R1 = 50.8 kOhm | G (1 + pi IB / (2 I_FS)), G = 5.027, with the Z outputs saturated (R15); 5 pieces of L 30.12 against R1's one of L 29.55 plus its return switch, ends included |
 | LSB/2 centring | 11.2 nA | half a DAC unit sunk from VREC once SHORT falls, so the trimmed VOUT lies within +-LSB/2 of VREF (blk_itov, tt) |
 | tau | (R2 + Rf) Cf = 14 us | >= 10 us ff_hot, <= 20 us ss_cold |
 
@@ -109,18 +109,20 @@ Directions are as seen from the bias cell. Currents from `blk_bias` at tt
 
 ```
 xbias VDD VSS IREF NULLPH ibcin ibcout ibcmp ibncmp T VREC REP TR BT idac VREC   bias
-xin   VDD VSS VIN VCM SHORT xin xin C D ibcin N0 N1 N2 N3 N4 N5                 ccii_in
+xin   VDD VSS VIN VCM SHORT xin xin C D ibcin N0 N1 N2 N3 N4 N5
+      VREF BAL TN TP B0 B1 B2 B3 B4 B5                                          ccii_in
 xcore VDD VSS VREF C D REP T VREC ibcout TR BT NULLPH CS DS                      core
-xitov VDD VSS VREC VOUT VREF idac D0 D1 D2 D3 D4 D5 SHORT                        itov
-xcmp  VDD VSS VOUT VREF CMPCLK CMPOUT ibcmp                                      comparator
+xitov VDD VSS VREC VOUT VREF idac D0 D1 D2 D3 D4 D5 SHORT BYP HOLD CREF SWAP cp cn itov
+xcmp  VDD VSS cp cn CMPCLK CMPOUT ibcmp                                          comparator
 xncmp VDD VSS CS DS NCMPCLK NCMPOUT ibncmp                                       comparator
 core: xbridge VDD VSS T C D BT REP TR VREF NULLPH CS DS bridge
       xout    VDD VSS REP T T VREC IBIAS TR REP BT ccii_out
 ```
 
-The balance trim's itov ports are not wired at the top yet: `xitov` gains
-`BYP HOLD CREF SWAP cp cn` after SHORT, and `xcmp` takes `cp cn` in place of
-`VOUT VREF` (CP = VOUT, CN = VREF in normal use).
+The offset comparator reads itov's mux outputs cp, cn (VOUT and VREF in
+normal use). The top's ports gain BAL TN TP B0..B5 BYP HOLD CREF SWAP after
+NCMPOUT; every bench that runs no logic holds them at normal use (all low,
+BCODE 32) through 1 kOhm (benches/logic_c0.sp).
 
 ## itov: the balance decision's switches (BYP, HOLD, CREF, SWAP)
 
@@ -525,6 +527,33 @@ pm_deg 56.5 (56.5 in CI on 18feef0), xover err_pct 0.060, imbalance_pct
 (imbalance_reset) 0.64, dyn_abs_pct (imbalance_dynamic) 0.465 (0.30 in CI,
 limit 0.5). Not run: blk_ccii_in over samples, xover and loop_in at ss_cold
 and ff_hot, the main bench (the top and the logic are not wired yet).
+
+### Balance trim at the top (the sixth cut, itov's hold, trim_sar)
+
+The whole trim at the analog top with the logic in d_cosim: `signoff sim
+signoff/rectifier.toml main --corner tt,ss_cold,ff_hot -j 5` on the
+netlists of commit 11ac6a7 (the drawn core as its extraction, the other
+cells as schematics), nominal and 8 fixed-seed samples at each corner:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| imbalance after the whole trim, nominal (%) | 0.38 | 1.85 | 0.13 |
+| imbalance, 8 samples (%) | 0.14 .. 1.50 | 0.11 .. 1.25 | 0.08 .. 2.33 |
+| BCODE, nominal / over 8 samples | 31 / 26 .. 42 | 30 / 23 .. 47 | 30 / 24 .. 40 |
+| BCODE's margin to the nearer end, least over 8 samples | 21 | 16 | 23 |
+| trim time, nominal (us) | 955.4 | 956.0 | 955.4 |
+| function, VOUT - VREF at 200 mV, nominal / 8 samples (V) | 0.6384 / 0.6179 .. 0.6718 | 0.6345 / 0.6186 .. 0.6742 | 0.6352 / 0.6146 .. 0.6606 |
+| offset after trim, 8 samples (mV) | -0.14 .. 0.32 | -0.14 .. 0.21 | -0.12 .. 0.38 |
+| supply current, nominal (uA) | 125.2 | 110.5 | 137.1 |
+
+The imbalance row is met on all 24 samples (the fifth cut without the trim:
+0.11 to 4.49 %, 8 outside). The function row is not: 4 of 24 samples lie
+over 0.6656 V, the knob moving only G+ (R22; the seventh cut below tried the
+mean-holding half). Nominal at ss_cold the imbalance is 1.85 % (0.55 %
+before the trim): the DC decision's code 30 leaves the 500 kHz halves apart
+there, which the nominal figures show and the budget's 1 % nominal part
+does not cover; not apportioned further. The CI run's figures are in the
+README.
 
 ### The mean over the balance code (ccii_in seventh cut, not kept)
 
