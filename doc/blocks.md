@@ -550,9 +550,8 @@ The imbalance row is met on all 24 samples (the fifth cut without the trim:
 0.11 to 4.49 %, 8 outside). The function row is not: 4 of 24 samples lie
 over 0.6656 V, the knob moving only G+ (R22; the seventh cut below tried the
 mean-holding half). Nominal at ss_cold the imbalance is 1.85 % (0.55 %
-before the trim): the DC decision's code 30 leaves the 500 kHz halves apart
-there, which the nominal figures show and the budget's 1 % nominal part
-does not cover; not apportioned further. The CI run's figures are in the
+before the trim, with BCODE at 32), past the budget's 1 % nominal part; it
+was not apportioned (DC against 500 kHz at the found code was not run). The CI run's figures are in the
 README.
 
 ### The mean over the balance code (ccii_in seventh cut, not kept)
