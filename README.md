@@ -29,6 +29,9 @@ datasheet is doc/datasheet.md.
 ```
  VIN -1k-[SHORT mux]-Y  ccii_in  X--R1--VCM          I = (VIN - VCM) / R1
                         |  X <- null DAC (N[5:0], offset binary, 14.1 nA a step)
+                        |  balance test (BAL, TN, TP): Y and R1's return on M
+                        |    = (VCM + VREF)/2, Rt 75.8 kOhm from X to M, VCM or VREF
+                        |  balance knob B[5:0]: Z-'s output x (1 + ~0.4 % (B - 32))
                         ZP -> C    ZN -> D
                                 |      |
    bias (from IREF)     T +--Da--C--Dc--+ BT          bridge: 4 diode-connected
@@ -40,11 +43,13 @@ datasheet is doc/datasheet.md.
      I_DAC -> itov        REP with TR and sinks BT: BT = TR - 2 V_D(IB/2)
      NULLPH: I_REP/16   current out of X: sqrt(I^2 + IB^2) + Is, copied to Z
                         Z -> VREC --R2-- VREF       DAC sinks code x I_LSB
-                             VREC --Rf-- VOUT --Cf-- VREF
-                             comparator(VOUT, VREF) -> CMPOUT -> trim_sar
+                             VREC --Rf-[HOLD]- VOUT --Cf-- VREF, BYP: VREC-VOUT
+                             comparator(cp, cn) -> CMPOUT -> trim_sar
+                               (cp, cn = VOUT, VREF; CREF: VREF -> VREC; SWAP)
                              comparator(CS, DS)     -> NCMPOUT -> trim_sar
                              trim_sar -> SHORT, NULLPH, N[5:0], D[5:0],
-                                         CMPCLK, NCMPCLK, TRIM_DONE
+                                         CMPCLK, NCMPCLK, TRIM_DONE, BAL, TN,
+                                         TP, BYP, HOLD, CREF, SWAP, B[5:0]
 ```
 
 Blocks, ports, the bias contract, the trim timing and the block matching
@@ -244,11 +249,13 @@ layout/core.tcl           the drawn core: bridge and ccii_out from the kit's
 blocks/rectifier.spice    the analog top, six blocks wired (two comparators)
 benches/*.sp              ngspice decks: main lin xover halves cmp ncmp startup
                           noise loop_in loop_out loop_foot (loop_probe.sp,
-                          shared), each block's shortest bench blk_*.sp; sources.sp
+                          shared), each block's shortest bench blk_*.sp
+                          (blk_balance: the balance knob and test; blk_hold:
+                          the balance decision in itov); sources.sp
                           (bench current sources with output resistance and
                           compliance), refs.sp, fixture.sp, logic_c0.sp
-scripts/measure.py        the figures of main, lin, xover, halves and startup;
-                          tests/test_measure.py
+scripts/measure.py        the figures of main, lin, xover, halves, startup,
+                          blk_balance and blk_hold; tests/test_measure.py
 scripts/sim_verdict.py    make's exit status from signoff sim's row lines
                           and signoff/pending; tests/test_sim_verdict.py
 rtl/trim_sar.sv           the trim search: test null, balance (two searches),

@@ -55,16 +55,27 @@ over 8 fixed-seed samples at each corner where matching sets a row.
 
 ## Using it: power-up and trim
 
-1. Raise VDD with RST_N low; CODE = 30 and NCODE = 32 (the reset codes) hold
-   the output within a few mV of its trimmed value at tt.
+1. Raise VDD with RST_N low; CODE = 30, NCODE = 32 and BCODE = 32 (the reset
+   codes) hold the output within a few mV of its trimmed value at tt.
 2. Release RST_N and wait at least 400 us after VDD reaches 90 % before
    raising TRIM_EN (the startup row's bound; the analog top is ready within
    64 to 95 us at the three corners, CI on 18feef0). A TRIM_EN held high
    from power-up is lowered and raised again then (see 3).
-3. A rising edge of TRIM_EN starts a search: 879 CLK periods (879 us at
-   1 MHz) to TRIM_DONE: a null phase (NCODE, 86 periods, the bridge at IB/16)
-   then the offset phase (CODE, 790 periods, 112 a trial for the filter to
-   settle). VIN is not watched during the search (SHORT = 1). A TRIM_EN edge
+3. A rising edge of TRIM_EN starts a search: 956 CLK periods (956 us at
+   1 MHz) to TRIM_DONE, in four phases: the test null (NCODE, 86 periods,
+   the bridge at IB/16, the input conveyor's Y and R1's return on the
+   midpoint M of VCM and VREF, its test resistor from X to M: the balance
+   test's zero state); the balance (BCODE, 180 periods: a 75.8 kOhm test
+   resistor from X to VCM, then to VREF, +-2 uA, each trial comparing VREC
+   in the two states with VOUT held on Cf; two searches, the second with
+   the comparator's inputs exchanged and NCODE a step up, BCODE their
+   mean); the null again (NCODE, 86 periods, the divider off); the offset
+   phase (CODE, 601 periods, 85 a trial for the filter to settle). In the
+   balance phase the IP draws about 52 uA more from the VCM pin (the
+   divider, 2 x 2.8 kOhm to VREF) and VOUT is held, then bypassed to VREC:
+   VOUT means nothing until TRIM_DONE. BCODE (readback) sets the half-wave
+   balance: the positive half's gain rises about 0.4 % a code from code 32.
+   VIN is not watched during the search (SHORT = 1). A TRIM_EN edge
    during a search is ignored. Only a rising edge seen after the reset
    starts a search: a TRIM_EN already high when RST_N is released, or rising
    in the CLK period of the release, starts nothing (the codes stay at 30

@@ -29,6 +29,29 @@ says otherwise.
   the window is -640 to +710 nA.
 - **Full scale 1.3% low at tt** (0.631 V) with the plan's R2 = 5.082 R1: Z copy
   and follower losses. Fix: R2 = 5.15 R1 (0.640 V).
+- **Balance trim, first integration: BCODE 15, imbalance 6.10 % at tt**
+  (main, nominal, the knob's first pass 8c78331 with the first itov hold).
+  The held VOUT and VREC at the strobes were mV away from their levels (a
+  probe deck of the top: at BCODE 32 the operating points give V_N - V_P =
+  -0.13 mV, the strobe read -6.7 mV). Cause: the knob's gate-line inverters
+  ran from VCN2, the conveyor's own cascode bias: a change of B5 pulled VCN2
+  down 0.38 V for about 8 us (probe, B 32 to 16 in state N), the X stage's
+  gates A and B ran to the rail and VREC swung 300 to 700 mV through the
+  trial. With B held, a state change N to P settles in about 0.5 us (probe),
+  and a repeated trial's reading stands 0.14 mV from the operating points'.
+  Fix (the sixth cut): the gate lines on VCN2K, a copy of the bias of their
+  own; then BCODE 32 and 0.80 % at tt nominal, and over 24 samples the
+  imbalance row met (doc/blocks.md, "Balance trim at the top").
+- **Function row missed on 4 of 24 samples with the balance trim in**
+  (0.6146 to 0.6742 V, main over 3 corners x 8 samples on the netlists of
+  11ac6a7; 0.6199 to 0.6560 V before the trim, CI on 18feef0, other draws).
+  Cause (R22): the sixth cut's knob scales Z- alone, so the search sets G+
+  onto G- and the full-scale gain follows G- alone; on sample 1 (BCODE 42 /
+  47 / 40) the knob's own move of the mean, ~0.2 % a code, accounts for
+  most of the excess. Not every failing sample has a large BCODE (sample 8
+  at tt: BCODE 29, CODE 50, untrimmed offset 4.5 mV): not apportioned. The
+  mean-holding half was built (ccii_in seventh cut, below) and not kept.
+  Open; on the pending list.
 
 ## ccii_in
 
@@ -362,6 +385,17 @@ otherwise.
   (~260 nA), so the kick alone does not tell the two cuts apart. Next: the
   balance phase's waveforms in main (VCN2K, VCPX, SXP, SXN, the test's
   readings per trial) against the sixth cut's.
+  Then (75975d6): VCN2K and VCPX at 2 uA each (0.25 and 0.75 uA), so the
+  rails recover inside a trial: main at tt nominal BCODE 32, imbalance
+  1.19 %. Over samples (main, 3 corners, stopped after 12 of 27 runs; a
+  scratch commit with 75975d6's netlist): sample 1 landed on BCODE 58 / 57
+  (imbalance 5.10 / 3.26 % at tt / ss_cold), where the sixth cut's search
+  on its own draw had landed near 42 with 0.75 %; xover at the three
+  corners: imbalance_reset 4.46 % at ff_hot (limit 3 %), imbalance_dynamic
+  0.573 % at tt (limit 0.5 %). Not apportioned (a likely part: B moves X's
+  P and N shares apart, so d moves with B after the test null and the test
+  reads it as a gain difference). **Not kept**: the product's input
+  conveyor is the sixth cut; R22 stays open (whole circuit, above).
 
 ## bridge and ccii_out (the core)
 
