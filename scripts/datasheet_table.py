@@ -42,6 +42,7 @@ def limit_text(row):
 # the analog top hold the drawn core (bridge, ccii_out) as its extraction.
 SIMULATED = {
     "cmp": "schematic (itov, comparator)",
+    "blk_balance": "schematic (ccii_in alone)",
     "logic": "logic (Icarus, around the model)",
     "flow": "logic (OpenROAD, routed)",
     "model": "extracted core + schematics, against the model",
