@@ -9,20 +9,21 @@ bridge: the bridge bias is set as a current (a replica of two diodes fed
 IB/2), passed from the output conveyor's Y to its X, and the bridge current is
 taken from its Z.
 
-Status: the whole specification is built. The core (bridge and output
-conveyor) is drawn in Magic Tcl, DRC clean, LVS matched, and every
-whole-circuit row simulates its extraction; the other cells are schematics.
-A real-number model, a self-checking logic bench with its reset test, and the
-trim logic's OpenROAD flow are in CI. Every binding row is met at tt, ss_cold
-and ff_hot but one, `imbalance` over mismatch (8 of 24 samples over 3 %),
-which stays on the pending list with its figure and recorded attempts: its
-dynamic part (the two half-waves parting at 500 kHz) is apportioned and
-mended in the input conveyor's fifth cut and guarded by the project row
-`imbalance_dynamic`; its static part, the two halves' mirror chains, waits
-for a balance trim. CI takes 28 min on 8 cores and about 135 core-minutes
-(see CI time). Release:
-see Release (the last `signoff run --release` ran on an earlier commit). The
-datasheet is doc/datasheet.md.
+Status: the whole specification is built, with the balance trim (design
+review R20 to R25): a 6-bit balance code BCODE that scales the input
+conveyor's Z- output, a balance test at +-2 uA in the input conveyor, the
+held-VOUT decision in itov, and the trim logic's balance phase. The core
+(bridge and output conveyor) is drawn in Magic Tcl, DRC clean, LVS matched,
+and every whole-circuit row simulates its extraction; the other cells are
+schematics. The binding row `imbalance` is now met over 24 samples at tt,
+ss_cold and ff_hot (0.08 to 2.33 %, limit 3 %; 0.11 to 4.49 % before). Two
+binding rows are not met, both on the pending list with their figures:
+`function` over mismatch (4 of 24 samples over 0.6656 V: the knob moves the
+positive half's gain alone, so the full-scale gain follows the negative
+half's, R22; the mean-holding half was built and not kept) and `model` at
+ff_hot (2.03 %, limit 2 %). CI takes 47.5 min on 8 cores and about 245
+core-minutes, over its 30 min and 200 core-minute aim (see CI time). No
+release: see Release. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -141,18 +142,16 @@ from the TRIM_EN edge, 956 us at 1 MHz; 59 flip-flops.
 
 ## Release
 
-`signoff run --release` ran on a clean clone of 6b2b83c (after its CI run),
-before ccii_out's fourth cut: signoff/core.toml SIGNOFF PASS;
-signoff/rectifier.toml SIGNOFF FAIL (exit 1) on two rows only, `function`
-(0.6142 to 0.6704 V over 24 samples then) and `imbalance` (0.24 to 5.07 %),
-both over mismatch on the extracted core; every other row, the four faults
-and every other check passed. The fourth cut (c33c564) meets `function`
-(0.6180 to 0.6545 V in CI); `--release` was not run again on it, nor on the
-input conveyor's fifth cut (18feef0). What stops a release now: `imbalance`
-over mismatch (0.11 to 4.49 %, limit 3 %, CI on 18feef0), which is
-not marked out of reach in the locked limits (only the lock's owner can mark
-a row so, with its three attempts' records); its figures, cause and
-attempts are in signoff/pending and notes/failures.md.
+`signoff run --release` was not run on this work's commits: the CI runs
+took the session's time, and two binding rows (`function`, `model`) fail
+without being marked out of reach, so its verdict would be a fail. The last
+release run, on 6b2b83c (before ccii_out's fourth cut), gave
+signoff/core.toml SIGNOFF PASS and signoff/rectifier.toml SIGNOFF FAIL on
+`function` and `imbalance`. What stops a release now: `function` over
+mismatch (0.6146 to 0.6742 V, R22) and `model` at ff_hot (2.03 %), both on
+signoff/pending with their figures and causes; neither is marked out of
+reach in the locked limits (only the lock's owner can mark a row so, with
+its three attempts' records).
 
 ## Commands
 
@@ -203,40 +202,36 @@ that failed is on `signoff/pending`.
 
 ## CI time (R10)
 
-Measured in the CI run on 18feef0 (`.ci/run` on a clean clone, 8 cores, empty
-HOME, nothing else running): 27.9 min wall (1675 s). Build, layout, the unit
-tests and the core's configuration (DRC, LVS, extraction, its row at three
-corners, its fault) took the first 1.9 min; then the rectifier's rows, 21.7
-min and about 115 core-minutes, from the start and end times of each run's
-files; then its four faults, 4.3 min (about 15 core-minutes). By bench (runs
-x corners and samples, core-minutes, longest run, when its runs started and
-ended in minutes from the rows' first run):
+Measured in the CI run on 835c93a (`.ci/run` on a clean clone, 8 cores,
+empty HOME, nothing else running): 47.5 min wall (14:33 to 15:20). Build,
+layout, the unit tests and the core's configuration took the first 2 min;
+then the rectifier's rows, 36.1 min and about 214 core-minutes, from the
+start and end times of each run's files; then its five faults, about 8 min
+(about 29 core-minutes). By bench (runs x corners and samples, core-minutes,
+longest run, when its runs started and ended in minutes from the rows' first
+run):
 
 | bench | runs | core-min | longest run | start .. end |
 |---|---|---|---|---|
-| main (whole IP, logic in d_cosim, 1.86 ms) | 3 + 24 samples | 56.2 | 2.5 min | 0.0 .. 8.3 |
-| lin (50 kHz and 1 MHz, 3 corners) | 6 | 36.4 | 12.0 min | 6.2 .. 21.6 |
-| cmp (30 samples at tt) | 30 | 9.6 | 0.4 min | 6.9 .. 9.3 |
-| xover (with its three operating points) | 3 | 5.6 | 2.0 min | 6.4 .. 8.7 |
-| loop_in, loop_out, loop_foot, startup | 12 | 2.9 | 0.3 min | 9.0 .. 9.6 |
-| model (command bench, 3 corners) | 3 | 2.3 | 0.8 min | 9.5 .. 10.3 |
-| flow (OpenROAD, one run) | 1 | 1.4 | 1.4 min | 9.5 .. 10.9 |
-| logic (Icarus, one run) | 1 | 0.4 | 0.4 min | 9.5 .. 9.9 |
+| main (whole IP, logic in d_cosim, 1.96 ms with the balance phase) | 3 + 24 samples | 114.6 | 5.1 min | 0.0 .. 16.8 |
+| lin (50 kHz and 1 MHz, 3 corners) | 6 | 54.4 | 17.9 min | 12.7 .. 36.1 |
+| cmp (30 samples at tt) | 30 | 12.9 | 0.6 min | 13.7 .. 17.4 |
+| xover (with its three operating points) | 3 | 7.1 | 2.6 min | 13.1 .. 15.9 |
+| model (command bench, 3 corners) | 3 | 9.0 | 3.2 min | 17.6 .. 20.9 |
+| blk_balance (64 codes, tt) | 1 | 5.7 | 5.7 min | 18.8 .. 24.5 |
+| loop_in, loop_out, loop_foot, startup | 12 | 6.2 | 1.0 min | 16.9 .. 18.6 |
+| flow (OpenROAD, one run) | 1 | 3.3 | 3.3 min | 17.8 .. 21.1 |
+| logic (Icarus, one run) | 1 | 1.0 | 1.0 min | 17.7 .. 18.8 |
 
-Inside 30 min and 200 core-minutes (about 135 in all). Still over the
-architecture's 10 min a run: the three 1 MHz linearity runs (a stretch row,
-12 min each), which start once the main runs are done (the sign-off
-command schedules by row, and that row comes last) and end the rows alone.
-main halved on b0573ef (122 to 62 core-minutes) once its 1 MHz clock became a
-sine that the logic's input bridge squares, running only through the reset
-and the search. A second CI run, on e7f1d28 (comments and docs only after
-18feef0, the same netlists and the same figures), took 31.3 min (1878 s, about
-140 core-minutes; every run 20 to 30 % slower than on 18feef0, with nothing
-else of this project running): the 30 min aim holds with little margin, and
-the wall is set by the 1 MHz linearity runs (13.0 min there, starting at
-minute 8). Shortening their records (architecture, 1 MHz, R30) is the next
-cut in CI time. The apportioning record (`make halves`, 75 runs) is outside
-CI: 11.5 min on 8 cores (commit ad87709).
+Over 30 min and over 200 core-minutes. The wall is set by the three 1 MHz
+linearity runs (a stretch row, up to 17.9 min each), which start once the
+main runs are done (the sign-off command schedules by row, and that row
+comes last). main doubled against 18feef0 (56 to 115 core-minutes): its
+record is 100 us longer and the balance phase's trials (state and code
+changes every few us) cost time steps. Shortening the 1 MHz linearity
+records (architecture, 1 MHz, R30) is the next cut in CI time; the main
+bench's share was not worked on. The earlier runs: 27.9 min on 18feef0,
+31.3 min on e7f1d28, 31.9 min on 1190afc (before the balance trim).
 
 ## Files
 
