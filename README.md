@@ -21,7 +21,9 @@ binding rows are not met, both on the pending list with their figures:
 `function` over mismatch (4 of 24 samples over 0.6656 V: the knob moves the
 positive half's gain alone, so the full-scale gain follows the negative
 half's, R22; the mean-holding half was built and not kept) and `model` at
-ff_hot (2.03 %, limit 2 %). CI takes 47.5 min on 8 cores and about 245
+ff_hot (2.03 %, limit 2 %: a fault of the model bench's own balance search,
+found after the CI run and mended on the branch wip-model-top, where the
+row reads 1.50 % at ff_hot; not yet in CI). CI takes 47.5 min on 8 cores and about 245
 core-minutes, over its 30 min and 200 core-minute aim (see CI time). No
 release: see Release. The datasheet is doc/datasheet.md.
 

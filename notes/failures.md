@@ -42,6 +42,17 @@ says otherwise.
   Fix (the sixth cut): the gate lines on VCN2K, a copy of the bias of their
   own; then BCODE 32 and 0.80 % at tt nominal, and over 24 samples the
   imbalance row met (doc/blocks.md, "Balance trim at the top").
+- **Model row missed at ff_hot with the balance trim in** (2.03 %, limit 2 %;
+  CI on 835c93a). The transistor top's op-point search for the model's
+  comparison (benches/model_top.sp) landed on BCODE 24 / 25 / 21 where the
+  trim in main lands on 31 / 30 / 30. Cause: model_top held BCODE at 0
+  through its test null, where trim_sar holds 32; B moves Z-'s rest current,
+  so the null was found for another rest and its residue read as a gain
+  difference in the balance. Fix, on the branch wip-model-top (4df6ab6, not
+  in the CI'd commit): BCODE at 32 through the test null; then model at
+  ff_hot 1.50 %, BCODE 29 (`signoff sim signoff/rectifier.toml model
+  --corner ff_hot`). The row and the model's planted fault stay on the
+  pending list until a CI run carries the fix.
 - **Function row missed on 4 of 24 samples with the balance trim in**
   (0.6146 to 0.6742 V, main over 3 corners x 8 samples on the netlists of
   11ac6a7; 0.6199 to 0.6560 V before the trim, CI on 18feef0, other draws).
