@@ -285,8 +285,10 @@ verdict), on signoff/pending with its figure and reason:
   positive half's gain alone, so the full-scale gain follows the negative
   half's (R22); the knob's mean-holding half was tried and not kept.
 - `model` at ff_hot: 2.03 % (limit 2 %, CI on 835c93a); the transistor top's
-  op-point search for the model's comparison lands 9 to 11 BCODE steps
-  below the trim's; with it, the model's planted fault can't be judged.
+  op-point search for the model's comparison landed 9 to 11 BCODE steps
+  below the trim's, as it held BCODE at 0 through its test null; with that
+  mended (branch wip-model-top, not yet in CI) the row reads 1.50 % at
+  ff_hot. While it fails, the model's planted fault can't be judged.
 - The crossing ff, 1.62 V, 70 C, res/cap low (not a row of the
   specification; pending as a crossing case): the output conveyor's Z copy
   error 0.83 % at VREC = 1.35 V (schematic, fourth cut).
