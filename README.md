@@ -233,7 +233,12 @@ record is 100 us longer and the balance phase's trials (state and code
 changes every few us) cost time steps. Shortening the 1 MHz linearity
 records (architecture, 1 MHz, R30) is the next cut in CI time; the main
 bench's share was not worked on. The earlier runs: 27.9 min on 18feef0,
-31.3 min on e7f1d28, 31.9 min on 1190afc (before the balance trim).
+31.3 min on e7f1d28, 31.9 min on 1190afc (before the balance trim). A second CI run, on d3f787f (the pending list takes `model` and the
+model's fault; balance_range at every corner; no netlist change): exit 0,
+signoff/core.toml SIGNOFF PASS, signoff/rectifier.toml SIGNOFF OPEN (every
+failure on the pending list: `function`, `model` at ff_hot, the fault
+dac_bit4_half_units), about 50 min (15:21 to 16:10). The commits after it
+change docs only.
 
 ## Files
 
