@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""errand-bridge: the figures of the lin, xover, halves, main, startup and blk_balance benches.
+"""errand-bridge: the figures of the lin, xover, halves, main, startup, imb_step and blk_balance benches.
 
 Each bench's deck writes its waveforms with ngspice's `wrdata` (one time
 column, a header of vector names) into its run folder; this script reads that
 file and prints the figures as `name = number`, the form the sign-off command
 judges. The xover and halves decks first write their three operating points
 (a DC sweep of VIN's level: its own header, `v-sweep` first), then append the
-transient under its own header. Anything missing, garbled or too short to
+transient under its own header; the imb_step deck writes two transients, each
+under its own header. Anything missing, garbled or too short to
 measure is an error: the script prints the reason and exits non-zero, and
 prints no figure.
 
@@ -15,6 +16,7 @@ prints no figure.
     python3 scripts/measure.py halves FILE    half-wave balance: imb_dc_pct, imb_500k_pct, dyn_pct, ...
     python3 scripts/measure.py main  FILE     main: trim_us, code_margin_lsb, imbalance_pct, ...
     python3 scripts/measure.py startup FILE   startup: ready_us
+    python3 scripts/measure.py imb_step FILE  the imbalance figure's time-step error: err_pct
     python3 scripts/measure.py hold  FILE     balance decision: kicks, droop, settling, thresholds
     python3 scripts/measure.py balance FILE   blk_balance: the balance code's step, range and
                                               monotonicity, the search's pick, the test's asymmetry
@@ -54,6 +56,11 @@ MAIN_BEFORE = (370e-6, 410e-6)    # offset window at the reset codes, input at V
 MAIN_AFTER = (1510e-6, 1550e-6)   # offset window after the search, SHORT released
 MAIN_IMBALANCE = (1720e-6, 1760e-6)  # 20 mV, 500 kHz from 1560 us: 20 whole periods
 MAIN_CARRIER = (1920e-6, 1960e-6)  # 200 mV, 50 kHz from 1760 us: two whole periods
+
+# imb_step: main's 500 kHz segment from rest, t = 0 to 200 us, run twice (main's step, then half
+# of it); the window is main's, 160 us into the segment.
+IMB_STEP_RECORD = 200e-6
+IMB_STEP_WINDOW = (160e-6, 200e-6)
 GAIN = 5.027                   # VOUT over the input peak's rectified mean: 0.64 / (0.2 * 2 / pi)
 LSB_V = 21.43e-9 * 51.4e3      # one DAC step at VOUT (I_LSB R2, typical), for trim settling
 
@@ -151,6 +158,15 @@ def read_op_and_tran(path):
         raise MeasureError(f"{path}: {len(starts)} table headers, not the operating points' and the transient's")
     op = _table(path, rows[:starts[1]], "v-sweep")
     return op, _transient(path, rows[starts[1]:])
+
+
+def read_transients(path, count):
+    """`count` transients from one file, each a wrdata table under its own header (`time` first)."""
+    rows = _rows(path)
+    starts = [k for k, (_, words) in enumerate(rows) if not _is_number(words[0])]
+    if len(starts) != count or starts[0] != 0:
+        raise MeasureError(f"{path}: {len(starts)} table headers, not {count} transients'")
+    return [_transient(path, rows[a:b]) for a, b in zip(starts, starts[1:] + [len(rows)])]
 
 
 def need(columns, *names):
@@ -451,6 +467,31 @@ def main(columns):
     }
 
 
+def largest_step(t, start, stop):
+    """The largest time step between the simulator's points inside [start, stop]."""
+    steps = [b - a for a, b in zip(t, t[1:]) if start <= a and b <= stop]
+    if not steps:
+        raise MeasureError(f"no time step between {start:g} and {stop:g} s")
+    return max(steps)
+
+
+def imb_step(runs):
+    """The imbalance of each run (main's step, then half of it) over the window, above the operating
+    point's level (the record's first point, VIN at VCM), and the signed figures' difference."""
+    figures, signed = {}, []
+    for name, columns in zip(("main_step", "half_step"), runs):
+        t, vin, vrec, vref = need(columns, "time", "vin", "vrec", "vref")
+        if t[0] != 0 or t[-1] < IMB_STEP_RECORD * (1 - 1e-6):
+            raise MeasureError(f"the {name} record spans {t[0]:g} to {t[-1]:g} s, not 0 to {IMB_STEP_RECORD:g} s")
+        rec = [a - b for a, b in zip(vrec, vref)]
+        p_pos, p_neg = half_wave_peaks(t, vin, rec, *IMB_STEP_WINDOW, rec[0])
+        signed.append(signed_imbalance_pct(p_pos, p_neg))
+        figures[f"imbalance_{name}_pct"] = abs(signed[-1])
+        figures[f"max_step_{name}_ns"] = 1e9 * largest_step(t, 0.0, IMB_STEP_RECORD)
+    figures["err_pct"] = abs(signed[0] - signed[1])
+    return figures
+
+
 def startup(columns):
     t, vout, vref, idd, vdd = need(columns, "time", "vout", "vref", "idd", "supply")
     end = t[-1]
@@ -719,7 +760,7 @@ def balance_bench(path):
 
 
 BENCHES = {"hold": hold, "lin": lin, "xover": xover, "halves": halves, "main": main, "startup": startup,
-           "balance": balance_bench}
+           "balance": balance_bench, "imb_step": imb_step}
 # the benches whose file holds the operating points' table before the transient's
 WITH_OP = ("xover", "halves")
 
@@ -734,6 +775,8 @@ def run(argv):
             figures = halves(*read_op_and_tran(argv[2]), os.environ.get("SIGNOFF_NCODE"))
         elif argv[1] == "balance":
             figures = balance_bench(argv[2])
+        elif argv[1] == "imb_step":
+            figures = imb_step(read_transients(argv[2], 2))
         elif argv[1] in WITH_OP:
             figures = BENCHES[argv[1]](*read_op_and_tran(argv[2]))
         else:

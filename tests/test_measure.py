@@ -556,6 +556,71 @@ class Startup(unittest.TestCase):
         self.assertNotIn("ready_us", out)
 
 
+def imb_step_run(p_pos, p_neg, step, zero=0.004):
+    """One imb_step transient: 20 mV peak at 500 kHz from t = 0 on VCM, points every `step`; VREC -
+    VREF rests `zero` above VREF (the first point) and peaks p_pos over the half periods with VIN
+    above VCM, p_neg below."""
+    t = grid(m.IMB_STEP_RECORD, step)
+    vin, vrec = [], []
+    for a in t:
+        s = math.sin(2 * math.pi * 500e3 * a)
+        vin.append(0.6 + 0.02 * s)
+        vrec.append(0.3 + zero + (p_pos if s > 0 else p_neg) * abs(s))
+    return {"time": t, "vin": vin, "vrec": vrec, "vref": [0.3] * len(t)}
+
+
+class ImbStep(unittest.TestCase):
+    def figures(self, first, second):
+        return m.imb_step(m.read_transients(write(None, table(first) + table(second)), 2))
+
+    def test_known_both_orders(self):
+        # 1.0 % at main's step, 0.6 % at half of it: 0.4 points; the same with the runs' halves swapped
+        # (signed figures -1.0 and -0.6), and 1.6 points where the sign flips between the runs
+        figures = self.figures(imb_step_run(0.100, 0.099, 20e-9), imb_step_run(0.100, 0.0994, 10e-9))
+        self.assertAlmostEqual(figures["imbalance_main_step_pct"], 1.0, delta=0.005)
+        self.assertAlmostEqual(figures["imbalance_half_step_pct"], 0.6, delta=0.005)
+        self.assertAlmostEqual(figures["err_pct"], 0.4, delta=0.005)
+        self.assertAlmostEqual(figures["max_step_main_step_ns"], 20.0, delta=1e-3)
+        self.assertAlmostEqual(figures["max_step_half_step_ns"], 10.0, delta=1e-3)
+        swapped = self.figures(imb_step_run(0.099, 0.100, 20e-9), imb_step_run(0.0994, 0.100, 10e-9))
+        self.assertAlmostEqual(swapped["err_pct"], 0.4, delta=0.005)
+        flipped = self.figures(imb_step_run(0.100, 0.099, 20e-9), imb_step_run(0.0994, 0.100, 10e-9))
+        self.assertAlmostEqual(flipped["err_pct"], 1.6, delta=0.005)
+
+    def test_largest_step_counts_one_long_step(self):
+        run = imb_step_run(0.1, 0.1, 10e-9)
+        k = len(run["time"]) // 2
+        for name in run:
+            del run[name][k]          # one 20 ns step in the middle of the segment
+        figures = self.figures(run, imb_step_run(0.1, 0.1, 5e-9))
+        self.assertAlmostEqual(figures["max_step_main_step_ns"], 20.0, delta=1e-3)
+
+    def test_peaks_above_the_first_point(self):
+        # the rest level is the record's first point: a 4 mV and a 40 mV rest give the same figures
+        a = self.figures(imb_step_run(0.1, 0.098, 10e-9), imb_step_run(0.1, 0.099, 5e-9))
+        b = self.figures(imb_step_run(0.1, 0.098, 10e-9, zero=0.04), imb_step_run(0.1, 0.099, 5e-9, zero=0.04))
+        self.assertAlmostEqual(a["err_pct"], b["err_pct"], places=6)
+        self.assertAlmostEqual(a["err_pct"], 1.0, delta=0.005)
+
+    def test_one_transient_fails(self):
+        code, out = cli("imb_step", write(imb_step_run(0.1, 0.1, 10e-9)))
+        self.assertEqual(code, 1)
+        self.assertNotIn("err_pct", out)
+
+    def test_short_second_run_fails(self):
+        short = imb_step_run(0.1, 0.1, 5e-9)
+        keep = sum(1 for a in short["time"] if a <= 150e-6)
+        short = {name: values[:keep] for name, values in short.items()}
+        with self.assertRaises(m.MeasureError):
+            self.figures(imb_step_run(0.1, 0.1, 10e-9), short)
+
+    def test_garbled_fails(self):
+        text = table(imb_step_run(0.1, 0.1, 20e-9)) + "time vin vrec vref\n0 0.6 0.304 0.3\n1e-9 0.6 nan? 0.3\n"
+        code, out = cli("imb_step", write(None, text))
+        self.assertEqual(code, 1)
+        self.assertNotIn("err_pct", out)
+
+
 def hold_record(vos=0.4e-3, common=0.1e-3, kick=-0.03e-3, kicks=None, settle=-0.02e-3, strobe_kick=0.01e-3,
                 droop_per_us=-2e-6, cref_kick=0.9e-3, r24_kick=7e-3, end=671e-6):
     """A balance-decision record on the blk_hold schedule: V_N 0.42 V, the zero state at 0.32 V; the
