@@ -23,7 +23,7 @@ real-number model (`model/rectifier_model.sv`, doc/model.md).
 | VDD, VSS | supply | 1.62 .. 1.98 V, 0 V | one supply; VSS is the only substrate tie |
 | VIN | analog in | VCM +- 0.2 V | the carrier; the bench drives it through 1 kOhm |
 | VCM | analog in | 0.60 V | input common level (R1's return), from a low-impedance reference (10 Ohm in the benches) |
-| VREF | analog in | 0.30 V | output reference (R2, Cf, the comparator's other input) |
+| VREF | analog in | 0.30 V | output reference (R2, Cf, the comparator's other input); sinks I_TR (10 uA) and R2's current (up to VREC's full scale over R2, 1.05 V / 50.8 kOhm, about 21 uA), so it needs a low-impedance source (10 Ohm in the benches) |
 | IREF | analog in | 1.0 uA sunk from the pin | bias reference; every bias current is a copy |
 | VOUT | analog out | VREF .. VREF + 0.7 V | the rectified mean, Rf-Cf filtered (tau 14 us); 2 pF load, no DC load |
 | VREC | analog out | VREF .. VREF + 1.05 V | the unfiltered rectified voltage (R2's top) |
@@ -51,7 +51,7 @@ reports TRIM_DONE and the codes (CODE, NCODE, BCODE readback).
 | temperature | 0 C | 27 C | 70 C |
 | carrier amplitude (peak) | 2 mV | | 200 mV |
 | carrier frequency | | 50 kHz | 500 kHz (crossover row); 1 MHz is a stretch row, not met |
-| CLK (trim logic) | | 1 MHz | |
+| CLK (trim logic) | 0.956 MHz (the search's 956 periods within 1 ms) | 1 MHz | 1 MHz (the highest rate at which the search has been run) |
 | IREF | | 1.0 uA | |
 
 Corners of the sign-off: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C,
