@@ -10,6 +10,7 @@
 *   1560 us      20 mV peak, 500 kHz on VIN (at a zero crossing)
 *   1720-1760 us 20 whole periods: VREC's half-wave peaks above the
 *                after-window level                         -> imbalance_pct
+*                (the segment's largest time step         -> imb_step_max_ns)
 *   1760 us      200 mV peak, 50 kHz (at a zero crossing)
 *   1920-1960 us two whole periods: mean of VOUT - VREF     -> vout_fs_v
 *                mean VDD current                          -> idd_ua
@@ -78,9 +79,16 @@ rb3 bcode3 b3 1k
 rb2 bcode2 b2 1k
 rb1 bcode1 b1 1k
 rb0 bcode0 b0 1k
-* 100 ns max step: 20 points a period of the 500 kHz segment at least; the
-* measurement refines each half-wave's peak by a parabola through the largest
-* sample and its neighbours (within about 0.01% of a sine's peak at this step)
+* The time step: 100 ns at most, but over the 500 kHz segment (1560 to
+* 1760 us), where the step pacer (pacer.sp, from 1559 to 1761 us) holds it
+* under 10 ns: the half-wave peaks need that step (row imbalance_step_error
+* compares the segment at this step and at half of it, imb_step), and main
+* prints its largest step there (row imbalance_max_step). The measurement
+* refines each half-wave's peak by a parabola through the largest sample
+* and its neighbours.
+.include pacer.sp
+vpace pace_en 0 pwl(0 0 1559u 0 1559.01u 1 1761u 1 1761.01u 0)
+xpace pace_en step_pacer f={pace_f}
 .tran 2n 1960u 0 100n
 .control
 set num_threads=1

@@ -55,6 +55,7 @@ MAIN_TRIM_EN = 410e-6             # TRIM_EN rises, 400 us after VDD reached 90% 
 MAIN_BEFORE = (370e-6, 410e-6)    # offset window at the reset codes, input at VCM
 MAIN_AFTER = (1510e-6, 1550e-6)   # offset window after the search, SHORT released
 MAIN_IMBALANCE = (1720e-6, 1760e-6)  # 20 mV, 500 kHz from 1560 us: 20 whole periods
+MAIN_FINE = (1560e-6, 1760e-6)   # the 500 kHz segment, where the deck's step pacer runs
 MAIN_CARRIER = (1920e-6, 1960e-6)  # 200 mV, 50 kHz from 1760 us: two whole periods
 
 # imb_step: main's 500 kHz segment from rest, t = 0 to 200 us, run twice (main's step, then half
@@ -464,6 +465,7 @@ def main(columns):
         "p_pos_v": p_pos,
         "p_neg_v": p_neg,
         "imbalance_pct": imbalance_pct(p_pos, p_neg),
+        "imb_step_max_ns": 1e9 * largest_step(t, *MAIN_FINE),
     }
 
 

@@ -336,6 +336,17 @@ class Benches(unittest.TestCase):
         self.assertLess(figures["imbalance_pct"], 0.1)
         self.assertAlmostEqual(figures["p_pos_v"], 0.1, delta=0.001)
         self.assertLess(figures["before_drift_mv"], 1e-9)
+        self.assertAlmostEqual(figures["imb_step_max_ns"], 20.0, delta=1e-3)
+
+    def test_main_segment_step(self):
+        # a 60 ns step inside the 500 kHz segment counts; one outside it (in the 50 kHz carrier) does not
+        for at, expect in ((1600e-6, 60.0), (1800e-6, 20.0)):
+            record = self.main_record(lambda a: 0.3, 1200e-6, [0] * 6)
+            k = min(range(len(record["time"])), key=lambda i: abs(record["time"][i] - at))
+            for name in record:
+                del record[name][k:k + 2]
+            figures = m.main(m.read_wrdata(write(record)))
+            self.assertAlmostEqual(figures["imb_step_max_ns"], expect, delta=1e-3)
 
     def test_main_imbalance_both_orders(self):
         def vout(a):

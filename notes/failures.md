@@ -53,6 +53,34 @@ says otherwise.
   ff_hot 1.50 %, BCODE 29 (`signoff sim signoff/rectifier.toml model
   --corner ff_hot`). The row and the model's planted fault stay on the
   pending list until a CI run carries the fix.
+- **The imbalance figures were the main bench's time-step error** (issue
+  22). main read its 500 kHz window at its 100 ns maximum step (20 points a
+  period); the deck's comment had checked only how well the parabola finds a
+  sampled sine's peak at that step, not how far the circuit's own solution
+  is off at it. The row imbalance_step_error (imb_step: the same segment on
+  the analog top at the reset codes, at main's step and at half of it) read
+  0.68 / 1.44 / 0.17 points at tt / ss_cold / ff_hot at 100 ns against 50 ns
+  (limit 0.1; 1.16 / 2.32 / 1.72 % against 0.48 / 0.87 / 1.55 %), so CI on
+  835c93a's 0.08 to 2.33 % over 24 samples, its nominal 0.38 / 1.85 / 0.13 %
+  and the statement that the nominal ss_cold figure was past the budget's
+  1 % were not the circuit's. Fix: the step pacer (benches/pacer.sp) holds
+  the step under 10 ns over the 500 kHz segment alone, and main prints its
+  largest step there (row imbalance_max_step). Tried and not kept: source
+  breakpoints (a pulse source every 25 ns: the step after each breakpoint is
+  cut to a tenth and to order one, four steps a breakpoint, 35,166 points
+  and a largest step of 13.3 ns over 200 us); XSPICE's triangle oscillator,
+  whose corners are temporary breakpoints (57,651 points, largest 7.0 ns);
+  a second transient in main's deck at a 10 ns maximum step after the trim
+  (ngspice hangs in d_cosim's second start); a 10 ns maximum step over the
+  whole run (196,000 steps at least). The pacer's step halves with any
+  event-driven element in the netlist (main has the logic's bridges; an RC
+  alone with an idle adc_bridge: 6,350 points against 2,900 at 6 MHz), so
+  pace_f is 3 MHz and imb_step carries an idle adc_bridge. Scratch runs at
+  ss_cold on the top at the reset codes, 200 us (`signoff sim` on scratch
+  decks, extracted core): -2.32 % at 100 ns, -1.074 % at 10 ns, -1.078 %
+  at 4 ns, -1.069 % with the pacer at 6 MHz without an event-driven
+  element (largest step 9.08 ns). Cost: main's 500 kHz segment went from
+  about 5,300 points to about 32,000.
 - **Function row missed on 4 of 24 samples with the balance trim in**
   (0.6146 to 0.6742 V, main over 3 corners x 8 samples on the netlists of
   11ac6a7; 0.6199 to 0.6560 V before the trim, CI on 18feef0, other draws).
