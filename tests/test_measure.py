@@ -423,10 +423,10 @@ class Benches(unittest.TestCase):
         self.assertEqual(figures["code_margin_lsb"], 31)
 
 
-def halves_tran(p_pos, p_neg, zero=0.004, end=m.HALVES_RECORD):
-    """The halves transient: 20 mV peak at 500 kHz from t = 0 on VCM; VREC - VREF rests `zero` above
-    VREF and peaks p_pos over the half periods with VIN above VCM, p_neg below."""
-    t = grid(end, 10e-9)
+def halves_tran(p_pos, p_neg, zero=0.004, end=m.HALVES_RECORD, step=10e-9):
+    """The halves transient: 20 mV peak at 500 kHz from t = 0 on VCM, points every `step`; VREC - VREF
+    rests `zero` above VREF and peaks p_pos over the half periods with VIN above VCM, p_neg below."""
+    t = grid(end, step)
     vin, vrec = [], []
     for a in t:
         s = math.sin(2 * math.pi * 500e3 * a)
@@ -568,16 +568,8 @@ class Startup(unittest.TestCase):
 
 
 def imb_step_run(p_pos, p_neg, step, zero=0.004):
-    """One imb_step transient: 20 mV peak at 500 kHz from t = 0 on VCM, points every `step`; VREC -
-    VREF rests `zero` above VREF (the first point) and peaks p_pos over the half periods with VIN
-    above VCM, p_neg below."""
-    t = grid(m.IMB_STEP_RECORD, step)
-    vin, vrec = [], []
-    for a in t:
-        s = math.sin(2 * math.pi * 500e3 * a)
-        vin.append(0.6 + 0.02 * s)
-        vrec.append(0.3 + zero + (p_pos if s > 0 else p_neg) * abs(s))
-    return {"time": t, "vin": vin, "vrec": vrec, "vref": [0.3] * len(t)}
+    """One imb_step transient: the halves transient over imb_step's record (the first point is the rest)."""
+    return halves_tran(p_pos, p_neg, zero, m.IMB_STEP_RECORD, step)
 
 
 class ImbStep(unittest.TestCase):
