@@ -15,15 +15,17 @@ conveyor's Z- output, a balance test at +-2 uA in the input conveyor, the
 held-VOUT decision in itov, and the trim logic's balance phase. The core
 (bridge and output conveyor) is drawn in Magic Tcl, DRC clean, LVS matched,
 and every whole-circuit row simulates its extraction; the other cells are
-schematics. The binding row `imbalance` is now met over 24 samples at tt,
-ss_cold and ff_hot (0.08 to 2.33 %, limit 3 %; 0.11 to 4.49 % before). Two
+schematics. The binding row `imbalance` is met over 24 samples at tt,
+ss_cold and ff_hot (0.02 to 2.40 %, limit 3 %), read with main's 500 kHz
+segment under 10 ns a step (8.8 ns at most: row imbalance_max_step; the
+step's error 0.004 points at most: row imbalance_step_error). Two
 binding rows are not met, both on the pending list with their figures:
 `function` over mismatch (4 of 24 samples over 0.6656 V: the knob moves the
 positive half's gain alone, so the full-scale gain follows the negative
 half's, R22; the mean-holding half was built and not kept) and `model` at
 ff_hot (2.03 %, limit 2 %: a fault of the model bench's own balance search,
 found after the CI run and mended on the branch wip-model-top, where the
-row reads 1.50 % at ff_hot; not yet in CI). CI takes 47.5 min on 8 cores and about 245
+row reads 1.50 % at ff_hot; not yet in CI). CI takes 86 min on 8 cores and about 566
 core-minutes, over its 30 min and 200 core-minute aim (see CI time). No
 release: see Release. The datasheet is doc/datasheet.md.
 
@@ -64,14 +66,12 @@ comparator); the levels above are SPICE (`blocks/core.spice`,
 ## Table of results
 
 From the CI run (`.ci/run` on a clean clone, empty HOME, `signoff run` on
-both configurations) on commit 835c93a (2026-12-25): signoff/core.toml
-SIGNOFF PASS; signoff/rectifier.toml SIGNOFF FAIL, exit 2 (47.5 min): `function`
-fails on the pending list, and `model` fails at ff_hot, which was not on it,
-so the model's planted fault could not be judged; the pending list then
-took both (the commits after 835c93a change signoff/pending,
-one row's corners and docs only, no netlist; CI on the final commit: see CI
-time). The mismatch samples are other draws than in earlier runs with the
-same seeds (new devices move the fixed-seed sequence).
+both configurations) on commit 64eb75a (2026-12-26): exit 0 (86 min);
+signoff/core.toml SIGNOFF PASS; signoff/rectifier.toml SIGNOFF OPEN: all
+that failed is on the pending list (`function`, `model` at ff_hot, and the
+model's planted fault, which can't be judged while its row fails). The
+netlists are those of 835c93a; main now reads its 500 kHz segment under
+10 ns a step (the step pacer, benches/pacer.sp).
 Simulated: the drawn core (bridge, ccii_out) as its capacitance-only
 extraction, the other cells as schematics ("extracted core" below); cmp
 simulates the itov and comparator schematics; blk_balance the input
@@ -84,14 +84,14 @@ figures are nominal.
 |---|---|---|---|---|---|
 | function_tt: VOUT - VREF at 200 mV, 50 kHz, trimmed | 0.6272..0.6528 V | 0.6383 | | | met |
 | function (8 samples) | 0.6144..0.6656 V | 0.6179..0.6718 | 0.6186..0.6742 | 0.6146..0.6606 | missed: 4 of 24 over (pending, R22) |
-| trim_time | <= 1000 us | 955.4 | 956.0 | 955.4 | met |
+| trim_time | <= 1000 us | 955.4 | 956.1 | 955.4 | met |
 | supply_current | <= 150 uA | 125.2 | | | met |
 | offset (after trim, 8 samples) | -1..1 mV | -0.14..0.32 | -0.14..0.21 | -0.12..0.38 | met |
 | offset_untrimmed (printed, 8 samples) | | -1.05..4.47 | -0.99..5.33 | -1.01..3.62 | printed |
 | trim_range (8 samples) | >= 1 LSB | 13..30 | 11..31 | 15..30 | met |
 | linearity, 50 kHz | <= 1 % FS | 0.28 | 0.34 | 0.26 | met |
 | crossover | <= 3 % | 0.06 | 0.09 | 0.03 | met |
-| imbalance (after the whole trim, 8 samples) | <= 3 % | 0.14..1.50 | 0.11..1.25 | 0.08..2.33 | met |
+| imbalance (after the whole trim, 8 samples) | <= 3 % | 0.07..1.35 | 0.08..1.26 | 0.02..2.40 | met |
 | comparator_offset (sigma, 30 samples at tt, schematic) | <= 1.5 mV | 0.61 | | | met |
 | stability_in (phase margin) | >= 45 deg | 56.5 | 57.6 | 50.9 | met |
 | stability_out (phase margin) | >= 45 deg | 55.6 | 63.8 | 47.4 | met |
@@ -105,28 +105,30 @@ figures are nominal.
 | offset_stretch (stretch, 8 samples) | -0.5..0.5 mV | -0.14..0.32 | -0.14..0.21 | -0.12..0.38 | met |
 | imbalance_reset (project row: xover, reset codes, no null) | <= 3 % | 0.64 | 1.12 | 1.69 | met |
 | imbalance_dynamic (project row: xover, the 500 kHz imbalance less the +-20 mV DC one, reset codes) | <= 0.5 % | 0.47 | 0.24 | 0.37 | met |
-| balance_range (project row: BCODE's margin to the nearer end, 8 samples; at tt only in this run) | >= 1 LSB | 21..31 | | | met |
+| imbalance_step_error (project row: imb_step, main's 500 kHz segment at main's step against half of it, points of %) | <= 0.1 % | 0.0042 | 0.0030 | 0.0016 | met |
+| imbalance_max_step (project row: main's largest step over its 500 kHz segment, 8 samples) | <= 10 ns | 8.65..8.78 | 8.65..8.78 | 8.65..8.78 | met |
+| balance_range (project row: BCODE's margin to the nearer end, 8 samples) | >= 1 LSB | 21..31 | 16..30 | 23..31 | met |
 | balance_step (project row: blk_balance, the knob's largest step of G+ - G-) | <= 0.5 % | 0.445 | | | met |
 | balance_monotonic (project row: blk_balance, steps not rising) | 0 | 0 | | | met |
 | balance_test_symmetry (project row: blk_balance, the test currents' largest asymmetry) | <= 0.2 % | 0.006 | | | met |
 | vcd_min (project row: lowest C/D node at 200 mV, lin) | >= 0.2 V | 0.300 | 0.314 | 0.277 | met |
-| before_settled (project row: VOUT drift before the search) | <= 0.05 mV | 3e-08 | 1.3e-07 | 8e-09 | met |
+| before_settled (project row: VOUT drift before the search) | <= 0.05 mV | 3.2e-08 | 1.3e-07 | 1.1e-08 | met |
 | lin_settled (project row) | <= 0.05 % FS | 0.0008 | 0.0147 | 0.0007 | met |
 | xover_settled (project row) | <= 0.3 % | 0.0062 | 0.0052 | 0.0060 | met |
 | core_copy (signoff/core.toml: the core alone, Z copy error, extracted) | <= 0.3 % | 0.083 | 0.195 | 0.075 | met |
 
-BCODE, nominal 31 / 30 / 30, over the samples 23 to 47 (main, same run; the
-margin at ss_cold and ff_hot 16 and 23, printed by main, the row judged tt
-alone in this run). Drawn core (signoff/core.toml, same run): DRC clean in
+BCODE, nominal 31 / 30 / 30, over the samples 23 to 47 (main, same run).
+Drawn core (signoff/core.toml, same run): DRC clean in
 KLayout's and Magic's rules, LVS matched, bridge 1199 um2, ccii_out 13311
 um2; doc/layout_bridge.png, doc/layout_ccii_out.png. Planted faults: `layout_z_finger_on_x` caught by LVS of
 ccii_out, `zn_sink_extra_finger` by imbalance_reset, `f2_split_swapped` by
-imbalance_dynamic, `knob_bit5_half_units` (new) by balance_monotonic,
+imbalance_dynamic, `knob_bit5_half_units` by balance_monotonic,
 `offset_keep_polarity` by the logic bench; `dac_bit4_half_units` could not
 be judged, as its row (model) fails without it (pending).
 
 Other figures of the same run (no row): nominal imbalance after the trim
-0.38 / 1.85 / 0.13 % at tt / ss_cold / ff_hot; the supply current 110.5 /
+0.30 / 1.78 / 0.19 % at tt / ss_cold / ff_hot (NCODE 31 / 32 / 30); the
+supply current 110.5 /
 125.2 / 137.1 uA at ss_cold / tt / ff_hot. Block figures (schematic unless
 a line says extracted, `signoff sim`) are in doc/blocks.md (the balance
 knob and test: "Half-wave balance: the balance code and the balance test";
@@ -159,8 +161,9 @@ its three attempts' records).
 
     make          netlists every schematic (xschem), compiles the trim logic
                   (Icarus, for ngspice's d_cosim) and draws the core, then
-                  runs the main bench at tt (nominal and 8 samples, about 9
-                  min on 2 cores here; SIM_J=N passes -j N to signoff sim)
+                  runs the main bench at tt (nominal and 8 samples, 10 to
+                  16 min a run on one core, CI on 64eb75a; SIM_J=N passes
+                  -j N to signoff sim)
                   and prints its figures and rows (they say "on the
                   schematic", though bridge and ccii_out run as their
                   extraction). scripts/sim_verdict.py then prints one
@@ -204,41 +207,39 @@ that failed is on `signoff/pending`.
 
 ## CI time (R10)
 
-Measured in the CI run on 835c93a (`.ci/run` on a clean clone, 8 cores,
-empty HOME, nothing else running): 47.5 min wall (14:33 to 15:20). Build,
-layout, the unit tests and the core's configuration took the first 2 min;
-then the rectifier's rows, 36.1 min and about 214 core-minutes, from the
-start and end times of each run's files; then its five faults, about 8 min
-(about 29 core-minutes). By bench (runs x corners and samples, core-minutes,
-longest run, when its runs started and ended in minutes from the rows' first
-run):
+Measured in the CI run on 64eb75a (`.ci/run` on a clean clone, 8 cores,
+empty HOME, nothing else running): 86 min wall (02:17 to 03:43), about 566
+core-minutes (user time). Build, layout, the unit tests and the core's
+configuration took the first 2.5 min; then the rectifier's rows, 74 min and
+about 532 core-minutes, from the start and end times of each run's files;
+then its five faults, about 10 min. By bench (runs x corners and samples,
+core-minutes, longest run, when its runs started and ended in minutes from
+the rows' first run):
 
 | bench | runs | core-min | longest run | start .. end |
 |---|---|---|---|---|
-| main (whole IP, logic in d_cosim, 1.96 ms with the balance phase) | 3 + 24 samples | 114.6 | 5.1 min | 0.0 .. 16.8 |
-| lin (50 kHz and 1 MHz, 3 corners) | 6 | 54.4 | 17.9 min | 12.7 .. 36.1 |
-| cmp (30 samples at tt) | 30 | 12.9 | 0.6 min | 13.7 .. 17.4 |
-| xover (with its three operating points) | 3 | 7.1 | 2.6 min | 13.1 .. 15.9 |
-| model (command bench, 3 corners) | 3 | 9.0 | 3.2 min | 17.6 .. 20.9 |
-| blk_balance (64 codes, tt) | 1 | 5.7 | 5.7 min | 18.8 .. 24.5 |
-| loop_in, loop_out, loop_foot, startup | 12 | 6.2 | 1.0 min | 16.9 .. 18.6 |
-| flow (OpenROAD, one run) | 1 | 3.3 | 3.3 min | 17.8 .. 21.1 |
-| logic (Icarus, one run) | 1 | 1.0 | 1.0 min | 17.7 .. 18.8 |
+| main (whole IP, logic in d_cosim, 1.96 ms, the 500 kHz segment under 10 ns a step) | 3 + 24 samples | 355.1 | 16.2 min | 0.0 .. 51.4 |
+| lin (50 kHz and 1 MHz, 3 corners) | 6 | 73.4 | 23.5 min | 39.5 .. 74.0 |
+| imb_step (the segment twice, 3 corners) | 3 | 45.5 | 16.2 min | 51.4 .. 68.0 |
+| cmp (30 samples at tt) | 30 | 15.4 | 0.7 min | 41.9 .. 47.6 |
+| xover (with its three operating points) | 3 | 14.7 | 5.2 min | 40.7 .. 46.3 |
+| model (command bench, 3 corners) | 3 | 10.8 | 3.8 min | 48.4 .. 52.4 |
+| blk_balance (64 codes, tt) | 1 | 6.0 | 6.0 min | 52.4 .. 58.3 |
+| loop_in, loop_out, loop_foot, startup | 12 | 7.0 | 1.4 min | 47.3 .. 49.8 |
+| flow (OpenROAD, one run) | 1 | 3.3 | 3.3 min | 49.8 .. 53.0 |
+| logic (Icarus, one run) | 1 | 1.0 | 1.0 min | 48.9 .. 49.8 |
 
-Over 30 min and over 200 core-minutes. The wall is set by the three 1 MHz
-linearity runs (a stretch row, up to 17.9 min each), which start once the
-main runs are done (the sign-off command schedules by row, and that row
-comes last). main doubled against 18feef0 (56 to 115 core-minutes): its
-record is 100 us longer and the balance phase's trials (state and code
-changes every few us) cost time steps. Shortening the 1 MHz linearity
-records (architecture, 1 MHz, R30) is the next cut in CI time; the main
-bench's share was not worked on. The earlier runs: 27.9 min on 18feef0,
-31.3 min on e7f1d28, 31.9 min on 1190afc (before the balance trim). A second CI run, on d3f787f (the pending list takes `model` and the
-model's fault; balance_range at every corner; no netlist change): exit 0,
-signoff/core.toml SIGNOFF PASS, signoff/rectifier.toml SIGNOFF OPEN (every
-failure on the pending list: `function`, `model` at ff_hot, the fault
-dac_bit4_half_units), about 50 min (15:21 to 16:10). The commits after it
-change docs only.
+Over 30 min and over 200 core-minutes, by far. main's runs, 10 to 16 min
+each, fill all 8 cores for the first 51 min: its 500 kHz segment holds
+about 32,000 points under the step pacer against about 5,300 at the 100 ns
+step (main had 115 core-minutes on 835c93a). Then the three 1 MHz
+linearity runs (a stretch row, up to 23.5 min each) and imb_step (16 min
+each) set the wall. Cuts not yet made: the 1 MHz linearity records
+(architecture, 1 MHz, R30), and main's 500 kHz segment, whose 160 us of
+settling now run at the fine step. The earlier runs: 47.5 min on 835c93a
+and about 50 min on d3f787f (the 500 kHz segment at 100 ns), 27.9 min on
+18feef0, 31.3 min on e7f1d28, 31.9 min on 1190afc (before the balance
+trim). The commits after 64eb75a change docs only.
 
 ## Files
 
@@ -251,13 +252,17 @@ layout/core.tcl           the drawn core: bridge and ccii_out from the kit's
 blocks/rectifier.spice    the analog top, six blocks wired (two comparators)
 benches/*.sp              ngspice decks: main lin xover halves cmp ncmp startup
                           noise loop_in loop_out loop_foot (loop_probe.sp,
-                          shared), each block's shortest bench blk_*.sp
+                          shared), imb_step (the imbalance figure's time-step
+                          error), each block's shortest bench blk_*.sp
                           (blk_balance: the balance knob and test; blk_hold:
                           the balance decision in itov); sources.sp
                           (bench current sources with output resistance and
-                          compliance), refs.sp, fixture.sp, logic_c0.sp
+                          compliance), refs.sp, fixture.sp, logic_c0.sp,
+                          pacer.sp (the step pacer: main's 500 kHz segment
+                          under 10 ns a step)
 scripts/measure.py        the figures of main, lin, xover, halves, startup,
-                          blk_balance and blk_hold; tests/test_measure.py
+                          imb_step, blk_balance and blk_hold;
+                          tests/test_measure.py
 scripts/sim_verdict.py    make's exit status from signoff sim's row lines
                           and signoff/pending; tests/test_sim_verdict.py
 rtl/trim_sar.sv           the trim search: test null, balance (two searches),

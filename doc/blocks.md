@@ -530,29 +530,34 @@ and ff_hot, the main bench (the top and the logic are not wired yet).
 
 ### Balance trim at the top (the sixth cut, itov's hold, trim_sar)
 
-The whole trim at the analog top with the logic in d_cosim: `signoff sim
-signoff/rectifier.toml main --corner tt,ss_cold,ff_hot -j 5` on the
-netlists of commit 11ac6a7 (the drawn core as its extraction, the other
-cells as schematics), nominal and 8 fixed-seed samples at each corner:
+The whole trim at the analog top with the logic in d_cosim: the main bench in
+the CI run on 64eb75a (`signoff run signoff/rectifier.toml`; the drawn core
+as its extraction, the other cells as schematics; the netlists of 835c93a),
+nominal and 8 fixed-seed samples at each corner. main reads its 500 kHz
+segment under 10 ns a step (the step pacer; largest step 8.65 to 8.78 ns,
+row imbalance_max_step); at that step and at half of it the imbalance moves
+0.004 / 0.003 / 0.002 points (imb_step, row imbalance_step_error, same run):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| imbalance after the whole trim, nominal (%) | 0.38 | 1.85 | 0.13 |
-| imbalance, 8 samples (%) | 0.14 .. 1.50 | 0.11 .. 1.25 | 0.08 .. 2.33 |
-| BCODE, nominal / over 8 samples | 31 / 26 .. 42 | 30 / 23 .. 47 | 30 / 24 .. 40 |
+| imbalance after the whole trim, nominal (%) | 0.30 | 1.78 | 0.19 |
+| imbalance, 8 samples (%) | 0.07 .. 1.35 | 0.08 .. 1.26 | 0.02 .. 2.40 |
+| NCODE / BCODE, nominal | 31 / 31 | 32 / 30 | 30 / 30 |
+| BCODE over 8 samples | 26 .. 42 | 23 .. 47 | 24 .. 40 |
 | BCODE's margin to the nearer end, least over 8 samples | 21 | 16 | 23 |
-| trim time, nominal (us) | 955.4 | 956.0 | 955.4 |
-| function, VOUT - VREF at 200 mV, nominal / 8 samples (V) | 0.6384 / 0.6179 .. 0.6718 | 0.6345 / 0.6186 .. 0.6742 | 0.6352 / 0.6146 .. 0.6606 |
+| trim time, nominal (us) | 955.4 | 956.1 | 955.4 |
+| function, VOUT - VREF at 200 mV, nominal / 8 samples (V) | 0.6383 / 0.6179 .. 0.6718 | 0.6345 / 0.6186 .. 0.6742 | 0.6352 / 0.6146 .. 0.6606 |
 | offset after trim, 8 samples (mV) | -0.14 .. 0.32 | -0.14 .. 0.21 | -0.12 .. 0.38 |
 | supply current, nominal (uA) | 125.2 | 110.5 | 137.1 |
 
-The imbalance row is met on all 24 samples (the fifth cut without the trim:
-0.11 to 4.49 %, 8 outside). The function row is not: 4 of 24 samples lie
-over 0.6656 V, the knob moving only G+ (R22; the seventh cut below tried the
-mean-holding half). Nominal at ss_cold the imbalance is 1.85 % (0.55 %
-before the trim, with BCODE at 32), past the budget's 1 % nominal part; it
-was not apportioned (DC against 500 kHz at the found code was not run). The CI run's figures are in the
-README.
+The imbalance row is met on all 24 samples. The function row is not: 4 of
+24 samples lie over 0.6656 V, the knob moving only G+ (R22; the seventh cut
+below tried the mean-holding half). Nominal at ss_cold the imbalance is
+1.78 %, past the budget's 1 % nominal part; it was not apportioned here (DC
+against 500 kHz at the found codes was not run). The same top with NCODE 31
+in place of the 32 found read 0.11 % (issue 22's run at a 4 ns step, not a
+project bench); one null step is about 1.4 % at the 2 uA peak. The CI run's
+figures are in the README.
 
 ### The mean over the balance code (ccii_in seventh cut, not kept)
 

@@ -24,7 +24,7 @@ write-up (doc/design_review.rst).
 | R7 | Crossover and imbalance could pass on sign alone. | scripts/measure.py: absolute values, imbalance over max(p+, p-); tests both orders. | Tests pass (30), main's imbalance included; each half-wave's peak refined by a parabola through its largest sample (tested). |
 | R8 | trim_us could not fail. | TRIM_EN to the later of TRIM_DONE and VOUT within LSB/2; tested with a late-settling VOUT. | `trim_time` 878.6 to 882.3 us over the 24 samples and the nominal runs: met. |
 | R9 | SAR trials from C0 miss targets in 32-48. | rtl/trim_sar.sv clears each code, then one trial bit at a time, in both phases. | Built; codes 22 to 42 and null codes 17 to 41 reached in the main runs. The committed logic bench comes with the model (pending: logic_bench). |
-| R10 | CI time did not add up. | README's CI table from the CI run's log. | See the README (CI time): the CI run on 18feef0 (the input conveyor's fifth cut, the new row and fault) took 27.9 min wall on 8 cores, about 135 core-minutes (27.7 min and about 130 on c33c564; 23.8 min and 120 on b0573ef; 35.2 and 188 before main's clock change); the 1 MHz linearity runs (stretch) take 12 min, over the 10 min a run that the architecture asks. |
+| R10 | CI time did not add up. | README's CI table from the CI run's log. | See the README (CI time): 86 min wall and about 566 core-minutes on 64eb75a, main 355 of them with its 500 kHz segment under 10 ns a step (47.5 min on 835c93a). Before: the CI run on 18feef0 (the input conveyor's fifth cut, the new row and fault) took 27.9 min wall on 8 cores, about 135 core-minutes (27.7 min and about 130 on c33c564; 23.8 min and 120 on b0573ef; 35.2 and 188 before main's clock change); the 1 MHz linearity runs (stretch) take 12 min, over the 10 min a run that the architecture asks. |
 | R11 | Sink-side bridge node at full scale below the Z outputs' range; no fixed foot fits both ss_cold and ff_hot. | Fixed top TR = VREF + V_D(I_TR), foot driver; rows `function`, `linearity` at ff_hot; `vcd_min`; new locked row `stability_foot`. | Built. T 1.033 / 1.151 / 0.898 V, BT 0.437 / 0.270 / 0.637 V (`blk_core`). Nominal function 0.6362 V and linearity 0.23 % at ff_hot: met. `stability_foot` 61.6 / 65.8 / 57.0 deg: met. |
 | R12 | Input-side offset current d unbalances the half-waves. | Null DAC into ccii_in's X, sense switches, null comparator, null phase in trim_sar; locked row `imbalance` (main, after the whole trim, 8 samples at each corner); `blk_ccii_in` d_na over 30 samples. | The null works (null codes 17 to 41 over 24 samples; nominal imbalance after the trim 0.64 / 1.87 / 1.31 %). d sigma 81.5 nA over 30 samples (budget 70), null span +-278 nA. Row `imbalance` missed (R19): pending. |
 | R13 | Full-scale gain spreads over mismatch. | Locked row `function` over 8 samples at each corner; `blk_core` (Z copy) and `blk_ccii_in` (half-wave gains) over 30 samples. | Met: `function` 0.6159 to 0.6624 V over 24 samples (limit 0.6144..0.6656). Input conveyor's A copies degenerated (third cut): full-scale half-wave gains 2.00 / 1.93 % sigma, their mean 1.14 % (`blk_ccii_in`); Z copy gain 1.17 % (`blk_core`; a third cut met 0.44 % but raised the 500 kHz imbalance at ff_hot and was taken out, failure notes). |
@@ -34,10 +34,10 @@ write-up (doc/design_review.rst).
 | R17 | The null reads the bridge diodes' own mismatch as a fake d. | Null phase at IB/16 (replica leg switched by NULLPH in the bias cell); `blk_core` fake d over 30 samples. | Fake d 0.62 nA sigma at IB/16 (`blk_core`, 30 samples at tt); null signal 6.8 / 6.8 / 3.8 mV per nA. |
 | R18 | The foot NMOS passes through the bridge current's cusps. | Standing IS_F 5 uA into BT; xover prints bt_pp_mv; row `crossover`. | bt_pp_mv 13.9 mV at tt (xover); `crossover` 0.07 / 0.12 / 0.34 %: met. |
 | R19 | Half-wave gain match at the 2 uA peaks needs area off the fast nodes. | `blk_ccii_in` gdiff_pct over 30 samples; row `imbalance`. | Missed: 3.3 % sigma (budget 1 %) after five recorded attempts (ccii_in second and third cuts); 2.67 % sigma with the fifth cut (its higher rest current, `signoff sim ... blk_ccii_in --corner tt --samples 30`, commit ad87709). Row `imbalance` pending; next step the balance trim (R20 to R25). |
-| R20 | Imbalance after the whole trim 0.22-6.20 % over 24 samples: two mirror chains for the two halves (static) and a nominal part at 500 kHz that the null can't see. | Apportioning: the halves bench (benches/halves.sp, `make halves`, records/halves.toml): DC against 500 kHz in one draw, at NCODE 28..34, at NCODE 32 and at each draw's own DC null over 8 samples; blk_ccii_in's half_* figures by chain; project row `imbalance_dynamic` (xover, at most 0.5 %) with the planted fault f2_split_swapped; row `imbalance`. | Apportioned (doc/blocks.md, Half-wave balance): the dynamic term came from the input conveyor's follower (its class-AB X stage's second harmonic at 500 kHz), -0.95 / +1.07 / -1.89 % nominal at the DC null, 0.7-0.9 % sigma. Mended by design (ccii_in fifth cut): +0.12 / +0.21 / -0.12 % mean, 0.29 / 0.11 / 0.28 % sigma at the DC null over 8 samples; `imbalance_dynamic` 0.30 / 0.36 / 0.00 % (CI on 18feef0, limit 0.5 %; the planted fault f2_split_swapped caught); nominal imbalance after the trim 0.22 / 0.55 / 0.44 % with NCODE 31 at the 500 kHz optimum at every corner. The static part is left: `imbalance` 0.11 to 4.49 % over 24 samples, 8 outside (CI on 18feef0; the samples are other draws than before, as the new devices move the fixed-seed sequence), then. The balance trim (input conveyor's sixth cut, itov's hold, trim_sar's balance phase) is built; the balance trim at the top (main, 3 corners x 8 samples, integration run on the netlists of 11ac6a7; doc/blocks.md, "Balance trim at the top"): `imbalance` 0.08 to 2.33 % over 24 samples, none outside; nominal 0.38 / 1.85 / 0.13 %. CI's figures: README. |
+| R20 | Imbalance after the whole trim 0.22-6.20 % over 24 samples: two mirror chains for the two halves (static) and a nominal part at 500 kHz that the null can't see. | Apportioning: the halves bench (benches/halves.sp, `make halves`, records/halves.toml): DC against 500 kHz in one draw, at NCODE 28..34, at NCODE 32 and at each draw's own DC null over 8 samples; blk_ccii_in's half_* figures by chain; project row `imbalance_dynamic` (xover, at most 0.5 %) with the planted fault f2_split_swapped; row `imbalance`. | Apportioned (doc/blocks.md, Half-wave balance): the dynamic term came from the input conveyor's follower (its class-AB X stage's second harmonic at 500 kHz), -0.95 / +1.07 / -1.89 % nominal at the DC null, 0.7-0.9 % sigma. Mended by design (ccii_in fifth cut): +0.12 / +0.21 / -0.12 % mean, 0.29 / 0.11 / 0.28 % sigma at the DC null over 8 samples; `imbalance_dynamic` 0.30 / 0.36 / 0.00 % (CI on 18feef0, limit 0.5 %; the planted fault f2_split_swapped caught); nominal imbalance after the trim 0.22 / 0.55 / 0.44 % with NCODE 31 at the 500 kHz optimum at every corner. The static part was left: `imbalance` 0.11 to 4.49 % over 24 samples, 8 outside (CI on 18feef0, read at main's former 100 ns step). The balance trim (input conveyor's sixth cut, itov's hold, trim_sar's balance phase) is built; at the top (CI on 64eb75a, main's 500 kHz segment under 10 ns a step: rows imbalance_max_step, 8.8 ns at most, and imbalance_step_error, 0.004 points at most; doc/blocks.md, "Balance trim at the top"): `imbalance` 0.02 to 2.40 % over 24 samples, none outside; nominal 0.30 / 1.78 / 0.19 %. |
 | R21 | The balance test's two currents are not symmetric about the null unless a null is searched in the test's own zero state; a soft divider and CMRR add error. | blk_balance (the cell alone, 64 codes, the test null first): the two test currents' asymmetry about the zero state and its terms (divider ratio, pins, M's load, X's move); row `balance_test_symmetry` (tt, at most 0.2 %). | Built (input conveyor's sixth cut): divider 2 x 2.8 kOhm switched at M, Rt 75.8 kOhm with its switches, R1's return switch (~17 Ohm inside R1's 10.0 kOhm), Y's third input; the test null in the zero state (trim_sar). blk_balance, nominal: asymmetry 0.006 / 0.054 / -0.006 % at tt / ss_cold / ff_hot; over 21 samples at tt 0.16 % sigma, almost all the divider's ratio (-0.35 .. +0.25 %); the test's reading less the true G+ - G- 0.15 % sigma. |
 | R22 | Trimming G+ onto G- alone leaves the function row's gain to one half. | A differential knob, Z- by (1 + e), Z+ by (1 - e); row `function` with the trim in. | Open. The sixth cut scales Z- alone (G+ rises ~0.40 % a code, G- stays), so the function row follows G-: 0.6146 to 0.6742 V over 24 samples, 4 outside (the balance trim at the top (main, 3 corners x 8 samples, integration run on the netlists of 11ac6a7; doc/blocks.md, "Balance trim at the top")); on the pending list. The mean-holding half (units on X's cascodes, the seventh cut) held the mean within 0.23 % over the codes in the cell, but at the top missed `imbalance` on one sample (5.10 %), `imbalance_reset` at ff_hot and `imbalance_dynamic` at tt; not kept (failure notes). |
-| R23 | A balance decided at DC leaves the 500 kHz nominal part. | Apportioning runs (R20); the dynamic term brought down by design so that a DC decision holds. | The balance is decided at +-2 uA DC (the test) and the dynamic term holds: `imbalance_dynamic` 0.47 / 0.24 / 0.37 % with the sixth cut (xover, tt / ss_cold / ff_hot, limit 0.5 %; 0.30 / 0.36 / 0.00 % on the fifth cut); `imbalance` met over 24 samples (the balance trim at the top (main, 3 corners x 8 samples, integration run on the netlists of 11ac6a7; doc/blocks.md, "Balance trim at the top")). Nominal at ss_cold 1.85 %, over the 1 % nominal budget, not apportioned. |
+| R23 | A balance decided at DC leaves the 500 kHz nominal part. | Apportioning runs (R20); the dynamic term brought down by design so that a DC decision holds. | The balance is decided at +-2 uA DC (the test) and the dynamic term holds: `imbalance_dynamic` 0.47 / 0.24 / 0.37 % with the sixth cut (xover, tt / ss_cold / ff_hot, limit 0.5 %; 0.30 / 0.36 / 0.00 % on the fifth cut); `imbalance` met over 24 samples (0.02 to 2.40 %, CI on 64eb75a; doc/blocks.md, "Balance trim at the top"). Nominal at ss_cold 1.78 % with NCODE 32, over the 1 % nominal budget, not apportioned (issue 22's run at NCODE 31: 0.11 %). |
 | R24 | Switching the comparator's reference after Cf is isolated kicks the held VOUT. | blk_hold (itov with the offset comparator, VREC from the output conveyor's stand-in, the trial's sequence): each kick on the held VOUT, the droop per trial, the decision's threshold with SWAP 0 and 1, the settling that sets the waits. | Built (itov): BYP, HOLD (a gate at VOUT's end of Rf, with a dummy), the mux CP/CN with CREF and SWAP, equal 4.1 pF on CP and CN (Cf 8 to 5 units). blk_hold nominal, tt / ss_cold / ff_hot: hold kick +0.002 / +0.006 / +0.006 mV, strobe kick -0.033 / -0.014 / -0.087 mV, droop +0.002 / +0.001 / +0.003 mV a trial, a trial's sum -0.030 / -0.010 / -0.079 mV (each under 0.1 mV); threshold +0.11 / +0.13 / +0.09 mV (bench step 0.2 mV), the same with SWAP 0 and 1 (-0.44 mV at ff_hot before the equal capacitors); CREF switched with Rf closed moves VOUT 0.89 mV, after the hold 7.3 mV (R24's failing order). Waits N_BN 8, N_BN0 10, N_BP 3 from its settling. |
 | R25 | 5 bits of B too few; B moves the null. | 6-bit BCODE; the normal null after the balance (trim_sar); main prints bcode and bcode_margin_lsb; row `balance_range` (8 samples, every corner); blk_balance's range and d's move over B. | Built. Range from code 32: -12.2 / +13.1 % on G+ - G- at tt (blk_balance), 4 sigma of the untrimmed 3.04 % sigma; BCODE 23 .. 47 over 24 samples, margin at least 16 (the balance trim at the top (main, 3 corners x 8 samples, integration run on the netlists of 11ac6a7; doc/blocks.md, "Balance trim at the top")); B moves d by at most 27 nA over the codes (blk_balance), which the normal null removes. |
 | R26 | The 1 MHz stall is one-sided: A/B pull up with ~0.5 uA through the low-passed mirror. | blk_ccii_in's pull-up and pull-down currents; a fast pull-up; `linearity_1mhz`. | Not built yet (the 1 MHz work). A fast mirror around the low-pass into A was tried for the dynamic term at 20 mV and not kept (failure notes, ccii_in fifth cut). The fifth cut's higher rest moves X's 200 mV fundamental at 1 MHz from -57.7 / -64.1 / -56.1 % to -46.1 / -60.7 / -45.8 % (blk_ccii_in, tt / ss_cold / ff_hot); `linearity_1mhz` 17.7 / 19.4 / 17.9 % (CI on 18feef0) (stretch). |

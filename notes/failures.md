@@ -61,9 +61,12 @@ says otherwise.
   the analog top at the reset codes, at main's step and at half of it) read
   0.68 / 1.44 / 0.17 points at tt / ss_cold / ff_hot at 100 ns against 50 ns
   (limit 0.1; 1.16 / 2.32 / 1.72 % against 0.48 / 0.87 / 1.55 %), so CI on
-  835c93a's 0.08 to 2.33 % over 24 samples, its nominal 0.38 / 1.85 / 0.13 %
-  and the statement that the nominal ss_cold figure was past the budget's
-  1 % were not the circuit's. Fix: the step pacer (benches/pacer.sp) holds
+  835c93a's 0.08 to 2.33 % over 24 samples and its nominal 0.38 / 1.85 /
+  0.13 % were read at a step that does not resolve the figure. At the fine
+  step (CI on 64eb75a): 0.02 to 2.40 %, nominal 0.30 / 1.78 / 0.19 %; the
+  nominal ss_cold figure stays past the budget's 1 % (main finds NCODE 32
+  there; the issue's fixed-code run that read 0.11 % had NCODE 31), so that
+  statement was kept. Fix: the step pacer (benches/pacer.sp) holds
   the step under 10 ns over the 500 kHz segment alone, and main prints its
   largest step there (row imbalance_max_step). Tried and not kept: source
   breakpoints (a pulse source every 25 ns: the step after each breakpoint is
@@ -80,7 +83,13 @@ says otherwise.
   decks, extracted core): -2.32 % at 100 ns, -1.074 % at 10 ns, -1.078 %
   at 4 ns, -1.069 % with the pacer at 6 MHz without an event-driven
   element (largest step 9.08 ns). Cost: main's 500 kHz segment went from
-  about 5,300 points to about 32,000.
+  about 5,300 points to about 32,000 (main at tt, nominal, 6.9 to 12.1 min
+  on one core); in CI on 64eb75a main took 355 core-minutes (115 on
+  835c93a) and the whole run 86 min (47.5). Open: xover reads
+  imbalance_reset and imbalance_dynamic at its 20 ns maximum step, whose
+  error was not measured (issue 22's table: 0.17 % at 20 ns against 0.11 %
+  at 4 ns at ss_cold on the trimmed top); imbalance_dynamic reads 0.465 % at
+  tt against its 0.5 %.
 - **Function row missed on 4 of 24 samples with the balance trim in**
   (0.6146 to 0.6742 V, main over 3 corners x 8 samples on the netlists of
   11ac6a7; 0.6199 to 0.6560 V before the trim, CI on 18feef0, other draws).
