@@ -1,6 +1,7 @@
 * errand-bridge step pacer, included by main and imb_step: while EN is high it
-* holds ngspice's time step under 10 ns, and while EN is low it leaves the
-* step alone. ngspice's maximum step is one figure for the whole run, and
+* holds ngspice's time step under 10 ns at pace_f in a netlist with an
+* event-driven element (under 18 ns without one: see below), and while EN is
+* low it leaves the step alone. ngspice's maximum step is one figure for the whole run, and
 * each source breakpoint costs about four steps (the step after one is cut
 * to a tenth and its order to one); the pacer works through the
 * truncation-error control instead: three sines 120 degrees apart, gated by
@@ -12,7 +13,7 @@
 * scales as 1 / pace_f. The circuit's own truncation error can only make
 * the step shorter.
 .param pace_f = 3e6
-.subckt step_pacer en f=3e6
+.subckt step_pacer en f={pace_f}
 b0 s0 0 v = v(en) * sin(6.283185307179586 * {f} * time)
 b1 s1 0 v = v(en) * sin(6.283185307179586 * {f} * time + 2.0943951023931953)
 b2 s2 0 v = v(en) * sin(6.283185307179586 * {f} * time + 4.1887902047863905)

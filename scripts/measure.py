@@ -62,6 +62,8 @@ MAIN_CARRIER = (1920e-6, 1960e-6)  # 200 mV, 50 kHz from 1760 us: two whole peri
 # of it); the window is main's, 160 us into the segment.
 IMB_STEP_RECORD = 200e-6
 IMB_STEP_WINDOW = (160e-6, 200e-6)
+IMB_STEP_FINER = 0.6           # the second run's largest step over the first's, at most: else the
+                               # two runs were not at two steps, and their agreement shows nothing
 GAIN = 5.027                   # VOUT over the input peak's rectified mean: 0.64 / (0.2 * 2 / pi)
 LSB_V = 21.43e-9 * 51.4e3      # one DAC step at VOUT (I_LSB R2, typical), for trim settling
 
@@ -150,24 +152,26 @@ def _is_number(word):
     return True
 
 
+def _split_tables(path, count, what):
+    """The rows of each of `count` wrdata tables in one file, each under its own header (a line
+    whose first word is not a number); `what` names the tables for the error."""
+    rows = _rows(path)
+    starts = [k for k, (_, words) in enumerate(rows) if not _is_number(words[0])]
+    if len(starts) != count or starts[0] != 0:
+        raise MeasureError(f"{path}: {len(starts)} table headers, not {what}")
+    return [rows[a:b] for a, b in zip(starts, starts[1:] + [len(rows)])]
+
+
 def read_op_and_tran(path):
     """(operating points, transient) from a file holding two wrdata tables, each under its own
     header: the DC sweep's (`v-sweep` first), then the transient's (`time` first)."""
-    rows = _rows(path)
-    starts = [k for k, (_, words) in enumerate(rows) if not _is_number(words[0])]
-    if len(starts) != 2 or starts[0] != 0:
-        raise MeasureError(f"{path}: {len(starts)} table headers, not the operating points' and the transient's")
-    op = _table(path, rows[:starts[1]], "v-sweep")
-    return op, _transient(path, rows[starts[1]:])
+    op, tran = _split_tables(path, 2, "the operating points' and the transient's")
+    return _table(path, op, "v-sweep"), _transient(path, tran)
 
 
 def read_transients(path, count):
     """`count` transients from one file, each a wrdata table under its own header (`time` first)."""
-    rows = _rows(path)
-    starts = [k for k, (_, words) in enumerate(rows) if not _is_number(words[0])]
-    if len(starts) != count or starts[0] != 0:
-        raise MeasureError(f"{path}: {len(starts)} table headers, not {count} transients'")
-    return [_transient(path, rows[a:b]) for a, b in zip(starts, starts[1:] + [len(rows)])]
+    return [_transient(path, rows) for rows in _split_tables(path, count, f"{count} transients'")]
 
 
 def need(columns, *names):
@@ -490,6 +494,10 @@ def imb_step(runs):
         signed.append(signed_imbalance_pct(p_pos, p_neg))
         figures[f"imbalance_{name}_pct"] = abs(signed[-1])
         figures[f"max_step_{name}_ns"] = 1e9 * largest_step(t, 0.0, IMB_STEP_RECORD)
+    ratio = figures["max_step_half_step_ns"] / figures["max_step_main_step_ns"]
+    if ratio > IMB_STEP_FINER:
+        raise MeasureError(f"the second run's largest step is {ratio:.3g} of the first's, not at most "
+                           f"{IMB_STEP_FINER:g}: the runs were not at main's step and half of it")
     figures["err_pct"] = abs(signed[0] - signed[1])
     return figures
 

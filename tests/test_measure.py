@@ -605,6 +605,19 @@ class ImbStep(unittest.TestCase):
         self.assertAlmostEqual(a["err_pct"], b["err_pct"], places=6)
         self.assertAlmostEqual(a["err_pct"], 1.0, delta=0.005)
 
+    def test_runs_at_one_step_fail(self):
+        # two runs at the same step agree whatever the step: no figure, not a pass (the pacer's
+        # second enable not taking, say), nor does a second run at 0.625 of the first's step; one
+        # at half of it counts
+        for first, second in ((10e-9, 10e-9), (10e-9, 6.25e-9)):
+            code, out = cli("imb_step", write(None, table(imb_step_run(0.1, 0.099, first))
+                                              + table(imb_step_run(0.1, 0.099, second))))
+            self.assertEqual(code, 1)
+            self.assertNotIn("err_pct", out)
+            self.assertIn("not at main's step and half of it", out)
+        figures = self.figures(imb_step_run(0.1, 0.099, 12.5e-9), imb_step_run(0.1, 0.099, 6.25e-9))
+        self.assertAlmostEqual(figures["err_pct"], 0.0, delta=0.005)
+
     def test_one_transient_fails(self):
         code, out = cli("imb_step", write(imb_step_run(0.1, 0.1, 10e-9)))
         self.assertEqual(code, 1)

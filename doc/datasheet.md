@@ -51,7 +51,7 @@ reports TRIM_DONE and the codes (CODE, NCODE, BCODE readback).
 | temperature | 0 C | 27 C | 70 C |
 | carrier amplitude (peak) | 2 mV | | 200 mV |
 | carrier frequency | | 50 kHz | 500 kHz (crossover row); 1 MHz is a stretch row, not met |
-| CLK (trim logic) | 0.956 MHz (the search's 956 periods within 1 ms) | 1 MHz | 1 MHz (the highest rate at which the search has been run) |
+| CLK (trim logic) | 0.957 MHz (the search within 1 ms: 955.4 to 956.1 us at 1 MHz, CI on 64eb75a) | 1 MHz | 1 MHz (the highest rate at which the search has been run) |
 | IREF | | 1.0 uA | |
 
 Corners of the sign-off: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C,

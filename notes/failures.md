@@ -73,8 +73,9 @@ says otherwise.
   cut to a tenth and to order one, four steps a breakpoint, 35,166 points
   and a largest step of 13.3 ns over 200 us); XSPICE's triangle oscillator,
   whose corners are temporary breakpoints (57,651 points, largest 7.0 ns);
-  a second transient in main's deck at a 10 ns maximum step after the trim
-  (ngspice hangs in d_cosim's second start); a 10 ns maximum step over the
+  a second transient at a 10 ns maximum step after the trim in main's deck
+  (not run in main: a small deck with trim_sar in d_cosim and two transients
+  hung at the second start); a 10 ns maximum step over the
   whole run (196,000 steps at least). The pacer's step halves with any
   event-driven element in the netlist (main has the logic's bridges; an RC
   alone with an idle adc_bridge: 6,350 points against 2,900 at 6 MHz), so
